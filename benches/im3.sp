@@ -1,0 +1,61 @@
+* Breqo two-tone intermodulation of the whole filter
+* ==============================================================================
+* im3.sp  --  IM3 for tones at 380 and 420 kHz
+* ==============================================================================
+* 32 mV peak differential per tone, fixed so that the weaker tone reaches
+* 0.4 Vpp at the output at the lowest-gain corner. 600 clock periods; the fit
+* window is the last 300 (a 20 kHz grid).
+
+.include spice/biquad_core.spice
+.include spice/biquad1.spice
+.include spice/biquad2.spice
+.include spice/sequencer.spice
+.include spice/breqo.spice
+.include benches/fixtures.spice
+
+.param period=166.6667n amp=16m
+
+* ------------------------------------------------------------------------------
+* Supply, bias, clock and reset
+* ------------------------------------------------------------------------------
+
+VSUP  SUP   0     {vdd}
+RSUP  SUP   VDD   1
+VGND  VSS   0     0
+IBIAS SUP   IBIAS 10u
+RBIAS SUP   IBIAS 10meg
+VMID  VMID  0     {vdd/2}
+
+VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
+RCLK  CLKS  CLK   50
+VRSTN RSTNS 0     pwl(0 0 {2*period} 0 {2*period+1n} {vdd})
+RRSTN RSTNS RST_N 50
+
+* ------------------------------------------------------------------------------
+* Two tones, 1 kOhm a side
+* ------------------------------------------------------------------------------
+
+VP380 SP1 0    sin(0.6 {amp} 380k)
+VP420 SP2 SP1  sin(0 {amp} 420k)
+VN380 SN1 0    sin(0.6 {-amp} 380k)
+VN420 SN2 SN1  sin(0 {-amp} 420k)
+RINP  SP2 INP  1k
+RINN  SN2 INN  1k
+
+* ------------------------------------------------------------------------------
+* Filter and ADC load
+* ------------------------------------------------------------------------------
+
+XDUT  VDD VSS INP INN OUTP OUTN CLK IBIAS RST_N READY breqo
+* The ADC and its phases run from their own supply, outside the power figure.
+VADC  VDDA  0     {vdd}
+XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
+XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
+
+.option method=gear reltol=1e-4
+.save v(OUTP) v(OUTN)
+.control
+tran 0.5n 100u
+wrdata im3.txt v(OUTP)-v(OUTN)
+.endc
+.end

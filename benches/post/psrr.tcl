@@ -1,0 +1,34 @@
+# ==============================================================================
+# psrr.tcl  --  supply rejection referred to the input
+# ==============================================================================
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require breqo
+source [file join $root design targets.tcl]
+
+set period $::breqo::target::period
+set offset $::breqo::target::sample_offset
+set fs     $::breqo::target::fs
+
+# 20 mV supply tones; window of the last 240 of 360 periods, with the
+# decaying terms of the two cascaded poles fitted along
+set tone   0.020
+set tones  {400e3 1e6}
+set first  120
+set count  240
+
+set data    [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) psrr.txt]]
+set samples [::breqo::spice::sample $data [expr {$first*$period + $offset}] $period $count 0]
+set pole    [::breqo::fit::biquad_poles [::breqo::target::exact_caps] $fs]
+set fit     [::breqo::fit::sine $samples $fs $tones \
+    -poles [list [list [dict get $pole r] [dict get $pole theta]]] -fitpoles 2]
+
+# a tone below the fit's floor is reported at the floor
+set floor [dict get $fit floor]
+foreach f $tones name {psrr_400k_db psrr_1m_db} a [dict get $fit amplitude] {
+    set out [::tcl::mathfunc::max $a $floor]
+    set gain [::breqo::target::filter_ideal $f]
+    puts [format "%s = %.3f" $name [expr {20.0*log10($gain*$tone/$out)}]]
+}
+puts [format "psrr_floor_uv = %.4f" [expr {$floor*1e6}]]

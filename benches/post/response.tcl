@@ -1,0 +1,36 @@
+# ==============================================================================
+# response.tcl  --  gain, passband shape and 1 MHz rejection
+# ==============================================================================
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require breqo
+source [file join $root design targets.tcl]
+
+set period $::breqo::target::period
+set offset $::breqo::target::sample_offset
+set fs     $::breqo::target::fs
+
+# source tones of 10 mV peak differential; window of the last 240 periods
+set input  0.010
+set tones  {350e3 375e3 400e3 425e3 450e3 1e6}
+set first  300
+set count  240
+
+set data    [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) response.txt]]
+set samples [::breqo::spice::sample $data [expr {$first*$period + $offset}] $period $count 0]
+set fit     [::breqo::fit::sine $samples $fs $tones]
+
+set worst 0.0
+foreach f $tones a [dict get $fit amplitude] {
+    set gain [expr {20.0*log10($a/$input)}]
+    set ideal [expr {20.0*log10([::breqo::target::filter_ideal $f])}]
+    puts [format "gain_%dk_db = %.4f" [expr {round($f/1e3)}] $gain]
+    dict set gains $f $gain
+    if {$f < 500e3} {
+        set worst [::tcl::mathfunc::max $worst [expr {abs($gain - $ideal)}]]
+    }
+}
+puts [format "gain_db = %.4f" [dict get $gains 400e3]]
+puts [format "mask_db = %.4f" $worst]
+puts [format "reject_1m_db = %.4f" [expr {[dict get $gains 400e3] - [dict get $gains 1e6]}]]

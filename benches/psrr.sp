@@ -1,0 +1,60 @@
+* Breqo supply rejection of the whole filter
+* ==============================================================================
+* psrr.sp  --  20 mV supply tones at 400 kHz and 1 MHz
+* ==============================================================================
+* Both tones ride on the supply from the start, with the inputs held at 0.6 V
+* through their source resistors. 360 clock periods; the fit over the last
+* 240 takes the decaying pole terms along.
+
+.include spice/biquad_core.spice
+.include spice/biquad1.spice
+.include spice/biquad2.spice
+.include spice/sequencer.spice
+.include spice/breqo.spice
+.include benches/fixtures.spice
+
+.param period=166.6667n tone=20m
+
+* ------------------------------------------------------------------------------
+* Supply, bias, clock and reset
+* ------------------------------------------------------------------------------
+
+VSUP  SUP1  0     sin({vdd} {tone} 400k)
+VSUP2 SUP   SUP1  sin(0 {tone} 1meg)
+RSUP  SUP   VDD   1
+VGND  VSS   0     0
+IBIAS SUP   IBIAS 10u
+RBIAS SUP   IBIAS 10meg
+VMID  VMID  0     {vdd/2}
+
+VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
+RCLK  CLKS  CLK   50
+VRSTN RSTNS 0     pwl(0 0 {2*period} 0 {2*period+1n} {vdd})
+RRSTN RSTNS RST_N 50
+
+* ------------------------------------------------------------------------------
+* Quiet inputs, 1 kOhm a side
+* ------------------------------------------------------------------------------
+
+VINP  SP    0     0.6
+VINN  SN    0     0.6
+RINP  SP    INP   1k
+RINN  SN    INN   1k
+
+* ------------------------------------------------------------------------------
+* Filter and ADC load
+* ------------------------------------------------------------------------------
+
+XDUT  VDD VSS INP INN OUTP OUTN CLK IBIAS RST_N READY breqo
+* The ADC and its phases run from their own supply, outside the power figure.
+VADC  VDDA  0     {vdd}
+XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
+XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
+
+.option method=gear reltol=1e-4
+.save v(OUTP) v(OUTN)
+.control
+tran 0.5n 60u
+wrdata psrr.txt v(OUTP)-v(OUTN)
+.endc
+.end

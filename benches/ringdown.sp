@@ -1,0 +1,73 @@
+* Breqo ring-down of each biquad alone
+* ==============================================================================
+* ringdown.sp  --  pole frequency and Q of each biquad from its free decay
+* ==============================================================================
+* 150 clock periods: reset to period 16, a 50 mV differential input pulse of
+* 7 periods from period 20, free decay from period 29 on. The outputs are
+* written for the post-processing fit, one sample a period at the ADC instant.
+
+.include spice/biquad_core.spice
+.include spice/biquad1.spice
+.include spice/biquad2.spice
+.include benches/fixtures.spice
+
+.param period=166.6667n
+
+* ------------------------------------------------------------------------------
+* Supply, bias and clock
+* ------------------------------------------------------------------------------
+
+VSUP  SUP   0     {vdd}
+RSUP  SUP   VDD   1
+VGND  VSS   0     0
+IBIAS SUP   IBIAS 10u
+RBIAS SUP   IBIAS 10meg
+VMID  VMID  0     {vdd/2}
+
+XBIAS IBIAS VDD VSS
++ VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2
++ VBP3 VBPC3 VBNC3 VBN3 VBP4 VBPC4 VBNC4 VBN4 VCMO VCMI
++ bias
+
+VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
+RCLK  CLKS  CLK   50
+VRST  RSTIN 0     pwl(0 {vdd} {16*period} {vdd} {16*period+1n} 0)
+
+XCLK1 CLK RSTIN VDD VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
+XCLK2 CLK RSTIN VDD VSS BP1 BP1B BP2 BP2B BP1D BP1DB BP2D BP2DB BRST BRSTB clkgen
+
+* ------------------------------------------------------------------------------
+* Biquad 1 into the next stage's input
+* ------------------------------------------------------------------------------
+
+VIP1  SIP1  0     pulse(0.6 0.625 {20*period+60n} 1n 1n {7*period} 1)
+VIN1  SIN1  0     pulse(0.6 0.575 {20*period+60n} 1n 1n {7*period} 1)
+RIP1  SIP1  IP1   1k
+RIN1  SIN1  IN1   1k
+XBQ1  IP1 IN1 O1P O1N VDD VSS
++ VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
++ AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB
++ biquad1
+XLD1  O1P O1N AP1D AP1DB AP2D AP2DB VCMO VCMI VDD VSS stageload
+
+* ------------------------------------------------------------------------------
+* Biquad 2 into the ADC
+* ------------------------------------------------------------------------------
+
+VIP2  SIP2  0     pulse(0.6 0.625 {20*period+60n} 1n 1n {7*period} 1)
+VIN2  SIN2  0     pulse(0.6 0.575 {20*period+60n} 1n 1n {7*period} 1)
+RIP2  SIP2  IP2   1k
+RIN2  SIN2  IN2   1k
+XBQ2  IP2 IN2 O2P O2N VDD VSS
++ VBP3 VBPC3 VBNC3 VBN3 VBP4 VBPC4 VBNC4 VBN4 VCMO VCMI
++ BP1 BP1B BP2 BP2B BP1D BP1DB BP2D BP2DB BRST BRSTB
++ biquad2
+XLD2  O2P O2N BP1D BP1DB BP2D BP2DB VMID VDD VSS adcload
+
+.option method=gear reltol=1e-4
+.save v(O1P) v(O1N) v(O2P) v(O2N)
+.control
+tran 0.5n 25u
+wrdata ringdown.txt v(O1P)-v(O1N) v(O2P)-v(O2N)
+.endc
+.end

@@ -1,0 +1,70 @@
+* Breqo start-up of the whole filter
+* ==============================================================================
+* startup.sp  --  supply ramp, reset sequence and output settling
+* ==============================================================================
+* The supply ramps from 0 to VDD in 10 us and RST_N rises 2 periods after the
+* ramp. A second bias cell on a steady supply gives the working output common
+* mode (VCMO) that the outputs must reach. 150 clock periods.
+
+.include spice/biquad_core.spice
+.include spice/biquad1.spice
+.include spice/biquad2.spice
+.include spice/sequencer.spice
+.include spice/breqo.spice
+.include benches/fixtures.spice
+
+.param period=166.6667n ramp=10u
+
+* ------------------------------------------------------------------------------
+* Ramped supply, bias, clock and reset
+* ------------------------------------------------------------------------------
+
+VSUP  SUP   0     pwl(0 0 {ramp} {vdd})
+RSUP  SUP   VDD   1
+VGND  VSS   0     0
+IBIAS SUP   IBIAS 10u
+RBIAS SUP   IBIAS 10meg
+VMID  VMID  0     {vdd/2}
+
+VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
+RCLK  CLKS  CLK   50
+VRSTN RSTNS 0     pwl(0 0 {ramp+2*period} 0 {ramp+2*period+1n} {vdd})
+RRSTN RSTNS RST_N 50
+
+* ------------------------------------------------------------------------------
+* Working common mode, from a bias cell on a steady supply
+* ------------------------------------------------------------------------------
+
+VREF  REFS  0     {vdd}
+IREF  REFS  REFI  10u
+RREF  REFS  REFI  10meg
+XREF  REFI REFS VSS
++ RB1 RB2 RB3 RB4 RB5 RB6 RB7 RB8 RB9 RB10 RB11 RB12 RB13 RB14 RB15 RB16 VCMO_REF RCMI
++ bias
+
+* ------------------------------------------------------------------------------
+* Quiet inputs, 1 kOhm a side
+* ------------------------------------------------------------------------------
+
+VINP  SP    0     0.6
+VINN  SN    0     0.6
+RINP  SP    INP   1k
+RINN  SN    INN   1k
+
+* ------------------------------------------------------------------------------
+* Filter and ADC load
+* ------------------------------------------------------------------------------
+
+XDUT  VDD VSS INP INN OUTP OUTN CLK IBIAS RST_N READY breqo
+* The ADC and its phases run from their own supply, outside the power figure.
+VADC  VDDA  0     {vdd}
+XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
+XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
+
+.option method=gear reltol=1e-4
+.save v(OUTP) v(OUTN) v(VCMO_REF)
+.control
+tran 0.5n 25u
+wrdata startup.txt v(OUTP) v(OUTN) v(VCMO_REF)
+.endc
+.end

@@ -1,0 +1,114 @@
+* ==============================================================================
+* biquad_core.spice  --  OTAs, switches and wiring of one biquad
+* ==============================================================================
+* Hand-written. Capacitor plates and the integrator nodes are ports so that
+* biquad1 and biquad2 attach their own arrays. T is the top plate (OTA side),
+* B the bottom plate.
+* OTA1 integrates on P1 into D and drives the biquad output (band-pass),
+* OTA2 integrates on P2 into B. Every switched capacitor samples an output
+* while that output is held: OUT during P2, V2 during P1.
+*
+*   D dV1 = -A V2 - E V1 + G VIN     (on P1, A delay-free, E and G sampled on P2)
+*   B dV2 =  C V1                    (on P2, C delay-free)
+
+.subckt biquad_core INP INN OUTP OUTN X1P X1N X2P X2N V2P V2N VDD VSS
++ VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
++ P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB
++ APT APB ANT ANB CPT CPB CNT CNB EPT EPB ENT ENB GPT GPB GNT GNB
+
+* ------------------------------------------------------------------------------
+* Integrators
+* ------------------------------------------------------------------------------
+
+XOTA1 X1P X1N OUTP OUTN VDD VSS VBP1 VBPC1 VBNC1 VBN1 VCMO P1 P1B P2 P2B RST RSTB ota
+XOTA2 X2P X2N V2P V2N VDD VSS VBP2 VBPC2 VBNC2 VBN2 VCMO P2 P2B P1 P1B RST RSTB ota
+
+* start-up reset across D and B
+XRDP X1P OUTN RST RSTB VDD VSS tgate
+XRDN X1N OUTP RST RSTB VDD VSS tgate
+XRBP X2P V2N  RST RSTB VDD VSS tgate
+XRBN X2N V2P  RST RSTB VDD VSS tgate
+
+* ------------------------------------------------------------------------------
+* A: V2 into OTA1, delay-free on P1, crossed (negative)
+* ------------------------------------------------------------------------------
+
+XAPT1 APT X1P  P1  P1B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XAPT2 APT VCMI P2  P2B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XAPB1 APB V2N  P1D P1DB VDD VSS tgate
+XAPB2 APB VCMO P2D P2DB VDD VSS tgate
+XANT1 ANT X1N  P1  P1B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XANT2 ANT VCMI P2  P2B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XANB1 ANB V2P  P1D P1DB VDD VSS tgate
+XANB2 ANB VCMO P2D P2DB VDD VSS tgate
+
+* ------------------------------------------------------------------------------
+* E: damping, OUT sampled on P2 into OTA1 on P1 (negative)
+* ------------------------------------------------------------------------------
+
+XEPT1 EPT VCMI P2  P2B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XEPT2 EPT X1P  P1  P1B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XEPB1 EPB OUTP P2D P2DB VDD VSS tgate
+XEPB2 EPB VCMO P1D P1DB VDD VSS tgate
+XENT1 ENT VCMI P2  P2B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XENT2 ENT X1N  P1  P1B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XENB1 ENB OUTN P2D P2DB VDD VSS tgate
+XENB2 ENB VCMO P1D P1DB VDD VSS tgate
+
+* ------------------------------------------------------------------------------
+* G: input, sampled on P2 into OTA1 on P1, crossed (positive)
+* ------------------------------------------------------------------------------
+
+XGPT1 GPT VCMI P2  P2B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XGPT2 GPT X1P  P1  P1B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XGPB1 GPB INN  P2D P2DB VDD VSS tgate
+XGPB2 GPB VCMO P1D P1DB VDD VSS tgate
+XGNT1 GNT VCMI P2  P2B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XGNT2 GNT X1N  P1  P1B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XGNB1 GNB INP  P2D P2DB VDD VSS tgate
+XGNB2 GNB VCMO P1D P1DB VDD VSS tgate
+
+* ------------------------------------------------------------------------------
+* C: OUT into OTA2, delay-free on P2 (positive)
+* ------------------------------------------------------------------------------
+
+XCPT1 CPT X2P  P2  P2B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XCPT2 CPT VCMI P1  P1B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XCPB1 CPB OUTP P2D P2DB VDD VSS tgate
+XCPB2 CPB VCMO P1D P1DB VDD VSS tgate
+XCNT1 CNT X2N  P2  P2B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XCNT2 CNT VCMI P1  P1B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
+XCNB1 CNB OUTN P2D P2DB VDD VSS tgate
+XCNB2 CNB VCMO P1D P1DB VDD VSS tgate
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+* Schematic-level estimates until the extracted layout replaces them:
+* 8 fF on each summing node, 15 fF on each OTA output, 2 fF on each plate net.
+CWX1P X1P VSS 8f
+CWX1N X1N VSS 8f
+CWX2P X2P VSS 8f
+CWX2N X2N VSS 8f
+CWV1P OUTP VSS 15f
+CWV1N OUTN VSS 15f
+CWV2P V2P VSS 15f
+CWV2N V2N VSS 15f
+CWAPT APT VSS 2f
+CWAPB APB VSS 2f
+CWANT ANT VSS 2f
+CWANB ANB VSS 2f
+CWCPT CPT VSS 2f
+CWCPB CPB VSS 2f
+CWCNT CNT VSS 2f
+CWCNB CNB VSS 2f
+CWEPT EPT VSS 2f
+CWEPB EPB VSS 2f
+CWENT ENT VSS 2f
+CWENB ENB VSS 2f
+CWGPT GPT VSS 2f
+CWGPB GPB VSS 2f
+CWGNT GNT VSS 2f
+CWGNB GNB VSS 2f
+.ends biquad_core
