@@ -12,9 +12,12 @@ CELL_NETS := $(addprefix $(NETLISTS)/,$(addsuffix .spice,$(CELLS)))
 ARRAYS    := $(BUILD)/spice/caps_b1.spice $(BUILD)/spice/caps_b2.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists arrays rtl tests signoff test filter correct clean
+.PHONY: setup all netlists arrays rtl tests signoff test filter correct block clean
 
 all: netlists arrays rtl
+
+setup:
+	bash scripts/setup.sh
 
 # ------------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -58,10 +61,14 @@ signoff: all
 	done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: all tests signoff
+test: setup
+	$(MAKE) all
+	$(MAKE) tests
+	$(MAKE) signoff
 
 # Whole filter at the typical corner
-filter: all
+filter: setup
+	$(MAKE) all
 	signoff sim signoff/breqo.toml response --corner tt --samples 0
 
 # Simulation-in-the-loop capacitor correction (hours; not part of CI)
@@ -75,3 +82,8 @@ correct: all
 
 clean:
 	rm -rf $(BUILD)
+
+# One block bench at one corner: make block BENCH=benches/block/ota_dc.sp CORNER=tt
+CORNER ?= tt
+block: all
+	tclsh scripts/block.tcl $(BENCH) $(CORNER)

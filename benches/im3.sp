@@ -52,10 +52,18 @@ VADC  VDDA  0     {vdd}
 XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
 XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 
-.option method=gear reltol=1e-4
+* The switched-capacitor nodes float at DC, so the start is set here.
+.ic v(XDUT.VCMO)={vdd/2} v(XDUT.VCMI)={vdd/4} v(XDUT.MIDP)={vdd/2} v(XDUT.MIDN)={vdd/2}
++   v(XDUT.XBQ1.V2P)={vdd/2} v(XDUT.XBQ1.V2N)={vdd/2} v(XDUT.XBQ1.X1P)={vdd/4} v(XDUT.XBQ1.X1N)={vdd/4}
++   v(XDUT.XBQ1.X2P)={vdd/4} v(XDUT.XBQ1.X2N)={vdd/4} v(XDUT.XBQ1.XCORE.XOTA1.CMFB)=0.256 v(XDUT.XBQ1.XCORE.XOTA2.CMFB)=0.256
++   v(OUTP)={vdd/2} v(OUTN)={vdd/2} v(XDUT.XBQ2.V2P)={vdd/2} v(XDUT.XBQ2.V2N)={vdd/2}
++   v(XDUT.XBQ2.X1P)={vdd/4} v(XDUT.XBQ2.X1N)={vdd/4} v(XDUT.XBQ2.X2P)={vdd/4} v(XDUT.XBQ2.X2N)={vdd/4}
++   v(XDUT.XBQ2.XCORE.XOTA1.CMFB)=0.256 v(XDUT.XBQ2.XCORE.XOTA2.CMFB)=0.256
+
+.option klu
 .save v(OUTP) v(OUTN)
 .control
-tran 0.5n 100u
+tran 10n 100u
 wrdata im3.txt v(OUTP)-v(OUTN)
 .endc
 .end

@@ -5,58 +5,8 @@ loop: OTA differential and common-mode loop gain in biquad feedback
 * Capacitors are plain C of the unit count times 6.32 fF (one 2u x 2u cap_cmim).
 
 .param unit = 6.32f
-.param cwire_sum = 20f
-.param cwire_out = 50f
 
-* ------------------------------------------------------------------------------
-* One OTA in its feedback network
-* ------------------------------------------------------------------------------
-* csum: capacitance from each summing node to AC ground besides the feedback cap
-* cfb: integrating capacitor, cload: output load, ph1: 1 in P1, 0 in P2
-.subckt loopcase vdd vss vbp vbpc vbnc vbn vcmo vcmi
-+ csum=1p cfb=1p cload=1p ph1=1
-
-* phases and reset
-Vp1   p1   vss  {ph1*vdd}
-Vp1b  p1b  vss  {(1-ph1)*vdd}
-Vp2   p2   vss  {(1-ph1)*vdd}
-Vp2b  p2b  vss  {ph1*vdd}
-Vrst  rst  vss  0
-Vrstb rstb vss  {vdd}
-
-Xota  bp bn outp outn vdd vss vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b rst rstb ota
-
-* network
-Cfbp  outp an   {cfb}
-Cfbn  outn ap   {cfb}
-Csp   ap   vss  {csum + cwire_sum}
-Csn   an   vss  {csum + cwire_sum}
-Clp   outp vss  {cload + cwire_out}
-Cln   outn vss  {cload + cwire_out}
-
-* differential break at the OTA inputs (voltage and current injection)
-Vinjp bp   ap   dc 0 ac 0
-Vinjn bn   an   dc 0 ac 0
-Iinjp vss  bp   dc 0 ac 0
-Iinjn vss  bn   dc 0 ac 0
-
-* The summing nodes and the CMFB node have no DC path in a switched-capacitor
-* circuit, so ideal fixtures set the operating point through large inductors
-* that are open at every analysed frequency.
-Bdp   dcp  vss  v = v(vcmi) - 0.5*(v(outp)-v(outn))
-Bdn   dcn  vss  v = v(vcmi) + 0.5*(v(outp)-v(outn))
-Ldp   dcp  ap   1e9
-Ldn   dcn  an   1e9
-Bcm   dccm vss  v = max(0, min({vdd}, v(vbn) + 20*((v(outp)+v(outn))/2 - v(vcmo))))
-Lcm   dccm xota.cmfb 1e9
-
-* common-mode break: force the CMFB node, then the outputs
-Vcmt  cmt  vss  dc 0 ac 0
-Ccmt  cmt  xota.cmfb 1e-18
-Vcmo  cmo  vss  dc 0 ac 0
-Ccop  cmo  outp 1e-18
-Ccon  cmo  outn 1e-18
-.ends
+.include benches/fixtures.spice
 
 * ------------------------------------------------------------------------------
 * Supply, bias and the four cases

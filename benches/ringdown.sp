@@ -64,10 +64,18 @@ XBQ2  IP2 IN2 O2P O2N VDD VSS
 + biquad2
 XLD2  O2P O2N BP1D BP1DB BP2D BP2DB VMID VDD VSS adcload
 
-.option method=gear reltol=1e-4
+* The switched-capacitor nodes float at DC, so the start is set here.
+.ic v(VCMO)={vdd/2} v(VCMI)={vdd/4} v(O1P)={vdd/2} v(O1N)={vdd/2}
++   v(XBQ1.V2P)={vdd/2} v(XBQ1.V2N)={vdd/2} v(XBQ1.X1P)={vdd/4} v(XBQ1.X1N)={vdd/4}
++   v(XBQ1.X2P)={vdd/4} v(XBQ1.X2N)={vdd/4} v(XBQ1.XCORE.XOTA1.CMFB)=0.256 v(XBQ1.XCORE.XOTA2.CMFB)=0.256
++   v(O2P)={vdd/2} v(O2N)={vdd/2} v(XBQ2.V2P)={vdd/2} v(XBQ2.V2N)={vdd/2}
++   v(XBQ2.X1P)={vdd/4} v(XBQ2.X1N)={vdd/4} v(XBQ2.X2P)={vdd/4} v(XBQ2.X2N)={vdd/4}
++   v(XBQ2.XCORE.XOTA1.CMFB)=0.256 v(XBQ2.XCORE.XOTA2.CMFB)=0.256
+
+.option klu
 .save v(O1P) v(O1N) v(O2P) v(O2N)
 .control
-tran 0.5n 25u
+tran 10n 25u
 wrdata ringdown.txt v(O1P)-v(O1N) v(O2P)-v(O2N)
 .endc
 .end

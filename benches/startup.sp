@@ -61,10 +61,10 @@ VADC  VDDA  0     {vdd}
 XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
 XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 
-.option method=gear reltol=1e-4
+.option klu
 .save v(OUTP) v(OUTN) v(VCMO_REF)
 .control
-tran 0.5n 25u
+tran 10n 25u
 wrdata startup.txt v(OUTP) v(OUTN) v(VCMO_REF)
 .endc
 .end

@@ -28,8 +28,9 @@ set reference  2
 set tolerance  0.05
 set amplitude  0.020
 set first      12
-set count      88
-set stop       16.6667u
+set count      48
+set stop       10u
+set ringstop   16.6667u
 set maxeval    200
 set reltol     1e-3
 set seed       {b1 11 b2 23}
@@ -79,7 +80,10 @@ proc cells {} {
 
 # deck folder name caps source: write one transient of biquad name
 proc deck {folder name caps source frequency} {
-    global root biquad bias load amplitude stop reltol
+    global root biquad bias load amplitude stop ringstop reltol
+    if {$source eq "pulse"} {
+        set stop $ringstop
+    }
     file mkdir $folder
     spiceinit $folder
     write_array [file join $folder caps.spice] caps_$name $caps
@@ -143,8 +147,18 @@ proc ringdown {name caps folder} {
 # ------------------------------------------------------------------------------
 
 proc objective {name point} {
-    global firstcut tones reference tolerance work logfile evaluation
+    global firstcut tones reference tolerance work logfile evaluation earlier
     lassign $point a c d
+    incr evaluation
+
+    # a point already simulated by an interrupted run of the same search
+    if {[dict exists $earlier $point]} {
+        lassign [dict get $earlier $point] value text
+        puts $logfile "$text  (earlier run)"
+        flush $logfile
+        return $value
+    }
+
     set caps [dict merge $firstcut [dict create A $a C $c D $d]]
     set folder [file join $work point_${a}_${c}_${d}]
 
@@ -155,7 +169,6 @@ proc objective {name point} {
     set value [::breqo::objective::violation $measured \
                    [dict get $bounds lower] [dict get $bounds upper]]
 
-    incr evaluation
     set db [lmap m $measured {format %.4f [expr {20.0*log10($m)}]}]
     puts $logfile [format "%3d  A %3d  C %3d  D %3d  objective %.6f  dB %s  wall %d s" \
         $evaluation $a $c $d $value $db [expr {[clock seconds] - $::started}]]
@@ -163,15 +176,42 @@ proc objective {name point} {
     return $value
 }
 
+# earlier_points file: objective values of a search log, by grid point
+proc earlier_points {file} {
+    set points [dict create]
+    if {![file exists $file]} {
+        return $points
+    }
+    set in [open $file]
+    foreach line [split [read $in] \n] {
+        if {[regexp {^\s*\d+\s+A\s+(\d+)\s+C\s+(\d+)\s+D\s+(\d+)\s+objective\s+(\S+)} \
+                 $line -> a c d value]} {
+            dict set points [list $a $c $d] [list $value [string trimright $line]]
+        }
+    }
+    close $in
+    return $points
+}
+
 proc search {name} {
-    global root firstcut work logfile evaluation maxeval seed started tones reference
+    global root firstcut work logfile evaluation maxeval seed started tones reference earlier
     set firstcut [dict get [read_counts [file join $root design firstcut.tcl]] $name]
     set work [file join $root build correct $name]
     set records [file join $root runs correct $name]
     file mkdir $work $records
+
+    # An interrupted search is resumed from its log: the same seed replays the
+    # same points, and those already simulated are read back, not run again.
+    set earlier [earlier_points [file join $records search.log]]
     set logfile [open [file join $records search.log] w]
     set evaluation 0
-    set started [clock seconds]
+    set before 0
+    dict for {point entry} $earlier {
+        if {[regexp {wall (\d+) s} [lindex $entry 1] -> seconds] && $seconds > $before} {
+            set before $seconds
+        }
+    }
+    set started [expr {[clock seconds] - $before}]
 
     set start [lmap key {A C D} {dict get $firstcut $key}]
     set lower [lmap x $start {expr {ceil(0.85*$x)}}]
@@ -182,12 +222,12 @@ proc search {name} {
     set evaluator [::breqo::search::new [list objective $name] \
         -lower $lower -upper $upper -integer 1 -maxeval $maxeval]
     set outcome [::breqo::de::minimize $evaluator $start -seed [dict get $seed $name]]
-    if {[dict get $outcome value] > 0 && [::breqo::search::spent $evaluator] < $maxeval} {
+    if {[dict get $outcome value] > 0 && ![::breqo::search::spent $evaluator]} {
         set outcome [::breqo::simplex::refine $evaluator [dict get $outcome point]]
     }
     set point [dict get $outcome point]
     set value [dict get $outcome value]
-    set spent [::breqo::search::spent $evaluator]
+    set spent [::breqo::search::get $evaluator used]
 
     # chosen point: gain at 400 kHz, and f0 and Q from a ring-down
     lassign $point a c d

@@ -36,6 +36,7 @@ set col 0
 set row 0
 foreach device $devices {
     lassign $device type name nets params note
+    set params [join $params]
     set x [expr {$col * 520}]
     set y [expr {$row * 180}]
     switch $type {

@@ -82,6 +82,14 @@ case spice_readdata_time_backwards {
     fails {::breqo::spice::readdata [case_file backwards.data]} "*time does not increase*"
 }
 
+case spice_readdata_repeated_time {
+    set data [::breqo::spice::readdata [case_file repeated.data]]
+    check {[llength [dict get $data time]] == 3} "a repeated time point is kept once"
+    set samples [::breqo::spice::sample $data 1e-8 1e-8 2]
+    near [lindex $samples 0] 0.62 1e-12 "the later value of a repeated time"
+    near [lindex $samples 1] 0.63 1e-12 "interpolated after the repeat"
+}
+
 case spice_readdata_empty {
     fails {::breqo::spice::readdata [case_file empty.data]} "*0 data lines*"
 }

@@ -3,16 +3,7 @@ clkgen  --  non-overlap, lag, skew, edges and supply current with 3 pF loads
 * clkgen.sp  --  clock generator timing bench, 3 pF loads
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.temp 27
-.param vdd=1.2
 
-.include ../../build/netlists/clkgen.spice
 * The phase loop has no easy operating point at slow_cold (Newton and gmin
 * stepping fail on the PSP models), so every node gets a 1 TOhm shunt to ground.
 .option method=gear reltol=1e-4 rshunt=1e12

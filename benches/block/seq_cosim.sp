@@ -3,17 +3,8 @@ seq_cosim  --  start-up sequencer in d_cosim, reset hold count
 * seq_cosim.sp  --  sequencer reset hold through Icarus co-simulation
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.temp 27
-.param vdd=1.2
 
-.include ../../build/netlists/logbuf.spice
-.include ../../spice/sequencer.spice
+.include $ROOT/spice/sequencer.spice
 .option method=gear reltol=1e-4
 
 .param period=166.667n

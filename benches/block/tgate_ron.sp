@@ -3,16 +3,7 @@ tgate_ron  --  tgate on-resistance against signal voltage
 * tgate_ron.sp  --  tgate on-resistance sweep, candidate sizes
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.temp 27
-.param vdd=1.2
 
-.include ../../build/netlists/tgate.spice
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------

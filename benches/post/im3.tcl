@@ -2,22 +2,14 @@
 # im3.tcl  --  third-order intermodulation and tone level
 # ==============================================================================
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root tcl]
-package require breqo
-source [file join $root design targets.tcl]
-
-set period $::breqo::target::period
-set offset $::breqo::target::sample_offset
-set fs     $::breqo::target::fs
+source [file join [file dirname [info script]] common.tcl]
 
 # window of the last 300 of 600 periods (20 kHz grid)
 set tones {340e3 380e3 420e3 460e3}
 set first 300
 set count 300
 
-set data    [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) im3.txt]]
-set samples [::breqo::spice::sample $data [expr {$first*$period + $offset}] $period $count 0]
+set samples [adc_samples im3.txt $first $count]
 set fit     [::breqo::fit::sine $samples $fs $tones]
 
 foreach f $tones a [dict get $fit amplitude] { dict set amp $f $a }

@@ -2,14 +2,7 @@
 # psrr.tcl  --  supply rejection referred to the input
 # ==============================================================================
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root tcl]
-package require breqo
-source [file join $root design targets.tcl]
-
-set period $::breqo::target::period
-set offset $::breqo::target::sample_offset
-set fs     $::breqo::target::fs
+source [file join [file dirname [info script]] common.tcl]
 
 # 20 mV supply tones; window of the last 240 of 360 periods, with the
 # decaying terms of the two cascaded poles fitted along
@@ -18,8 +11,7 @@ set tones  {400e3 1e6}
 set first  120
 set count  240
 
-set data    [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) psrr.txt]]
-set samples [::breqo::spice::sample $data [expr {$first*$period + $offset}] $period $count 0]
+set samples [adc_samples psrr.txt $first $count]
 set pole    [::breqo::fit::biquad_poles [::breqo::target::exact_caps] $fs]
 set fit     [::breqo::fit::sine $samples $fs $tones \
     -poles [list [list [dict get $pole r] [dict get $pole theta]]] -fitpoles 2]

@@ -2,14 +2,7 @@
 # response.tcl  --  gain, passband shape and 1 MHz rejection
 # ==============================================================================
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root tcl]
-package require breqo
-source [file join $root design targets.tcl]
-
-set period $::breqo::target::period
-set offset $::breqo::target::sample_offset
-set fs     $::breqo::target::fs
+source [file join [file dirname [info script]] common.tcl]
 
 # source tones of 10 mV peak differential; window of the last 240 periods
 set input  0.010
@@ -17,8 +10,7 @@ set tones  {350e3 375e3 400e3 425e3 450e3 1e6}
 set first  300
 set count  240
 
-set data    [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) response.txt]]
-set samples [::breqo::spice::sample $data [expr {$first*$period + $offset}] $period $count 0]
+set samples [adc_samples response.txt $first $count]
 set fit     [::breqo::fit::sine $samples $fs $tones]
 
 set worst 0.0

@@ -2,20 +2,14 @@
 # startup.tcl  --  time for the outputs to reach the working common mode
 # ==============================================================================
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root tcl]
-package require breqo
-source [file join $root design targets.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
-set period $::breqo::target::period
-set offset $::breqo::target::sample_offset
 set count  149
 set band   0.020
 
-set data [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) startup.txt]]
-set outp [::breqo::spice::sample $data $offset $period $count 0]
-set outn [::breqo::spice::sample $data $offset $period $count 1]
-set vcmo [::breqo::spice::sample $data $offset $period $count 2]
+set outp [adc_samples startup.txt 0 $count 0]
+set outn [adc_samples startup.txt 0 $count 1]
+set vcmo [adc_samples startup.txt 0 $count 2]
 
 # The idle level is the steady reference cell's VCMO, not the record's own end,
 # so outputs stuck at a rail never count as settled.

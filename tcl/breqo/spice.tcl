@@ -285,21 +285,29 @@ proc ::breqo::spice::readdata {file} {
         }
     }
 
+    # Two time points closer than the printed digits come out equal; the
+    # later one is kept. Time running backwards is an error.
     set time {}
+    set kept {}
     set previous {}
     set number 0
     foreach row $rows {
         incr number
         set t [expr {double([lindex $row 0])}]
-        if {$previous ne "" && $t <= $previous} {
+        if {$previous ne "" && $t < $previous} {
             error "wrdata file $file: time does not increase at data line $number ($t after $previous)"
+        }
+        if {$previous ne "" && $t == $previous} {
+            set kept [lreplace $kept end end $row]
+            continue
         }
         set previous $t
         lappend time $t
+        lappend kept $row
     }
     set values {}
     foreach c [lrange $keep 1 end] {
-        lappend values [lmap row $rows {expr {double([lindex $row $c])}}]
+        lappend values [lmap row $kept {expr {double([lindex $row $c])}}]
     }
     return [dict create file $file time $time values $values names $names]
 }

@@ -1,0 +1,156 @@
+.. ============================================================================
+.. design_review.rst  --  review findings and what covers them
+.. ============================================================================
+
+==============================
+Breqo design review record
+==============================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below was worked as a concrete failing case. The table gives the
+fix taken into the design and the test or run that covers it. A run that comes
+with a later part of the work is marked as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With A, C and the input capacitor searched, one unit of A or C moves
+       f0 by about 1%, so f0 rounding reached 0.5% at some corners.
+     - fatal
+     - A, C and D are searched on the unit grid; the input capacitor is
+       scaled from the measured gain afterwards.
+     - ``make correct``: runs/correct/b1/search.log and b2/search.log give
+       every evaluation, the chosen point and its f0, Q and gain.
+   * - 2
+     - The gain was read before the cascade had settled (0.18 dB low).
+     - serious
+     - The response bench runs 540 periods and fits the last 240. The
+       search's fit takes the decaying pole term with the tone.
+     - Tests fit_tone_under_pole_pair and fit_tone_under_repeated_pole_pair (tests/fit.test); response bench.
+   * - 3
+     - The gain budget ignored that centre gain follows pole Q.
+     - serious
+     - The budget allocates only the spread after correction, with
+       A0 at least 66 dB and at most 6 dB between corners.
+     - gain_400k at the three corners (``signoff run``). A0 per corner from
+       the model's block bench comes with the model.
+   * - 4
+     - Both integrators transferred on one phase, so one OTA settled behind
+       the other (0.73% error).
+     - serious
+     - The integrators transfer on alternate phases and every capacitor
+       samples a held output (spice/biquad_core.spice).
+     - ringdown and response benches. Settling error measured in the
+       biquad comes with the model's block bench.
+   * - 5
+     - Phase margin was measured only in the transfer state.
+     - serious
+     - Each OTA is measured in both switch states with its real load.
+     - loop bench (benches/loop.sp), four cases at each corner.
+   * - 6
+     - Mid-rail transmission gates are below threshold at slow_cold.
+     - serious
+     - Signal-side gates use 0.5 um channels, sized from an on-resistance
+       sweep at slow_cold (1.81 kOhm worst over 0.30 to 0.90 V).
+     - runs/tgate/ron_sweep.txt. The crossing corners come with the next
+       stage of the work.
+   * - 7
+     - The output range left no room for the IM3 tones at slow_cold.
+     - serious
+     - Output range 0.30 V to VDD - 0.30 V, VCMO at mid-range, one fixed
+       IM3 drive for the lowest-gain corner.
+     - im3 and im3_tone_level at slow_cold (``signoff run``).
+   * - 8
+     - Supply rejection of a circuit without mismatch is a ratio to zero.
+     - serious
+     - Both rows are judged on 3 fixed-seed mismatch samples at every
+       corner, and a tone below the fit's floor is reported at the floor.
+     - psrr bench; test fit_floor_known_residual (tests/fit.test).
+   * - 9
+     - The CI budget was low by a factor of 1.6 to 3.
+     - serious
+     - Bench lengths as planned, 3 supply-rejection samples per corner.
+     - CI log; the bench times are recorded in the README.
+   * - 10
+     - The correction ran about 8 hours in series.
+     - serious
+     - Both biquads are searched at once; short single-tone transients fit
+       the decaying pole term.
+     - runs/correct, evaluation count and wall time per biquad.
+   * - 11
+     - The noise stretch row cannot be met within the power row.
+     - serious (stretch)
+     - None within the binding rows; the row stays printed as unmet.
+     - noise bench, an estimate that states the kT/C floor.
+
+2 Cases from the second reading of the plan
+===========================================
+
+Four further cases were raised by reading the plan and the specification.
+The table gives how each stands in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Only the OTA and the array are drawn and extracted, so the wires
+       between them (summing nodes beside outputs) escape LVS and the pole
+       rows.
+     - serious
+     - Not built yet. The drawn block must be the whole biquad (both OTAs,
+       array, switches and wiring), checked, extracted and put back.
+     - Pending (layout).
+   * - 13
+     - A model without the parasitics that the correction absorbs rings
+       about 1% away from the transistors.
+     - serious
+     - Not built yet. The model takes effective capacitor ratios, parasitics
+       included, from a block bench of the extracted array at the same
+       corner, never from the ring-down it is compared with.
+     - Pending (model).
+   * - 14
+     - The start-up row passes with both outputs stuck at a rail if the idle
+       level is taken from the end of the record.
+     - serious
+     - The idle level is the VCMO of a second bias cell on a steady supply
+       in the same deck. If either output is outside 20 mV of it at the end,
+       the bench prints settled = 0 and the whole record as the time.
+     - startup bench; goal on startup.settled in signoff/breqo.toml.
+   * - 15
+     - The search bounds an absolute gain that A, C and D cannot set, so it
+       prefers a wrong Q and never reaches zero.
+     - serious
+     - One of the four tones is 400 kHz, and the other three are bounded
+       relative to its measured magnitude. The input capacitor is set from
+       the absolute gain afterwards.
+     - Test objective_relative_bounds (tests/objective.test);
+       runs/correct search logs.
+
+3 Change to the plan made during design
+=======================================
+
+The plan's first-cut damping and input capacitors (E about 20, input about
+62 units) belong to a section whose damping term is A E / (B D). With the
+integrators on alternate phases and every capacitor sampling a held output,
+the damping capacitor is switched around the first integrator instead, so
+the pole radius is r^2 = 1 - E/D. Pole Q 6.436 then needs E = 8 units and
+the 10 dB section gain an input capacitor of 25 units, which scripts/firstcut.tcl
+computes from the exact z-domain poles. A, C and D still set f0 and Q
+independently, so the search is unchanged. This change has not yet had an
+independent review, and it is listed as pending.

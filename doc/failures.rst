@@ -1,0 +1,76 @@
+.. ============================================================================
+.. failures.rst  --  design failures met on the way, with cause and fix
+.. ============================================================================
+
+===========================
+Breqo design failure notes
+===========================
+
+1 Circuit
+=========
+
+1.1 First-cut damping gave Q 2.5
+--------------------------------
+
+The plan's first cut (E about 20 and an input capacitor of about 62 units)
+gave f0 407.6 kHz and Q 2.51 in the section as built. The cause is the
+damping arrangement: with E switched around the first integrator, so that it
+samples a held output, the pole radius is r^2 = 1 - E/D and Q 6.436 needs
+E/D = 0.063. The first cut is now computed from the exact z-domain poles
+(scripts/firstcut.tcl): E 8, D 127, A = C = 52, B 128 and input 25 units.
+
+1.2 OTA reset dragged VCMO to 0.07 V
+------------------------------------
+
+The first OTA tied both outputs to VCMO through switches during reset. The
+biquad shorts each integrating capacitor during reset, so the OTA was a unity
+follower whose DC mismatch current flowed into VCMO, a 300 kOhm reference.
+VCMO sat at 0.07 V in the operating point and the biquad started at the
+bottom rail (scratch run build/me/bq1). The output switches were removed: the
+common-mode loop now regulates through reset, with refresh capacitors equal
+to the sense capacitors so that a wrong charge clears within the reset.
+
+1.3 VCMO settled with a 6 us time constant
+------------------------------------------
+
+With 20 pF behind about 300 kOhm, VCMO lagged VDD/2 by 0.36 V at the end of a
+10 us supply ramp and needed 17 us more to come within 20 mV, against 20 us
+for the whole start-up. The reference string was cut to four 75 kOhm
+resistors (tau 1.3 us at tt, corner 126 kHz, VDD to VCMO still -16 dB at
+400 kHz).
+
+1.4 Output common mode sits below VCMO
+--------------------------------------
+
+The outputs settle 10 to 15 mV below VCMO because the VBN replica is above the
+gate voltage at which the sinks balance. Every capacitor that samples an
+output and returns to VCMO then pumps that offset into the reference string.
+Not fixed yet: the replica needs trimming.
+
+2 Simulation
+============
+
+2.1 Transients took six times the planned time points
+-----------------------------------------------------
+
+A 0.5 ns print step limits ngspice's largest step to 0.5 ns, which forced
+about 490 time points per clock period with clkgen instead of about 80. The
+benches now use a 10 ns print step, trapezoidal integration at reltol 1e-3 and
+KLU. Against gear at reltol 1e-4 the sampled outputs differ by 0.02% of the
+peak, and a biquad with clkgen runs four times faster (build/me/speed).
+
+2.2 A search stopped on a repeated time point
+---------------------------------------------
+
+Two time points closer than wrdata's printed digits come out equal, and the
+record reader took that as time running backwards. The first search run
+stopped with an error at its eighth evaluation. The reader now keeps the
+later of two equal time points and still fails on time that decreases
+(tests spice_readdata_repeated_time and spice_readdata_time_backwards).
+
+2.3 A switch parameter named ln
+-------------------------------
+
+The transmission gate's length parameter was first called ln, which ngspice
+reads as its logarithm function ("Expression err: ln"). The parameters are
+wnmos, lnmos, wpmos and lpmos.

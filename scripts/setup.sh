@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# setup.sh  --  installs the packages that the build and tests use
+# ==============================================================================
+set -euo pipefail
+
+missing=""
+for package in tcl8.6 tcllib make; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
+fi
+
+# scipy only serves the test that compares the evolution with scipy's
+python3 -c 'import scipy' 2>/dev/null || python3 -m pip install --quiet scipy
+
+for tool in ngspice xschem iverilog signoff; do
+    command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
+done
+mkdir -p "$HOME/.xschem"
