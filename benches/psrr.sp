@@ -9,7 +9,6 @@
 .include spice/biquad_core.spice
 .include spice/biquad1.spice
 .include spice/biquad2.spice
-.include spice/sequencer.spice
 .include spice/breqo.spice
 .include benches/fixtures.spice
 
@@ -29,8 +28,10 @@ VMID  VMID  0     {vdd/2}
 
 VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
 RCLK  CLKS  CLK   50
-VRSTN RSTNS 0     pwl(0 0 {2*period} 0 {2*period+1n} {vdd})
-RRSTN RSTNS RST_N 50
+* RST_INT as the sequencer gives it: high until 16 periods after RST_N,
+* which rises at period 2. The sequencer itself runs in the start-up bench.
+VRST  RSTS  0     pwl(0 {vdd} {18*period+12n} {vdd} {18*period+13n} 0)
+RRST  RSTS  RST_INT 50
 
 * ------------------------------------------------------------------------------
 * Quiet inputs, 1 kOhm a side
@@ -45,7 +46,7 @@ RINN  SN    INN   1k
 * Filter and ADC load
 * ------------------------------------------------------------------------------
 
-XDUT  VDD VSS INP INN OUTP OUTN CLK IBIAS RST_N READY breqo
+XDUT  VDD VSS INP INN OUTP OUTN CLK IBIAS RST_INT breqo_core
 * The ADC and its phases run from their own supply, outside the power figure.
 VADC  VDDA  0     {vdd}
 XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
@@ -59,7 +60,6 @@ XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 +   v(XDUT.XBQ2.X1P)={vdd/4} v(XDUT.XBQ2.X1N)={vdd/4} v(XDUT.XBQ2.X2P)={vdd/4} v(XDUT.XBQ2.X2N)={vdd/4}
 +   v(XDUT.XBQ2.XCORE.XOTA1.CMFB)=0.256 v(XDUT.XBQ2.XCORE.XOTA2.CMFB)=0.256
 
-.option klu
 .save v(OUTP) v(OUTN)
 .control
 tran 10n 60u

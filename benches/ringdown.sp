@@ -72,7 +72,6 @@ XLD2  O2P O2N BP1D BP1DB BP2D BP2DB VMID VDD VSS adcload
 +   v(XBQ2.X1P)={vdd/4} v(XBQ2.X1N)={vdd/4} v(XBQ2.X2P)={vdd/4} v(XBQ2.X2N)={vdd/4}
 +   v(XBQ2.XCORE.XOTA1.CMFB)=0.256 v(XBQ2.XCORE.XOTA2.CMFB)=0.256
 
-.option klu
 .save v(O1P) v(O1N) v(O2P) v(O2N)
 .control
 tran 10n 25u

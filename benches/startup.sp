@@ -61,7 +61,6 @@ VADC  VDDA  0     {vdd}
 XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
 XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 
-.option klu
 .save v(OUTP) v(OUTN) v(VCMO_REF)
 .control
 tran 10n 25u
