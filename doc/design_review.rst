@@ -130,8 +130,10 @@ The table gives how each stands in this design.
      - serious
      - The idle level is the VCMO of a second bias cell on a steady supply
        in the same deck. If either output is outside 20 mV of it at the end,
-       the bench prints settled = 0 and the whole record as the time.
-     - startup bench; goal on startup.settled in signoff/breqo.toml.
+       the bench prints settled = 0 and the whole record as the time, which
+       fails the start-up row.
+     - startup bench. It caught a real offset: both outputs end 24 mV below
+       VCMO, so the row is unmet and pending.
    * - 15
      - The search bounds an absolute gain that A, C and D cannot set, so it
        prefers a wrong Q and never reaches zero.

@@ -45,7 +45,9 @@ resistors (tau 1.3 us at tt, corner 126 kHz, VDD to VCMO still -16 dB at
 The outputs settle 10 to 15 mV below VCMO because the VBN replica is above the
 gate voltage at which the sinks balance. Every capacitor that samples an
 output and returns to VCMO then pumps that offset into the reference string.
-Not fixed yet: the replica needs trimming.
+In the whole filter both outputs end 24 mV below VCMO at every corner, so the
+start-up row fails (24.8 us, the whole record). Not fixed yet: the replica
+needs trimming.
 
 2 Simulation
 ============
@@ -56,8 +58,9 @@ Not fixed yet: the replica needs trimming.
 A 0.5 ns print step limits ngspice's largest step to 0.5 ns, which forced
 about 490 time points per clock period with clkgen instead of about 80. The
 benches now use a 10 ns print step, trapezoidal integration at reltol 1e-3 and
-KLU. Against gear at reltol 1e-4 the sampled outputs differ by 0.02% of the
-peak, and a biquad with clkgen runs four times faster (build/me/speed).
+KLU (dropped later, section 2.4). Against gear at reltol 1e-4 the sampled
+outputs differ by 0.02% of the peak, and a biquad with clkgen runs four times
+faster (build/me/speed).
 
 2.2 A search stopped on a repeated time point
 ---------------------------------------------
@@ -74,3 +77,36 @@ later of two equal time points and still fails on time that decreases
 The transmission gate's length parameter was first called ln, which ngspice
 reads as its logarithm function ("Expression err: ln"). The parameters are
 wnmos, lnmos, wpmos and lpmos.
+
+2.4 Timestep too small at clock edges
+-------------------------------------
+
+With KLU, eleven of the first full sign-off runs stopped with "Timestep too
+small" at a clock edge (ring-down at fast_hot, every supply-rejection sample,
+response and IM3 at fast_hot), next to singular-matrix warnings on the
+internal nodes of the bias resistors. Gear integration alone did not cure it.
+The sparse solver with a 1 TOhm shunt on every node (rshunt) ran the IM3 and
+supply-rejection cases through (build/me/ts, cases M3 and P2), so the benches
+no longer ask for KLU. The ring-down at fast_hot still stops at 2.34 us in
+the CI run of this state. A largest time step of 2 ns (tran 10n 25u 0 2n)
+runs that deck through (build/me/ts2, case T) but is not applied yet, so the
+ring-down rows at fast_hot stand on the pending list.
+
+2.5 The sequencer tripled the whole filter's time points
+--------------------------------------------------------
+
+seq in d_cosim raised 30 periods of the whole filter from 3,359 time points
+and 76 s to 10,855 points and 229 s (build/me/speed2); hysteresis on the
+bridges changed nothing. At that cost the response, supply-rejection and IM3
+benches would not fit in CI. They now use breqo_core and drive RST_INT from
+the testbench with the sequencer's timing, and the sequencer runs in the
+start-up bench, where its reset sequence is what is measured. This stands on
+the pending list.
+
+2.6 A goal on a bench figure
+----------------------------
+
+A [[goal]] on startup.settled could not be judged, because goals see only the
+rows' figures (spec.startup and so on). The goal was removed: the start-up
+bench already reports the whole record when an output ends outside the band,
+which fails the locked start-up row itself.

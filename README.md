@@ -46,7 +46,43 @@ The top cell `breqo` (spice/breqo.spice) has the ports below.
 
 ## 3 Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/breqo.toml` of this
+state on a clean clone (.ci/run, 24 December 2026), on the schematic view:
+transistor-level leaf cells from xschem with estimated wire loads, and the
+kit's junction areas. No layout exists yet. A figure marked "not measured"
+comes from a run that ngspice stopped (doc/failures.rst, section 2.4).
+
+| Row                   | Limit            | tt              | slow_cold       | fast_hot     |
+|-----------------------|------------------|-----------------|-----------------|--------------|
+| f0 biquad 1 / 2 (kHz) | 398 to 402       | 399.86 / 399.86 | 399.88 / 399.90 | not measured |
+| Q biquad 1 / 2        | 6.114 to 6.758   | 6.458 / 6.458   | 6.470 / 6.468   | not measured |
+| f0 sigma, 30 samples  | at most 0.3%     | 0.040% / 0.035% |                 |              |
+| gain at 400 kHz (dB)  | 19.5 to 20.5     | 20.08           | 20.13           | not measured |
+| passband shape (dB)   | at most 0.5      | 0.10            |                 |              |
+| rejection at 1 MHz (dB)| at least 40     | 44.65           | 44.66           | not measured |
+| power (mW)            | at most 1.0      | 0.397           |                 |              |
+| supply rejection 400 kHz / 1 MHz, worst of 3 samples (dB) | at least 40 | 48.8 / 42.5 | 56.4 / 40.3 | see pending |
+| OTA phase margin, differential / CM (deg) | at least 60 | 76.9 / 70.9 | 77.4 / 69.3 | 75.5 / 74.1 |
+| IM3 (dBc)             | at most -55      | -77.6           | -53.7 (unmet)   | not measured |
+| tone level (Vpp)      | at least 0.4     | 0.450           | 0.454           | not measured |
+| start-up (us)         | at most 20       | 24.8 (unmet)    | 24.8 (unmet)    | 24.8 (unmet) |
+| passband noise, estimate (uV rms) | stretch, at most 400 | 2663 (kT/C floor 829) | 2311 | 2939 |
+
+Every unmet or unmeasured row stands in signoff/pending with its reason, so
+that run ended SIGNOFF FAIL only on the pending list itself, which was then
+completed from it. The start-up row is unmet because both outputs end 24 mV
+below VCMO. Bench times on 8 cores, one run each: ring-down 4 min (150
+periods, two biquads with their clkgens, about 80 s per 100 periods for each
+biquad with its clkgen), response about 23 min (540 periods), IM3 about 28
+min (600 periods), supply rejection about 15 min (360 periods), start-up with
+the sequencer in d_cosim about 20 min (150 periods), loop and noise under a
+minute. The whole CI run took 66 minutes. The capacitor search ran outside CI
+(`make correct`, runs/correct): biquad 1 reached zero objective after 106
+evaluations in 3,155 s at A 49, C 56, D 128 (ring-down of the search's own
+deck 400.15 kHz, Q 6.419), biquad 2 after 4 evaluations in 206 s at A 56,
+C 49, D 128 (400.08 kHz, Q 6.415). The input capacitors stayed at 25 units,
+for 19.99 dB in the search's decks. The search drives the phases from sources
+timed like clkgen; the ring-down bench, with clkgen itself, reads 0.07% lower.
 
 ## 4 Use
 
