@@ -68,9 +68,10 @@ comes from a run that ngspice stopped (doc/failures.rst, section 2.4).
 | start-up (us)         | at most 20       | 24.8 (unmet)    | 24.8 (unmet)    | 24.8 (unmet) |
 | passband noise, estimate (uV rms) | stretch, at most 400 | 2663 (kT/C floor 829) | 2311 | 2939 |
 
-Every unmet or unmeasured row stands in signoff/pending with its reason, so
-that run ended SIGNOFF FAIL only on the pending list itself, which was then
-completed from it. The start-up row is unmet because both outputs end 24 mV
+That run ended SIGNOFF FAIL because the unmet and unmeasured rows were not
+yet on the pending list and a goal on a bench figure could not be judged. The
+list was completed from that run's report and the goal removed; the whole
+run has not been repeated since. The start-up row is unmet because both outputs end 24 mV
 below VCMO. Bench times on 8 cores, one run each: ring-down 4 min (150
 periods, two biquads with their clkgens, about 80 s per 100 periods for each
 biquad with its clkgen), response about 23 min (540 periods), IM3 about 28
