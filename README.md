@@ -72,12 +72,12 @@ That run ended SIGNOFF FAIL because the unmet and unmeasured rows were not
 yet on the pending list and a goal on a bench figure could not be judged. The
 list was completed from that run's report and the goal removed; the whole
 run has not been repeated since. The start-up row is unmet because both outputs end 24 mV
-below VCMO. Bench times on 8 cores, one run each: ring-down 4 min (150
-periods, two biquads with their clkgens, about 80 s per 100 periods for each
-biquad with its clkgen), response about 23 min (540 periods), IM3 about 28
-min (600 periods), supply rejection about 15 min (360 periods), start-up with
-the sequencer in d_cosim about 20 min (150 periods), loop and noise under a
-minute. The whole CI run took 66 minutes. The capacitor search ran outside CI
+below VCMO. Bench times on 8 cores, one run each at tt in that run: ring-down 305 s (150
+periods, two biquads with their clkgens, about 100 s per 100 periods for each
+biquad), response 1,273 s (540 periods, 236 s per 100 periods of the whole
+filter), IM3 1,409 s (600 periods), supply rejection 990 s (360 periods),
+start-up with the sequencer in d_cosim 1,289 s (150 periods), loop and noise
+under a minute. The whole CI run took 66 minutes. The capacitor search ran outside CI
 (`make correct`, runs/correct): biquad 1 reached zero objective after 106
 evaluations in 3,155 s at A 49, C 56, D 128 (ring-down of the search's own
 deck 400.15 kHz, Q 6.419), biquad 2 after 4 evaluations in 206 s at A 56,
