@@ -81,9 +81,7 @@ proc cells {} {
 # deck folder name caps source: write one transient of biquad name
 proc deck {folder name caps source frequency} {
     global root biquad bias load amplitude stop ringstop reltol
-    if {$source eq "pulse"} {
-        set stop $ringstop
-    }
+    set length [expr {$source eq "pulse" ? $ringstop : $stop}]
     file mkdir $folder
     spiceinit $folder
     write_array [file join $folder caps.spice] caps_$name $caps
@@ -93,7 +91,7 @@ proc deck {folder name caps source frequency} {
     set text [string map [list \
         @HEADER@ [header] @CELLS@ [cells] @ROOT@ $root \
         @BIQUAD@ [dict get $biquad $name] @CAPS@ [file join $folder caps.spice] \
-        @AMP@ $amplitude @FREQ@ $frequency @STOP@ $stop @RELTOL@ $reltol \
+        @AMP@ $amplitude @FREQ@ $frequency @STOP@ $length @RELTOL@ $reltol \
         @BIAS@ [dict get $bias $name] @LOAD@ [dict get $load $name]] $template]
     if {$source eq "pulse"} {
         # ring-down: a 7-period pulse in place of the tone, free decay from period 13
