@@ -196,6 +196,33 @@ case fit_ringdown_other_pole {
     within [dict get $fit q] 4.0 1e-4 "Q"
 }
 
+# decay count extra: the 400 kHz pair plus a real mode (r = 0.9) of extra times its amplitude
+proc decay {count extra} {
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend samples [expr {0.6 + 0.2 * pow($::poleR, $n) * cos($::poleTheta * $n + 0.3)
+                               + $extra * 0.2 * pow(0.9, $n)}]
+    }
+    return $samples
+}
+
+case fit_ringdown_second_mode {
+    # Left unguarded, a 60 % real mode moves f0 2.5 % up and Q 14 % down.
+    fails {::breqo::fit::ringdown [decay 121 0.6] $::fs} "*not one damped pair*"
+    fails {::breqo::fit::ringdown [decay 31 0.6] $::fs} "*not one damped pair*"
+    fails {::breqo::fit::ringdown [decay 31 0.02] $::fs} "*not one damped pair*"
+}
+
+case fit_ringdown_bench_record {
+    # the ring-down bench's 31 samples of free decay
+    set fit [::breqo::fit::ringdown [decay 31 0.0] $::fs]
+    within [dict get $fit f0] 400e3 1e-6 "f0"
+    within [dict get $fit q] 6.436 1e-6 "Q"
+    if {[dict get $fit spread] > 1e-9} {
+        error "spread [dict get $fit spread] of a clean record"
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Ideal biquad and magnitudes
 # ------------------------------------------------------------------------------

@@ -4,13 +4,14 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# free decay from period 29 to the end of the 150-period record
+# free decay from period 29 to the end of the 60-period record
 set first 29
-set count 121
+set count 31
 
 foreach column {0 1} index {1 2} {
     set samples [adc_samples ringdown.txt $first $count $column]
     set fit [::breqo::fit::ringdown $samples $fs]
     puts [format "f0_b%d_khz = %.5f" $index [expr {[dict get $fit f0]/1e3}]]
     puts [format "q_b%d = %.5f" $index [dict get $fit q]]
+    puts [format "spread_b%d = %.3e" $index [dict get $fit spread]]
 }

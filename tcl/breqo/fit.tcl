@@ -224,8 +224,9 @@ proc ::breqo::fit::Levenberg {parameters basis rest count multiplicity} {
 # Ring-down fit
 # ------------------------------------------------------------------------------
 
-# ringdown samples fs: fit c + r^n (p cos theta n + q sin theta n), returns r theta f0 q residual
-proc ::breqo::fit::ringdown {samples fs} {
+# ringdown samples fs ?limit?: fit c + r^n (p cos theta n + q sin theta n), returns
+# r theta f0 q amplitude offset residual spread
+proc ::breqo::fit::ringdown {samples fs {limit 2e-3}} {
     variable pi
     set count [llength $samples]
     if {$count < 12} {
@@ -267,14 +268,25 @@ proc ::breqo::fit::ringdown {samples fs} {
     }
     set radius [expr {sqrt($logr * $logr + $theta * $theta)}]
     lassign [dict get $fit terms] p q
+    set amplitude [expr {hypot($p, $q)}]
+
+    # A second decaying mode (a slow common-mode or reference recovery leaking
+    # into the difference) biases f0 and Q with no other sign, so the residual
+    # relative to the amplitude must stay below the limit.
+    set spread [expr {[dict get $fit residual] / $amplitude}]
+    if {$spread > $limit} {
+        error [format "fit ringdown: residual %.2e of the amplitude is above %.2e,\
+            so the record is not one damped pair plus an offset" $spread $limit]
+    }
     return [dict create \
         r         $r \
         theta     $theta \
         f0        [expr {$fs * $radius / (2.0 * $pi)}] \
         q         [expr {$radius / (-2.0 * $logr)}] \
-        amplitude [expr {hypot($p, $q)}] \
+        amplitude $amplitude \
         offset    [dict get $fit offset] \
-        residual  [dict get $fit residual]]
+        residual  [dict get $fit residual] \
+        spread    $spread]
 }
 
 # ------------------------------------------------------------------------------
