@@ -32,10 +32,10 @@ array set size {
     lag_load   {w=2u   l=0.55u ng=1}
     small_n    {w=0.5u l=0.13u ng=1}
     small_p    {w=1.2u l=0.13u ng=1}
-    middle_n   {w=2u   l=0.13u ng=1}
-    middle_p   {w=5u   l=0.13u ng=2}
-    driver_n   {w=8u   l=0.13u ng=4}
-    driver_p   {w=20u  l=0.13u ng=8}
+    middle_n   {w=4u   l=0.13u ng=2}
+    middle_p   {w=10u  l=0.13u ng=4}
+    driver_n   {w=16u  l=0.13u ng=8}
+    driver_p   {w=40u  l=0.13u ng=16}
 }
 
 # ------------------------------------------------------------------------------
@@ -76,9 +76,9 @@ proc splitter {node true complement tag} {
     pass_gate $node ${tag}_t1 $size(small_n) $size(small_p) \
         "$true path: always-on pass gate, matches the delay of the first inverter of $complement"
     inverter ${tag}_t1 ${tag}_t2 $size(middle_n) $size(middle_p) \
-        "$true pre-driver: 4x taper into the output stage"
+        "$true pre-driver: 8x from the first stage, 4x into the output stage"
     inverter ${tag}_t2 $true $size(driver_n) $size(driver_p) \
-        "$true driver: 3 pF with 10-90% edges under 1.5 ns at slow_cold"
+        "$true driver: both biquads, 6 pF, with 10-90% edges under 1.5 ns at slow_cold"
     inverter $node ${tag}_c1 $size(small_n) $size(small_p) \
         "$complement path: first inversion, same load on $node as the pass gate"
     inverter ${tag}_c1 ${tag}_c2 $size(middle_n) $size(middle_p) \

@@ -1,6 +1,6 @@
-clkgen  --  non-overlap, lag, skew, edges and supply current with 3 pF loads
+clkgen  --  non-overlap, lag, skew, edges and supply current with 6 pF loads
 * ==============================================================================
-* clkgen.sp  --  clock generator timing bench, 3 pF loads
+* clkgen.sp  --  clock generator timing bench, 6 pF loads
 * ==============================================================================
 
 
@@ -9,7 +9,7 @@ clkgen  --  non-overlap, lag, skew, edges and supply current with 3 pF loads
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .param period=166.667n
-.param cload=3p
+.param cload=6p
 
 * ------------------------------------------------------------------------------
 * Supply, clock through 50 Ohm, reset
