@@ -22,6 +22,22 @@ XCN SN  VSS  cap_cmim w=18.3u l=18.3u
 .ends adcload
 
 * ------------------------------------------------------------------------------
+* ADC sampling phases
+* ------------------------------------------------------------------------------
+
+* Ideal phases locked to the bench clock, which rises at 10 ns. The ADC samples
+* the held output of the last biquad from 10 ns after the clock falls (clkgen's
+* P2 has risen by 9.6 ns at every corner) until 6.5 ns after it rises, when
+* the biquad's own sampling switches (P2D, 4.9 to 5.7 ns) have opened and its
+* P1 (7.9 ns at the earliest) has not yet risen.
+.subckt adcphases P1D P1DB P2D P2DB VSS period=166.6667n
+VP1D  P1D  VSS pulse(0 {vdd} 19n 1n 1n {period/2-2n} {period})
+VP1DB P1DB VSS pulse({vdd} 0 19n 1n 1n {period/2-2n} {period})
+VP2D  P2D  VSS pulse(0 {vdd} {20n+period/2} 1n 1n {period/2-4.5n} {period})
+VP2DB P2DB VSS pulse({vdd} 0 {20n+period/2} 1n 1n {period/2-4.5n} {period})
+.ends adcphases
+
+* ------------------------------------------------------------------------------
 * Next-stage input load
 * ------------------------------------------------------------------------------
 
@@ -38,7 +54,92 @@ XCN VCMI BN  cap_cmim w=10.21u l=10.21u
 .ends stageload
 
 * ------------------------------------------------------------------------------
-* One OTA in its feedback network (loop and noise benches)
+* One biquad with its phases held, for the loop bench
+* ------------------------------------------------------------------------------
+
+* The whole biquad of the filter (switches, reset held off, kit capacitor
+* array, its own bias cell, its real next-stage load) with P1 held high
+* (ph1=1) or P2 held high (ph1=0). Both biquads take bias sets 1 and 2, which
+* are copies of sets 3 and 4. Each OTA has its loop break, and the bench sets
+* the injection of one of them.
+.subckt loopbiquad VDD VSS biquad=1 ph1=1
+IBIAS VDD  IBIAS 10u
+RBIAS VDD  IBIAS 10meg
+VMID  VMID VSS   {vdd/2}
+XBIAS IBIAS VDD VSS
++ VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2
++ VBP3 VBPC3 VBNC3 VBN3 VBP4 VBPC4 VBNC4 VBN4 VCMO VCMI
++ bias
+
+* held phases and reset
+VP1   P1   VSS {ph1*vdd}
+VP1B  P1B  VSS {(1-ph1)*vdd}
+VP1D  P1D  VSS {ph1*vdd}
+VP1DB P1DB VSS {(1-ph1)*vdd}
+VP2   P2   VSS {(1-ph1)*vdd}
+VP2B  P2B  VSS {ph1*vdd}
+VP2D  P2D  VSS {(1-ph1)*vdd}
+VP2DB P2DB VSS {ph1*vdd}
+VRST  RST  VSS 0
+VRSTB RSTB VSS {vdd}
+
+* quiet input, 1 kOhm a side
+RINP  VMID INP 1k
+RINN  VMID INN 1k
+
+XCORE INP INN OUTP OUTN X1P X1N X2P X2N V2P V2N I1P I1N I2P I2N VDD VSS
++ VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
++ P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB
++ APT APB ANT ANB CPT CPB CNT CNB EPT EPB ENT ENB GPT GPB GNT GNB
++ biquad_core
+
+.if (biquad == 1)
+XCAPS APT APB ANT ANB X2P V2N X2N V2P CPT CPB CNT CNB
++ X1P OUTN X1N OUTP EPT EPB ENT ENB GPT GPB GNT GNB
++ caps_b1
+XLOAD OUTP OUTN P1D P1DB P2D P2DB VCMO VCMI VDD VSS stageload
+.else
+XCAPS APT APB ANT ANB X2P V2N X2N V2P CPT CPB CNT CNB
++ X1P OUTN X1N OUTP EPT EPB ENT ENB GPT GPB GNT GNB
++ caps_b2
+XLOAD OUTP OUTN P1D P1DB P2D P2DB VMID VDD VSS adcload
+.endif
+
+XBRK1 X1P X1N I1P I1N OUTP OUTN XCORE.XOTA1.CMFB VCMI VBN1 VCMO VSS loopbreak
+XBRK2 X2P X2N I2P I2N V2P V2N XCORE.XOTA2.CMFB VCMI VBN2 VCMO VSS loopbreak
+.ends loopbiquad
+
+* ------------------------------------------------------------------------------
+* Loop break at one OTA
+* ------------------------------------------------------------------------------
+
+* Voltage and current injection between the summing nodes (SP, SN) and the
+* OTA inputs (BP, BN), all zero until the bench sets an AC magnitude. The
+* summing nodes and the CMFB node have no DC path with the switches held, so
+* ideal fixtures set the operating point through inductors that are open at
+* every analysed frequency.
+.subckt loopbreak SP SN BP BN OUTP OUTN CMFB VCMI VBN VCMO VSS
+Vinjp BP   SP   dc 0 ac 0
+Vinjn BN   SN   dc 0 ac 0
+Iinjp VSS  BP   dc 0 ac 0
+Iinjn VSS  BN   dc 0 ac 0
+Bdp   dcp  VSS  v = v(VCMI) - 0.5*(v(OUTP)-v(OUTN))
+Bdn   dcn  VSS  v = v(VCMI) + 0.5*(v(OUTP)-v(OUTN))
+Ldp   dcp  SP   1e9
+Ldn   dcn  SN   1e9
+Bcm   dccm VSS  v = max(0, min({vdd}, v(VBN) + 20*((v(OUTP)+v(OUTN))/2 - v(VCMO))))
+Lcm   dccm CMFB 1e9
+
+* common-mode drive of the CMFB node, then of the outputs
+Vcmt  cmt  VSS  dc 0 ac 0
+Ccmt  cmt  CMFB 1e-18
+Vcmo  cmo  VSS  dc 0 ac 0
+Ccop  cmo  OUTP 1e-18
+Ccon  cmo  OUTN 1e-18
+.ends loopbreak
+
+* ------------------------------------------------------------------------------
+* One OTA in its feedback network (noise bench)
 * ------------------------------------------------------------------------------
 * csum: capacitance from each summing node to AC ground besides the feedback cap
 * cfb: integrating capacitor, cload: output load, ph1: 1 in P1, 0 in P2

@@ -3,19 +3,20 @@
 * response.sp  --  gain, passband shape, 1 MHz rejection and power
 * ==============================================================================
 * Six small tones on a 25 kHz grid (350 to 450 kHz and 1 MHz, 10 mV peak
-* differential each) for 540 clock periods. The fit window is the last 240
-* periods, after 300 periods of settling.
+* differential each) for 250 clock periods. The fit takes periods 24 to 248
+* with the decaying pole terms, so it needs no settling time.
 
 .include spice/biquad_core.spice
 .include spice/biquad1.spice
 .include spice/biquad2.spice
+.include spice/sequencer.spice
 .include spice/breqo.spice
 .include benches/fixtures.spice
 
 .param period=166.6667n amp=5m
 
 * ------------------------------------------------------------------------------
-* Supply, bias, clock and reset
+* Supply and bias
 * ------------------------------------------------------------------------------
 
 VSUP  SUP   0     {vdd}
@@ -24,13 +25,6 @@ VGND  VSS   0     0
 IBIAS SUP   IBIAS 10u
 RBIAS SUP   IBIAS 10meg
 VMID  VMID  0     {vdd/2}
-
-VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
-RCLK  CLKS  CLK   50
-* RST_INT as the sequencer gives it: high until 16 periods after RST_N,
-* which rises at period 2. The sequencer itself runs in the start-up bench.
-VRST  RSTS  0     pwl(0 {vdd} {18*period+12n} {vdd} {18*period+13n} 0)
-RRST  RSTS  RST_INT 50
 
 * ------------------------------------------------------------------------------
 * Signal source, 1 kOhm a side
@@ -52,27 +46,19 @@ RINP  SP6 INP  1k
 RINN  SN6 INN  1k
 
 * ------------------------------------------------------------------------------
-* Filter and ADC load
+* Filter with seq, clock and ADC load
 * ------------------------------------------------------------------------------
 
-XDUT  VDD VSS INP INN OUTP OUTN CLK IBIAS RST_INT breqo_core
-* The ADC and its phases run from their own supply, outside the power figure.
-VADC  VDDA  0     {vdd}
-XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
-XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
-
-* The switched-capacitor nodes float at DC, so the start is set here.
-.ic v(XDUT.VCMO)={vdd/2} v(XDUT.VCMI)={vdd/4} v(XDUT.MIDP)={vdd/2} v(XDUT.MIDN)={vdd/2}
-+   v(XDUT.XBQ1.V2P)={vdd/2} v(XDUT.XBQ1.V2N)={vdd/2} v(XDUT.XBQ1.X1P)={vdd/4} v(XDUT.XBQ1.X1N)={vdd/4}
-+   v(XDUT.XBQ1.X2P)={vdd/4} v(XDUT.XBQ1.X2N)={vdd/4} v(XDUT.XBQ1.XCORE.XOTA1.CMFB)=0.256 v(XDUT.XBQ1.XCORE.XOTA2.CMFB)=0.256
-+   v(OUTP)={vdd/2} v(OUTN)={vdd/2} v(XDUT.XBQ2.V2P)={vdd/2} v(XDUT.XBQ2.V2N)={vdd/2}
-+   v(XDUT.XBQ2.X1P)={vdd/4} v(XDUT.XBQ2.X1N)={vdd/4} v(XDUT.XBQ2.X2P)={vdd/4} v(XDUT.XBQ2.X2N)={vdd/4}
-+   v(XDUT.XBQ2.XCORE.XOTA1.CMFB)=0.256 v(XDUT.XBQ2.XCORE.XOTA2.CMFB)=0.256
+.include benches/filter.spice
 
 .save v(OUTP) v(OUTN) v(SUP) i(VSUP)
 .control
-tran 10n 90u
-meas tran isup avg i(VSUP) from=50u to=90u
+* Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
+* which triples the time points; xtrtol keeps the default of the other benches.
+set xtrtol=7
+tran 10n 41.67u
+* power over the 150 whole periods after reset and start-up (16.67 to 41.67 us)
+meas tran isup avg i(VSUP) from=16.6667u to=41.6667u
 let power_mw = -isup * v(sup)[0] * 1000
 print power_mw
 wrdata response.txt v(OUTP)-v(OUTN)

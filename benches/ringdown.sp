@@ -2,9 +2,10 @@
 * ==============================================================================
 * ringdown.sp  --  pole frequency and Q of each biquad from its free decay
 * ==============================================================================
-* 150 clock periods: reset to period 16, a 50 mV differential input pulse of
+* 60 clock periods: reset to period 16, a 50 mV differential input pulse of
 * 7 periods from period 20, free decay from period 29 on. The outputs are
 * written for the post-processing fit, one sample a period at the ADC instant.
+* One clock generator drives both biquads, as in the filter.
 
 .include spice/biquad_core.spice
 .include spice/biquad1.spice
@@ -33,8 +34,7 @@ VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
 RCLK  CLKS  CLK   50
 VRST  RSTIN 0     pwl(0 {vdd} {16*period} {vdd} {16*period+1n} 0)
 
-XCLK1 CLK RSTIN VDD VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
-XCLK2 CLK RSTIN VDD VSS BP1 BP1B BP2 BP2B BP1D BP1DB BP2D BP2DB BRST BRSTB clkgen
+XCLK  CLK RSTIN VDD VSS P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB clkgen
 
 * ------------------------------------------------------------------------------
 * Biquad 1 into the next stage's input
@@ -46,9 +46,9 @@ RIP1  SIP1  IP1   1k
 RIN1  SIN1  IN1   1k
 XBQ1  IP1 IN1 O1P O1N VDD VSS
 + VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
-+ AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB
++ P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB
 + biquad1
-XLD1  O1P O1N AP1D AP1DB AP2D AP2DB VCMO VCMI VDD VSS stageload
+XLD1  O1P O1N P1D P1DB P2D P2DB VCMO VCMI VDD VSS stageload
 
 * ------------------------------------------------------------------------------
 * Biquad 2 into the ADC
@@ -60,9 +60,10 @@ RIP2  SIP2  IP2   1k
 RIN2  SIN2  IN2   1k
 XBQ2  IP2 IN2 O2P O2N VDD VSS
 + VBP3 VBPC3 VBNC3 VBN3 VBP4 VBPC4 VBNC4 VBN4 VCMO VCMI
-+ BP1 BP1B BP2 BP2B BP1D BP1DB BP2D BP2DB BRST BRSTB
++ P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB
 + biquad2
-XLD2  O2P O2N BP1D BP1DB BP2D BP2DB VMID VDD VSS adcload
+XADCP AP1D AP1DB AP2D AP2DB VSS adcphases period={period}
+XLD2  O2P O2N AP1D AP1DB AP2D AP2DB VMID VDD VSS adcload
 
 * The switched-capacitor nodes float at DC, so the start is set here.
 .ic v(VCMO)={vdd/2} v(VCMI)={vdd/4} v(O1P)={vdd/2} v(O1N)={vdd/2}
@@ -74,7 +75,7 @@ XLD2  O2P O2N BP1D BP1DB BP2D BP2DB VMID VDD VSS adcload
 
 .save v(O1P) v(O1N) v(O2P) v(O2N)
 .control
-tran 10n 25u
+tran 10n 10u
 wrdata ringdown.txt v(O1P)-v(O1N) v(O2P)-v(O2N)
 .endc
 .end

@@ -98,10 +98,18 @@ ring-down rows at fast_hot stand on the pending list.
 seq in d_cosim raised 30 periods of the whole filter from 3,359 time points
 and 76 s to 10,855 points and 229 s (build/me/speed2); hysteresis on the
 bridges changed nothing. At that cost the response, supply-rejection and IM3
-benches would not fit in CI. They now use breqo_core and drive RST_INT from
-the testbench with the sequencer's timing, and the sequencer runs in the
-start-up bench, where its reset sequence is what is measured. This stands on
-the pending list.
+benches would not fit in CI, so for a while they drove RST_INT from the
+testbench.
+
+The cause is not the sequencer. When a circuit holds any XSPICE device,
+ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole
+circuit and prints "Reducing trtol to 1 for xspice 'A' devices"; an explicit
+trtol option is overridden too. Over 2 us of clkgen alone (build/me/x), a lone
+adc_bridge on VSS raised the time points from 1,825 to 6,083, exactly what
+trtol 1 gives without any bridge, and `set xtrtol=7` in the deck's control
+section brought them back to 1,825. Every whole-filter bench now runs breqo
+with seq in d_cosim and sets xtrtol to 7, the value of the benches without
+XSPICE devices.
 
 2.6 A goal on a bench figure
 ----------------------------
@@ -110,3 +118,20 @@ A [[goal]] on startup.settled could not be judged, because goals see only the
 rows' figures (spec.startup and so on). The goal was removed: the start-up
 bench already reports the whole record when an output ends outside the band,
 which fails the locked start-up row itself.
+
+2.7 Ideal ADC phases moved biquad 2 by 1%
+-----------------------------------------
+
+The third clkgen that clocked the benches' ADC load was replaced by ideal
+phases. With the ADC sampling from 3 ns after the clock's falling edge to its
+rising edge, the 60-period ring-down at tt gave biquad 2 at 403.94 kHz and Q
+6.388, against 399.90 kHz with the same ADC load on clkgen's own phases
+(build/me/rd_new and rd_t1). Starting the ADC's sampling 10.5 ns after the
+falling edge, after clkgen's P2 has risen, changed nothing (403.93 kHz,
+rd_t2). The cause is the end of the sample: the ADC switch opened at the
+clock's rising edge, 5 ns before biquad 2's own P2D switches, so its charge
+injection landed on the output while E and C were still sampling it. The ADC
+now holds its sample 6.5 ns after the rising edge, after P2D has fallen at
+every corner (4.9 to 5.7 ns) and before P1 rises (7.9 ns at the earliest),
+which gave 399.857 kHz and Q 6.456 (rd_t3). A system that uses the filter
+must likewise let its ADC sample open after the filter's P2D.

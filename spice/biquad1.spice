@@ -6,7 +6,7 @@
 + VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
 + P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB
 
-XCORE INP INN OUTP OUTN X1P X1N X2P X2N V2P V2N VDD VSS
+XCORE INP INN OUTP OUTN X1P X1N X2P X2N V2P V2N X1P X1N X2P X2N VDD VSS
 + VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
 + P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB
 + APT APB ANT ANB CPT CPB CNT CNB EPT EPB ENT ENB GPT GPB GNT GNB

@@ -11,7 +11,10 @@
 *   D dV1 = -A V2 - E V1 + G VIN     (on P1, A delay-free, E and G sampled on P2)
 *   B dV2 =  C V1                    (on P2, C delay-free)
 
-.subckt biquad_core INP INN OUTP OUTN X1P X1N X2P X2N V2P V2N VDD VSS
+* The OTA inputs (I1, I2) are ports of their own, tied to the summing nodes
+* by biquad1 and biquad2, so that the loop bench can break each loop there.
+
+.subckt biquad_core INP INN OUTP OUTN X1P X1N X2P X2N V2P V2N I1P I1N I2P I2N VDD VSS
 + VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
 + P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB
 + APT APB ANT ANB CPT CPB CNT CNB EPT EPB ENT ENB GPT GPB GNT GNB
@@ -20,8 +23,8 @@
 * Integrators
 * ------------------------------------------------------------------------------
 
-XOTA1 X1P X1N OUTP OUTN VDD VSS VBP1 VBPC1 VBNC1 VBN1 VCMO P1 P1B P2 P2B RST RSTB ota
-XOTA2 X2P X2N V2P V2N VDD VSS VBP2 VBPC2 VBNC2 VBN2 VCMO P2 P2B P1 P1B RST RSTB ota
+XOTA1 I1P I1N OUTP OUTN VDD VSS VBP1 VBPC1 VBNC1 VBN1 VCMO P1 P1B P2 P2B RST RSTB ota
+XOTA2 I2P I2N V2P V2N VDD VSS VBP2 VBPC2 VBNC2 VBN2 VCMO P2 P2B P1 P1B RST RSTB ota
 
 * start-up reset across D and B
 XRDP X1P OUTN RST RSTB VDD VSS tgate

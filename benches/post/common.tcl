@@ -17,3 +17,12 @@ proc adc_samples {file first count {column 0}} {
     set data [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) $file]]
     return [::breqo::spice::sample $data [expr {$first*$period + $offset}] $period $count $column]
 }
+
+# pole_fit samples tones: tone fit with the double pole pair of the two biquads,
+# started from the pole of the exact capacitor ratios
+proc pole_fit {samples tones} {
+    global fs
+    set pole [::breqo::fit::biquad_poles [::breqo::target::exact_caps] $fs]
+    return [::breqo::fit::sine $samples $fs $tones \
+        -poles [list [list [dict get $pole r] [dict get $pole theta]]] -fitpoles 2]
+}

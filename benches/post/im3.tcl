@@ -4,13 +4,13 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# window of the last 300 of 600 periods (20 kHz grid)
+# periods 24 to 248 of 250, with the decaying terms of the two cascaded poles
 set tones {340e3 380e3 420e3 460e3}
-set first 300
-set count 300
+set first 24
+set count 225
 
 set samples [adc_samples im3.txt $first $count]
-set fit     [::breqo::fit::sine $samples $fs $tones]
+set fit     [pole_fit $samples $tones]
 
 foreach f $tones a [dict get $fit amplitude] { dict set amp $f $a }
 set floor [dict get $fit floor]

@@ -4,17 +4,15 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# 20 mV supply tones; window of the last 240 of 360 periods, with the
-# decaying terms of the two cascaded poles fitted along
+# 20 mV supply tones; periods 24 to 148 of 150, with the decaying terms of
+# the two cascaded poles fitted along
 set tone   0.020
 set tones  {400e3 1e6}
-set first  120
-set count  240
+set first  24
+set count  125
 
 set samples [adc_samples psrr.txt $first $count]
-set pole    [::breqo::fit::biquad_poles [::breqo::target::exact_caps] $fs]
-set fit     [::breqo::fit::sine $samples $fs $tones \
-    -poles [list [list [dict get $pole r] [dict get $pole theta]]] -fitpoles 2]
+set fit     [pole_fit $samples $tones]
 
 # a tone below the fit's floor is reported at the floor
 set floor [dict get $fit floor]
