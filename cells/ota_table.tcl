@@ -11,18 +11,24 @@ set devices {
     {pmos MP2 {FP INN tail tail} {w=48u l=0.5u ng=8} "input pair: matched to MP1"}
     {pmos MP3 {SP VBP VDD VDD} {w=32u l=1u ng=8} "output source: 16 uA, half the tail so both output edges slew alike"}
     {pmos MP4 {SN VBP VDD VDD} {w=32u l=1u ng=8} "output source: matched to MP3"}
-    {pmos MP5 {OUTP VBPC SP VDD} {w=24u l=0.5u ng=4} "PMOS cascode: 16 uA, bias unit density 3u/0.5u"}
-    {pmos MP6 {OUTN VBPC SN VDD} {w=24u l=0.5u ng=4} "PMOS cascode: matched to MP5"}
-    {nmos MN5 {OUTP GP FP VSS} {w=20u l=0.5u ng=4} "NMOS cascode: 16 uA, short L is fine because MB1 regulates it"}
-    {nmos MN6 {OUTN GN FN VSS} {w=20u l=0.5u ng=4} "NMOS cascode: matched to MN5"}
-    {nmos MB1 {GP FP VSS VSS}        {w=5u l=2u ng=1}   "cascode booster: 2 uA, its Vgs sets the sink Vds, small to keep the fold pole high"}
-    {nmos MB2 {GN FN VSS VSS}        {w=5u l=2u ng=1}   "cascode booster: matched to MB1"}
-    {pmos ML1 {GP VBP VDD VDD}       {w=4u l=1u ng=1}   "booster load: one 2 uA bias unit"}
-    {pmos ML2 {GN VBP VDD VDD}       {w=4u l=1u ng=1}   "booster load: matched to ML1"}
-    {cap  CB1 {GP VSS}               {w=8u l=8u}        "booster compensation: 97 fF dominant pole at the cascode gate"}
-    {cap  CB2 {GN VSS}               {w=8u l=8u}        "booster compensation: matched to CB1"}
-    {nmos MN3 {FP CMFB VSS VSS} {w=64u l=2u ng=8} "sink: 32 uA, L 2u for output resistance, gate is the CMFB node"}
-    {nmos MN4 {FN CMFB VSS VSS} {w=64u l=2u ng=8} "sink: matched to MN3"}
+    {pmos MP5 {OUTP VBPC SP VDD} {w=48u l=1u ng=8} "PMOS cascode: 16 uA, L 1u for output resistance, wide for a low saturation voltage"}
+    {pmos MP6 {OUTN VBPC SN VDD} {w=48u l=1u ng=8} "PMOS cascode: matched to MP5"}
+    {nmos MN5 {OUTP GP FP VSS} {w=40u l=0.5u ng=8} "NMOS cascode: 16 uA in weak inversion, regulated by the booster"}
+    {nmos MN6 {OUTN GN FN VSS} {w=40u l=0.5u ng=8} "NMOS cascode: matched to MN5"}
+    {pmos MT1 {BT1 VBP VDD VDD}      {w=4u l=1u ng=1}   "booster tail: one 2 uA bias unit"}
+    {pmos MT2 {BT2 VBP VDD VDD}      {w=4u l=1u ng=1}   "booster tail: matched to MT1"}
+    {pmos MB1 {GP FP BT1 VDD}        {w=1u l=1u ng=1}   "booster input: PMOS, because FP sits near 0.16 V"}
+    {pmos MB2 {GN FN BT2 VDD}        {w=1u l=1u ng=1}   "booster input: matched to MB1"}
+    {pmos MR1 {BM1 VBNC BT1 VDD}     {w=1u l=1u ng=1}   "booster reference: VBNC is the sink drain target"}
+    {pmos MR2 {BM2 VBNC BT2 VDD}     {w=1u l=1u ng=1}   "booster reference: matched to MR1"}
+    {nmos ML1 {BM1 BM1 VSS VSS}      {w=1u l=4u ng=1}   "booster mirror: L 4u for booster gain"}
+    {nmos ML2 {BM2 BM2 VSS VSS}      {w=1u l=4u ng=1}   "booster mirror: matched to ML1"}
+    {nmos MK1 {GP BM1 VSS VSS}       {w=1u l=4u ng=1}   "booster mirror output: drives the cascode gate"}
+    {nmos MK2 {GN BM2 VSS VSS}       {w=1u l=4u ng=1}   "booster mirror output: matched to MK1"}
+    {cap  CB1 {GP VSS}               {w=4u l=4u}        "booster compensation: 25 fF at the cascode gate"}
+    {cap  CB2 {GN VSS}               {w=4u l=4u}        "booster compensation: matched to CB1"}
+    {nmos MN3 {FP CMFB VSS VSS} {w=96u l=2u ng=12} "sink: 32 uA near weak inversion, so a current error moves the CMFB level little"}
+    {nmos MN4 {FN CMFB VSS VSS} {w=96u l=2u ng=12} "sink: matched to MN3"}
     {cap  CS1 {OUTP CMFB}            {w=10u l=10u}      "CMFB sense: 151 fF, sets the CM loop gain against the sink gates"}
     {cap  CS2 {OUTN CMFB}            {w=10u l=10u}      "CMFB sense: matched to CS1"}
     {cap  CR1 {RP RC}                {w=10u l=10u}      "CMFB refresh: equal to the sense cap, so a rail state is cleared within the 16 reset periods; the refresh runs through RST and nothing is forced"}

@@ -13,10 +13,12 @@ set pinxy(nmos)  {D {20 -30} G {-20 0} S {20 30} B {20 0}}
 set pinxy(pmos)  {D {20 30} G {-20 0} S {20 -30} B {20 0}}
 set pinxy(cap)   {c0 {0 -30} c1 {0 30}}
 set pinxy(res)   {P {0 -30} M {0 30}}
+set pinxy(rppd)  {P {0 -30} M {0 30}}
 set symbol(nmos) sg13g2_pr/sg13_lv_nmos.sym
 set symbol(pmos) sg13g2_pr/sg13_lv_pmos.sym
 set symbol(cap)  sg13g2_pr/cap_cmim.sym
 set symbol(res)  sg13g2_pr/rhigh.sym
+set symbol(rppd) sg13g2_pr/rppd.sym
 
 set out [open [lindex $argv 1] w]
 puts $out "v {xschem version=3.4.8RC file_version=1.3}"
@@ -45,13 +47,14 @@ foreach device $devices {
         }
         cap { set attr "name=$name $params m=1 model=cap_cmim spiceprefix=X" }
         res { set attr "name=$name $params m=1 model=rhigh spiceprefix=X b=0 body=[lindex $nets end]" }
+        rppd { set attr "name=$name $params m=1 model=rppd spiceprefix=X b=0 body=[lindex $nets end]" }
     }
     puts $out "C {$symbol($type)} $x $y 0 0 {$attr}"
     set names [dict keys $pinxy($type)]
     foreach pin $names net [lrange $nets 0 [llength $names]-1] {
         lassign [dict get $pinxy($type) $pin] dx dy
         set flip [expr {$dx > 0 ? 1 : 0}]
-        if {$type in {cap res}} { set flip 1 }
+        if {$type in {cap res rppd}} { set flip 1 }
         puts $out "C {lab_pin.sym} [expr {$x+$dx}] [expr {$y+$dy}] 0 $flip {name=l_${name}_$pin lab=$net}"
     }
     puts $out "T {$note} [expr {$x+110}] [expr {$y-20}] 0 0 0.2 0.2 {}"
