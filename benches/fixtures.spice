@@ -26,15 +26,14 @@ XCN SN  VSS  cap_cmim w=18.3u l=18.3u
 * ------------------------------------------------------------------------------
 
 * The input capacitor of a following biquad (25 units, 158 fF per side),
-* charged from the output in the output phase and returned to VCMO in the
-* other. Its far plate sits on VCMI, where the next summing node would be.
-.subckt stageload INP INN P1D P1DB P2D P2DB VCMO VCMI VDD VSS
+* charged from the output in the output phase, with the pair shorted together
+* in the other. Its far plate sits on VCMI, where the next summing node would be.
+.subckt stageload INP INN P1D P1DB P2D P2DB VCMI VDD VSS
 XSP INP BP   P2D P2DB VDD VSS tgate
-XRP BP  VCMO P1D P1DB VDD VSS tgate
 XCP VCMI BP  cap_cmim w=10.21u l=10.21u
 XSN INN BN   P2D P2DB VDD VSS tgate
-XRN BN  VCMO P1D P1DB VDD VSS tgate
 XCN VCMI BN  cap_cmim w=10.21u l=10.21u
+XSH BP  BN   P1D P1DB VDD VSS tgate
 .ends stageload
 
 * ------------------------------------------------------------------------------

@@ -48,7 +48,7 @@ XBQ1  IP1 IN1 O1P O1N VDD VSS
 + VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
 + AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB
 + biquad1
-XLD1  O1P O1N AP1D AP1DB AP2D AP2DB VCMO VCMI VDD VSS stageload
+XLD1  O1P O1N AP1D AP1DB AP2D AP2DB VCMI VDD VSS stageload
 
 * ------------------------------------------------------------------------------
 * Biquad 2 into the ADC

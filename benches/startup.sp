@@ -4,7 +4,8 @@
 * ==============================================================================
 * The supply ramps from 0 to VDD in 10 us and RST_N rises 2 periods after the
 * ramp. A second bias cell on a steady supply gives the working output common
-* mode (VCMO) that the outputs must reach. 150 clock periods.
+* mode (VCMO) that the outputs must reach and the working VCMI. 150 clock
+* periods.
 
 .include spice/biquad_core.spice
 .include spice/biquad1.spice
@@ -61,9 +62,9 @@ VADC  VDDA  0     {vdd}
 XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
 XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 
-.save v(OUTP) v(OUTN) v(VCMO_REF)
+.save v(OUTP) v(OUTN) v(VCMO_REF) v(RCMI) v(XDUT.XCORE.VCMO) v(XDUT.XCORE.VCMI) v(READY)
 .control
 tran 10n 25u
-wrdata startup.txt v(OUTP) v(OUTN) v(VCMO_REF)
+wrdata startup.txt v(OUTP) v(OUTN) v(VCMO_REF) v(RCMI) v(XDUT.XCORE.VCMO) v(XDUT.XCORE.VCMI) v(READY)
 .endc
 .end

@@ -38,7 +38,7 @@ set seed       {b1 11 b2 23}
 set biquad     {b1 biquad1 b2 biquad2}
 set bias       {b1 {VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2}
                 b2 {VBP3 VBPC3 VBNC3 VBN3 VBP4 VBPC4 VBNC4 VBN4}}
-set load       {b1 {XLD OUTP OUTN P1D P1DB P2D P2DB VCMO VCMI VDD VSS stageload}
+set load       {b1 {XLD OUTP OUTN P1D P1DB P2D P2DB VCMI VDD VSS stageload}
                 b2 {XLD OUTP OUTN P1D P1DB P2D P2DB VMID VDD VSS adcload}}
 
 # ------------------------------------------------------------------------------

@@ -31,3 +31,60 @@ if {$last == $count - 1} {
     puts "settled = 1"
     puts [format "settle_us = %.3f" [expr {($last + 1)*$period*1e6 + $offset*1e6}]]
 }
+
+# ------------------------------------------------------------------------------
+# References when READY rises and at the end
+# ------------------------------------------------------------------------------
+
+set data    [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) startup.txt]]
+set time    [dict get $data time]
+set columns [dict get $data values]
+lassign [lrange $columns 2 6] vcmo_ref vcmi_ref vcmo vcmi ready
+
+set high [tcl::mathfunc::max {*}$ready]
+if {$high < 0.5} {
+    puts stderr "startup: READY never rose"
+    exit 1
+}
+set rise -1
+for {set k 1} {$k < [llength $time]} {incr k} {
+    set a [lindex $ready [expr {$k - 1}]]
+    set b [lindex $ready $k]
+    if {$a < 0.5*$high && $b >= 0.5*$high} {
+        set ta [lindex $time [expr {$k - 1}]]
+        set tb [lindex $time $k]
+        set rise [expr {$ta + (0.5*$high - $a) / ($b - $a) * ($tb - $ta)}]
+        break
+    }
+}
+if {$rise < 0} {
+    puts stderr "startup: READY never rose"
+    exit 1
+}
+
+proc value_at {time values t} {
+    set index 0
+    while {$index < [llength $time] - 2 && [lindex $time [expr {$index + 1}]] < $t} {
+        incr index
+    }
+    set ta [lindex $time $index]
+    set tb [lindex $time [expr {$index + 1}]]
+    set va [lindex $values $index]
+    set vb [lindex $values [expr {$index + 1}]]
+    return [expr {$va + ($t - $ta) / ($tb - $ta) * ($vb - $va)}]
+}
+
+set working_vcmo [lindex $vcmo_ref end]
+set working_vcmi [lindex $vcmi_ref end]
+puts [format "ready_us = %.3f" [expr {$rise*1e6}]]
+puts [format "working_vcmo_v = %.4f" $working_vcmo]
+puts [format "working_vcmi_v = %.4f" $working_vcmi]
+foreach {name values working} [list vcmo $vcmo $working_vcmo vcmi $vcmi $working_vcmi] {
+    set at_ready [value_at $time $values $rise]
+    set at_end   [lindex $values end]
+    puts [format "%s_ready_v = %.4f" $name $at_ready]
+    puts [format "%s_end_v = %.4f" $name $at_end]
+    puts [format "%s_ready_err_mv = %.1f" $name [expr {($at_ready - $working)*1e3}]]
+    puts [format "%s_end_err_mv = %.1f" $name [expr {($at_end - $working)*1e3}]]
+}
+puts [format "outcm_end_err_mv = %.1f" [expr {(([lindex $outp end] + [lindex $outn end])/2 - $working_vcmo)*1e3}]]
