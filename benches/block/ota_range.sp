@@ -93,7 +93,7 @@ meas dc gain_hi_db  find gain_db at=0.5
 * Common-mode window for 60 dB at 0.25 V a side
 * ------------------------------------------------------------------------------
 echo "shift_v  outcm_v  gain_hi_db  gain_lo_db"
-foreach shift -0.20 -0.18 -0.16 -0.14 -0.12 -0.10 -0.08 -0.06 -0.04 -0.02 0.00 0.02 0.04 0.06 0.08 0.10 0.12
+foreach shift -0.20 -0.18 -0.16 -0.14 -0.12 -0.10 -0.08 -0.06 -0.04 -0.02 0.00 0.02 0.04 0.06 0.08 0.10 0.12 0.14 0.16 0.18 0.20
   alter vshift dc = $shift
   dc vlevel -0.52 0.52 0.02
   let vod = v(outp) - v(outn)
