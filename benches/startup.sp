@@ -4,8 +4,8 @@
 * ==============================================================================
 * The supply ramps from 0 to VDD in 10 us and RST_N rises 2 periods after the
 * ramp. A second bias cell on a steady supply gives the working output common
-* mode (VCMO) that the outputs must reach and the working VCMI. 150 clock
-* periods.
+* mode (VCMO) that the outputs must reach and the working level of every
+* reference, against which the clocked filter's own are read. 150 clock periods.
 
 .include spice/biquad_core.spice
 .include spice/biquad1.spice
@@ -62,9 +62,15 @@ VADC  VDDA  0     {vdd}
 XCLKA CLK VSS VDDA VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
 XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 
-.save v(OUTP) v(OUTN) v(VCMO_REF) v(RCMI) v(XDUT.XCORE.VCMO) v(XDUT.XCORE.VCMI) v(READY)
+.save v(OUTP) v(OUTN) v(VCMO_REF) v(RCMI) v(XDUT.XCORE.VCMO) v(XDUT.XCORE.VCMI)
++ v(READY) v(XDUT.XCORE.VBP1) v(XDUT.XCORE.VBPC1) v(XDUT.XCORE.VBNC1)
++ v(XDUT.XCORE.VBN1) v(XDUT.XCORE.VBP2) v(XDUT.XCORE.VBPC2) v(XDUT.XCORE.VBNC2)
++ v(XDUT.XCORE.VBN2) v(XDUT.XCORE.VBP3) v(XDUT.XCORE.VBPC3) v(XDUT.XCORE.VBNC3)
++ v(XDUT.XCORE.VBN3) v(XDUT.XCORE.VBP4) v(XDUT.XCORE.VBPC4) v(XDUT.XCORE.VBNC4)
++ v(XDUT.XCORE.VBN4) v(RB1) v(RB2) v(RB3) v(RB4) v(RB5) v(RB6) v(RB7) v(RB8)
++ v(RB9) v(RB10) v(RB11) v(RB12) v(RB13) v(RB14) v(RB15) v(RB16)
 .control
 tran 10n 25u
-wrdata startup.txt v(OUTP) v(OUTN) v(VCMO_REF) v(RCMI) v(XDUT.XCORE.VCMO) v(XDUT.XCORE.VCMI) v(READY)
+wrdata startup.txt v(OUTP) v(OUTN) v(VCMO_REF) v(RCMI) v(XDUT.XCORE.VCMO) v(XDUT.XCORE.VCMI) v(READY) v(XDUT.XCORE.VBP1) v(XDUT.XCORE.VBPC1) v(XDUT.XCORE.VBNC1) v(XDUT.XCORE.VBN1) v(XDUT.XCORE.VBP2) v(XDUT.XCORE.VBPC2) v(XDUT.XCORE.VBNC2) v(XDUT.XCORE.VBN2) v(XDUT.XCORE.VBP3) v(XDUT.XCORE.VBPC3) v(XDUT.XCORE.VBNC3) v(XDUT.XCORE.VBN3) v(XDUT.XCORE.VBP4) v(XDUT.XCORE.VBPC4) v(XDUT.XCORE.VBNC4) v(XDUT.XCORE.VBN4) v(RB1) v(RB2) v(RB3) v(RB4) v(RB5) v(RB6) v(RB7) v(RB8) v(RB9) v(RB10) v(RB11) v(RB12) v(RB13) v(RB14) v(RB15) v(RB16)
 .endc
 .end

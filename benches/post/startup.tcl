@@ -7,9 +7,16 @@ source [file join [file dirname [info script]] common.tcl]
 set count  149
 set band   0.020
 
-set outp [adc_samples startup.txt 0 $count 0]
-set outn [adc_samples startup.txt 0 $count 1]
-set vcmo [adc_samples startup.txt 0 $count 2]
+# The record is long, so it is read once and sampled column by column.
+set data [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) startup.txt]]
+proc samples {first count column} {
+    global data period offset
+    return [::breqo::spice::sample $data [expr {$first*$period + $offset}] $period $count $column]
+}
+
+set outp [samples 0 $count 0]
+set outn [samples 0 $count 1]
+set vcmo [samples 0 $count 2]
 
 # The idle level is the steady reference cell's VCMO, not the record's own end,
 # so outputs stuck at a rail never count as settled.
@@ -36,7 +43,6 @@ if {$last == $count - 1} {
 # References when READY rises and at the end
 # ------------------------------------------------------------------------------
 
-set data    [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) startup.txt]]
 set time    [dict get $data time]
 set columns [dict get $data values]
 lassign [lrange $columns 2 6] vcmo_ref vcmi_ref vcmo vcmi ready
@@ -88,3 +94,35 @@ foreach {name values working} [list vcmo $vcmo $working_vcmo vcmi $vcmi $working
     puts [format "%s_end_err_mv = %.1f" $name [expr {($at_end - $working)*1e3}]]
 }
 puts [format "outcm_end_err_mv = %.1f" [expr {(([lindex $outp end] + [lindex $outn end])/2 - $working_vcmo)*1e3}]]
+puts [format "outcm_end_vcmo_err_mv = %.1f" [expr {(([lindex $outp end] + [lindex $outn end])/2 - [lindex $vcmo end])*1e3}]]
+
+# ------------------------------------------------------------------------------
+# References in operation
+# ------------------------------------------------------------------------------
+
+# Each reference of the clocked filter is read at the ADC instant over the last
+# 20 periods against the same reference of the steady bias cell.
+set window 20
+set first  [expr {$count - $window}]
+set names  {}
+foreach set {1 2 3 4} {
+    lappend names vbp$set vbpc$set vbnc$set vbn$set
+}
+set worst 0.0
+set pairs [list vcmo 4 2 vcmi 5 3]
+set column 7
+foreach name $names {
+    lappend pairs $name $column [expr {$column + 16}]
+    incr column
+}
+foreach {name own steady} $pairs {
+    set values    [samples $first $window $own]
+    set reference [samples $first $window $steady]
+    set error 0.0
+    foreach value $values level $reference {
+        set error [expr {max($error, abs($value - $level))}]
+    }
+    puts [format "ref_%s_err_mv = %.1f" $name [expr {$error*1e3}]]
+    set worst [expr {max($worst, $error)}]
+}
+puts [format "ref_worst_err_mv = %.1f" [expr {$worst*1e3}]]
