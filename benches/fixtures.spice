@@ -42,15 +42,14 @@ VP2DB P2DB VSS pulse({vdd} 0 {20n+period/2} 1n 1n {period/2-4.5n} {period})
 * ------------------------------------------------------------------------------
 
 * The input capacitor of a following biquad (25 units, 158 fF per side),
-* charged from the output in the output phase and returned to VCMO in the
-* other. Its far plate sits on VCMI, where the next summing node would be.
-.subckt stageload INP INN P1D P1DB P2D P2DB VCMO VCMI VDD VSS
+* charged from the output in the output phase, with the pair shorted together
+* in the other. Its far plate sits on VCMI, where the next summing node would be.
+.subckt stageload INP INN P1D P1DB P2D P2DB VCMI VDD VSS
 XSP INP BP   P2D P2DB VDD VSS tgate
-XRP BP  VCMO P1D P1DB VDD VSS tgate
 XCP VCMI BP  cap_cmim w=10.21u l=10.21u
 XSN INN BN   P2D P2DB VDD VSS tgate
-XRN BN  VCMO P1D P1DB VDD VSS tgate
 XCN VCMI BN  cap_cmim w=10.21u l=10.21u
+XSH BP  BN   P1D P1DB VDD VSS tgate
 .ends stageload
 
 * ------------------------------------------------------------------------------
@@ -97,7 +96,7 @@ XCORE INP INN OUTP OUTN X1P X1N X2P X2N V2P V2N I1P I1N I2P I2N VDD VSS
 XCAPS APT APB ANT ANB X2P V2N X2N V2P CPT CPB CNT CNB
 + X1P OUTN X1N OUTP EPT EPB ENT ENB GPT GPB GNT GNB
 + caps_b1
-XLOAD OUTP OUTN P1D P1DB P2D P2DB VCMO VCMI VDD VSS stageload
+XLOAD OUTP OUTN P1D P1DB P2D P2DB VCMI VDD VSS stageload
 .else
 XCAPS APT APB ANT ANB X2P V2N X2N V2P CPT CPB CNT CNB
 + X1P OUTN X1N OUTP EPT EPB ENT ENB GPT GPB GNT GNB

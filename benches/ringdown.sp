@@ -48,7 +48,7 @@ XBQ1  IP1 IN1 O1P O1N VDD VSS
 + VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
 + P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB
 + biquad1
-XLD1  O1P O1N P1D P1DB P2D P2DB VCMO VCMI VDD VSS stageload
+XLD1  O1P O1N P1D P1DB P2D P2DB VCMI VDD VSS stageload
 
 * ------------------------------------------------------------------------------
 * Biquad 2 into the ADC
