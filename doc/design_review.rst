@@ -156,3 +156,47 @@ the 10 dB section gain an input capacitor of 25 units, which scripts/firstcut.tc
 computes from the exact z-domain poles. A, C and D still set f0 and Q
 independently, so the search is unchanged. This change has not yet had an
 independent review, and it is listed as pending.
+
+4 Findings on the first circuit
+===============================
+
+The first whole circuit was reviewed once it ran, together with the revised
+plan. Its findings are numbered as in that review, so the numbers 12 and 13
+below are not those of section 2. The table gives the fix and the run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - At slow_cold the output range ended at 0.355 V, so the IM3 swing
+       reached the bottom, the OTA gain fell to 39.7 dB and IM3 was
+       -53.7 dBc.
+     - fatal
+     - PMOS-input cascode boosters hold the sink drain at VBNC (0.149 V at
+       slow_cold), wider PMOS cascodes, and VCMO from replicas of both range
+       ends in bias. Gain at ±0.25 V a side about the output common mode is
+       72.2, 70.3 and 68.3 dB at slow_cold, tt and fast_hot.
+     - runs/ota_range (block bench, three corners); im3 at slow_cold
+       -63.7 dBc (runs/range_reset, one run outside signoff's limit); the
+       im3 rows at every corner in ``signoff run``.
+   * - 13
+     - Signal-side plates returned to VCMO pumped it low in operation, and
+       the reset dragged VCMI 140 mV high, so the outputs ended 24 mV below
+       VCMO.
+     - serious
+     - The reset shorts the summing-node pair and the output pair of each
+       OTA. Signal-side plates of a pair are shorted together in their idle
+       phase. At tt the outputs end 4.1 mV below
+       VCMO, every reference holds within 2.1 mV while the filter clocks,
+       and VCMI and VCMO are within 8 mV at READY (start-up 12.34 us). With
+       slow_cold models at 1.2 V, VCMO is still 16.2 mV low at READY.
+     - startup bench, which prints VCMI and VCMO at READY and at its end and
+       every reference against a steady bias cell (runs/range_reset); the
+       startup row at every corner in ``signoff run``.

@@ -45,9 +45,62 @@ resistors (tau 1.3 us at tt, corner 126 kHz, VDD to VCMO still -16 dB at
 The outputs settle 10 to 15 mV below VCMO because the VBN replica is above the
 gate voltage at which the sinks balance. Every capacitor that samples an
 output and returns to VCMO then pumps that offset into the reference string.
-In the whole filter both outputs end 24 mV below VCMO at every corner, so the
-start-up row fails (24.8 us, the whole record). Not fixed yet: the replica
-needs trimming.
+In the whole filter both outputs ended 24 mV below VCMO at every corner, so
+the start-up row failed (24.8 us, the whole record). The VBN replica now sits
+with its drain at VBNC, as the regulated sink drain does, the sinks run near
+weak inversion so that a current error moves their gate little, and no plate
+returns to VCMO any more (section 1.7). At tt both outputs now end 4.1 mV
+below VCMO and the start-up takes 12.34 us (schematic, runs/range_reset).
+
+1.5 The output range ended 0.36 V above ground at slow_cold
+-----------------------------------------------------------
+
+Each NMOS cascode of the first OTA was regulated by a single NMOS booster with
+its gate on the sink drain, so the sink drain sat at the booster's own
+gate-source voltage (about 0.25 V) and the lowest usable output at 0.355 V at
+slow_cold and 1.14 V. With the output common mode below VDD/2, the IM3 swing
+reached that edge, the OTA gain fell to 39.7 dB there and IM3 was -53.7 dBc
+against -55 dBc in the first whole-circuit sign-off run. Each booster is now a
+PMOS-input differential stage that holds the sink drain at VBNC (2 uA through
+85 kOhm of rppd, 0.149 V at slow_cold), and the PMOS cascodes were widened for
+a lower saturation voltage. With ±0.25 V a side about the working output
+common mode the OTA gain is now 72.2 dB at slow_cold, 70.3 dB at tt and
+68.3 dB at fast_hot (block bench, schematic, runs/ota_range). VCMO is no
+longer VDD/2 but is taken from replicas of both ends of the output range in
+bias. It lies 0.5 mV from the centre of the 60 dB window at tt and about
+10 mV from it at slow_cold and fast_hot, in a window 0.22 to 0.23 V wide.
+
+1.6 The reset dragged VCMI 140 mV high
+--------------------------------------
+
+The first reset shorted each summing node to the opposite output while the
+phases ran on. Every OTA then followed at about 0.57 V, and the OTA-side
+plates, returned to VCMI in every period, dragged VCMI from 0.30 to 0.44 V, so
+READY rose with VCMI 140 mV above its working level. The reset now shorts the
+two summing nodes of each OTA together and its two outputs together. That
+clears every integrating capacitor differentially and leaves both common
+modes to the CMFB and the references. In the
+start-up bench at tt, VCMI is 6.3 mV high and VCMO 7.9 mV low when READY
+rises, and both are within 2 mV of their working levels at the end
+(schematic, runs/range_reset). The same deck with slow_cold models at -40 C,
+but at 1.2 V, gives VCMI 10.6 mV high and VCMO 16.2 mV low at READY, because
+both references are still settling after the supply ramp. That misses the
+10 mV asked at READY and is not mended yet, and the slow_cold corner itself
+(1.14 V) has not been run.
+
+1.7 Signal charge pumped VCMO low
+---------------------------------
+
+In the first biquads 251 units a side returned their signal-side plates to
+VCMO in their idle phase (3.2 pF at 6 MHz, about 52 kOhm against the string's
+75 kOhm), so every output common-mode offset was pumped into the reference and
+VCMO settled about 1.4 times that offset low. The signal-side plates of each
+pair are now shorted together in their idle phase, which gives the same
+differential charge and sends none to VCMO. The next-stage load of the
+ring-down bench and the correction's deck follow the same rule. While the filter
+clocks, every reference (VBP, VBPC, VBNC and VBN of the four branch sets,
+VCMO and VCMI) stays within 2.1 mV at tt of the same reference in a steady
+bias cell (schematic, runs/range_reset).
 
 2 Simulation
 ============
@@ -110,3 +163,16 @@ A [[goal]] on startup.settled could not be judged, because goals see only the
 rows' figures (spec.startup and so on). The goal was removed: the start-up
 bench already reports the whole record when an output ends outside the band,
 which fails the locked start-up row itself.
+
+2.7 Long benches passed signoff's run limit under load
+------------------------------------------------------
+
+With the other work on the machine, the start-up bench at tt and the IM3
+bench at slow_cold both stopped at signoff's 30-minute run limit and gave no
+value. The ring-down at tt took 640 s against 305 s in the clean-clone CI run
+for about the same number of time points, so the load roughly doubled every
+run time. The decks that signoff wrote were run again by ngspice without a
+limit (2,368 s of CPU for the start-up at tt, 2,714 s for IM3), and their
+figures are recorded in runs/range_reset. The bench lengths themselves are
+not changed here, so these benches still need the shorter lengths of the
+Breqo architecture, section 7, to fit within the limit.

@@ -23,7 +23,7 @@ gain, settling, switch resistance and parasitics into the unit counts.
             +-----^-----+       +-----^-----+
                   +---- RST_INT ------+
  RST_N ---> seq (SystemVerilog, Icarus via d_cosim) --> READY
- IBIAS ---> bias: one cascode branch set per OTA, VCMO (VDD/2), VCMI (VDD/4)
+ IBIAS ---> bias: one cascode branch set per OTA, VCMO (range centre), VCMI (VDD/4)
 ```
 
 Each biquad holds two integrators that transfer on alternate phases. OTA1
