@@ -11,8 +11,13 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS := $(addprefix $(NETLISTS)/,$(addsuffix .spice,$(CELLS)))
 ARRAYS    := $(BUILD)/spice/caps_b1.spice $(BUILD)/spice/caps_b2.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON    ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN     := ota
+LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: setup all netlists arrays rtl tests signoff test filter correct block clean
+.PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test tests signoff test \
+        filter correct block clean
 
 all: netlists arrays rtl
 
@@ -49,6 +54,25 @@ $(BUILD)/rtl/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Drawn cells and the project's own layout rules
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.py
+	@mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -t sg13g2 -rd output=$@ -r $< >$(BUILD)/layout/$*.log 2>&1 || { cat $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no layout from $<"; exit 1; }
+
+layout-rules: $(LAYOUTS)
+	@status=0; for cell in $(DRAWN); do \
+	  $(PYTHON) layout/rules.py $(BUILD)/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
+layout-rules-test:
+	$(PYTHON) tests/layout_rules_test.py
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -64,6 +88,7 @@ signoff: all
 test: setup
 	$(MAKE) all
 	$(MAKE) tests
+	$(MAKE) layout-rules-test
 	$(MAKE) signoff
 
 # Whole filter at the typical corner
