@@ -61,7 +61,7 @@ layout: $(LAYOUTS)
 
 $(BUILD)/layout/%.gds: layout/%.py
 	@mkdir -p $(BUILD)/layout
-	$(KLAYOUT) -t sg13g2 -rd output=$@ -r $< >$(BUILD)/layout/$*.log 2>&1 || { cat $(BUILD)/layout/$*.log; exit 1; }
+	$(KLAYOUT) -rd output=$@ -r $< >$(BUILD)/layout/$*.log 2>&1 || { cat $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no layout from $<"; exit 1; }
 
 layout-rules: $(LAYOUTS)

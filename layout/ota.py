@@ -1,0 +1,474 @@
+# ==============================================================================
+# ota.py  --  layout of the folded-cascode OTA
+# ==============================================================================
+import pya
+
+OUTPUT = globals().get("output", "build/layout/ota.gds")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("ota")
+
+# GDS layers from the kit's klayout/tech/sg13g2.map
+LAYER = {
+    "Activ": (1, 0),   "GatPoly": (5, 0), "Cont": (6, 0),    "pSD": (14, 0),
+    "NWell": (31, 0),  "Metal1": (8, 0),  "Via1": (19, 0),   "Metal2": (10, 0),
+    "Via2": (29, 0),   "Metal3": (30, 0), "Via3": (49, 0),   "Metal4": (50, 0),
+    "Via4": (66, 0),   "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN = {"Metal2": (10, 2), "Metal3": (30, 2)}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    spec = LAYER.get(layer) or PIN[layer[:-4]]
+    index = layout.layer(*spec)
+    top.shapes(index).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                      snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(x, y):
+    square("Via1", x, y, 0.19)
+    square("Metal1", x, y, 0.29)
+    square("Metal2", x, y, 0.29)
+
+
+def via2(x, y):
+    square("Via2", x, y, 0.19)
+    square("Metal2", x, y, 0.29)
+    square("Metal3", x, y, 0.29)
+
+
+def via3(x, y):
+    square("Via3", x, y, 0.19)
+    square("Metal3", x, y, 0.38)
+    square("Metal4", x, y, 0.38)
+
+
+def via4(x, y):
+    square("Via4", x, y, 0.19)
+    square("Metal4", x, y, 0.38)
+    square("Metal5", x, y, 0.38)
+
+
+def hline(layer, x1, x2, y, width=0.3):
+    rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(layer, x, y1, y2, width=0.3):
+    rect(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def label(layer, x, y, text):
+    square(layer + ".pin", x, y, 0.3)
+    index = layout.layer(*PIN[layer])
+    top.shapes(index).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+
+# Every net leaves its row on a Metal2 line and meets its own vertical Metal3
+# trunk in the channel left or right of the devices. Caps reach the trunks on
+# Metal4.
+HALF = 23.0
+PITCH = 0.7
+LEFT = ["VDD", "VSS", "VBN", "VCMO", "P1", "P2", "RC", "CMFB", "RP", "GP",
+        "OUTP", "FP", "SP", "INP", "VBP", "tail"]
+RIGHT = ["RSTB", "RST", "VBNC", "P2B", "P1B", "RN", "GN", "OUTN", "FN", "SN",
+         "INN", "VBPC"]
+WIDE = {"VDD": 1.0, "VSS": 1.0}
+
+trunk_x = {}
+for index, net in enumerate(reversed(LEFT)):
+    trunk_x[net] = -HALF - 0.8 - index * PITCH
+trunk_x["VSS"] -= 0.4
+trunk_x["VDD"] -= 1.4
+for index, net in enumerate(reversed(RIGHT)):
+    trunk_x[net] = HALF + 0.8 + index * PITCH
+
+trunk_y = {net: [] for net in trunk_x}
+
+
+def to_trunk(net, x, y):
+    """Metal2 from x at height y to the net's trunk, with its via."""
+    tx = trunk_x[net]
+    hline("Metal2", min(x, tx - 0.2), max(x, tx + 0.2), y)
+    via2(tx, y)
+    trunk_y[net].append(y)
+
+
+def to_trunk_m4(net, x, y):
+    tx = trunk_x[net]
+    hline("Metal4", min(x, tx - 0.25), max(x, tx + 0.25), y)
+    via3(tx, y)
+    trunk_y[net].append(y)
+
+
+# ------------------------------------------------------------------------------
+# Transistors
+# ------------------------------------------------------------------------------
+
+class Unit:
+    """One PCell transistor: strips alternate source, drain, source."""
+
+    def __init__(self, kind, x, y, w, l, ng, source, drain, gate, side):
+        self.kind, self.x, self.y, self.l, self.ng = kind, x, y, l, ng
+        self.height = w / ng
+        self.width = ng * (l + 0.38) + 0.3
+        self.source, self.drain, self.gate, self.side = source, drain, gate, side
+        cell = layout.create_cell(kind, "SG13_dev",
+                                  {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+    def strips(self):
+        pitch = self.l + 0.38
+        return [(self.x + 0.15 + i * pitch, self.drain if i % 2 else self.source)
+                for i in range(self.ng + 1)]
+
+    def gates(self):
+        pitch = self.l + 0.38
+        return [self.x + 0.34 + i * pitch + self.l / 2 for i in range(self.ng)]
+
+    def bar_y(self, side=None):
+        side = side or self.side
+        return self.y + self.height + 0.35 if side == "top" else self.y - 0.35
+
+    def gate_bar(self, side=None, cover_strip=False):
+        side = side or self.side
+        middle = self.bar_y(side)
+        gates = self.gates()
+        left = gates[0] - self.l / 2
+        right = gates[-1] + self.l / 2
+        rect("GatPoly", left, middle - 0.17, right, middle + 0.17)
+        for gx in gates:
+            square("Cont", gx, middle, 0.16)
+        metal_left = self.x + 0.07 if cover_strip else gates[0] - 0.13
+        metal_right = max(gates[-1] + 0.13, metal_left + 0.4)
+        rect("Metal1", metal_left, middle - 0.15, metal_right, middle + 0.15)
+
+
+def place_row(x, y, gap, specs):
+    """Units left to right from x, activ bottoms at y."""
+    units = []
+    for kind, w, l, ng, source, drain, gate, side in specs:
+        unit = Unit(kind, x, y, w, l, ng, source, drain, gate, side)
+        units.append(unit)
+        x += unit.width + gap
+    if units[0].kind == "pmos":
+        # one implant over the row, so the gaps hold no pSD notch
+        height = max(unit.height for unit in units)
+        rect("pSD", units[0].x - 0.18, y - 0.3, units[-1].x + units[-1].width + 0.18, y + height + 0.3)
+    return units
+
+
+def row_width(gap, specs):
+    return sum(ng * (l + 0.38) + 0.3 for _, _, l, ng, *_ in specs) + gap * (len(specs) - 1)
+
+
+def wire_row(units, levels, gate_trunks=True):
+    """Straps inside the activ at the given heights, gate bars and dummies."""
+    for net, level in levels.items():
+        xs = []
+        for unit in units:
+            for sx, strip_net in unit.strips():
+                if strip_net == net:
+                    via1(sx, unit.y + level)
+                    xs.append(sx)
+        if xs:
+            y = units[0].y + level
+            hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, y)
+            edge = min(xs) if trunk_x[net] < 0 else max(xs)
+            to_trunk(net, edge, y)
+
+    lines = {}
+    for unit in units:
+        if unit.gate is None:
+            # dummy: gate tied to its own strips
+            unit.gate_bar(cover_strip=True)
+            sx = unit.strips()[0][0]
+            if unit.side == "top":
+                rect("Metal1", sx - 0.08, unit.y + unit.height - 0.1, sx + 0.08, unit.bar_y())
+            else:
+                rect("Metal1", sx - 0.08, unit.bar_y(), sx + 0.08, unit.y + 0.1)
+            continue
+        unit.gate_bar()
+        gx = unit.gates()[len(unit.gates()) // 2]
+        via1(gx, unit.bar_y())
+        lines.setdefault((unit.gate, unit.side), []).append((gx, unit.bar_y()))
+    if gate_trunks:
+        for (net, _), points in lines.items():
+            xs = [p[0] for p in points]
+            y = points[0][1]
+            hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, y)
+            to_trunk(net, min(xs) if trunk_x[net] < 0 else max(xs), y)
+    return lines
+
+
+def ptap(x1, x2, y):
+    """Substrate tie strip with its bottom at y, tied to VSS."""
+    rect("Activ", x1, y, x2, y + 0.5)
+    rect("pSD", x1 - 0.1, y - 0.1, x2 + 0.1, y + 0.6)
+    tie_contacts(x1, x2, y)
+    via1(x1 + 0.25, y + 0.25)
+    to_trunk("VSS", x1 + 0.25, y + 0.25)
+
+
+def ntap(x1, x2, y, net):
+    rect("Activ", x1, y, x2, y + 0.5)
+    tie_contacts(x1, x2, y)
+    via1(x1 + 0.25, y + 0.25)
+    to_trunk(net, x1 + 0.25, y + 0.25)
+
+
+def tie_contacts(x1, x2, y):
+    count = int((x2 - x1 - 0.35) / 0.42) + 1
+    for i in range(count):
+        square("Cont", x1 + 0.2 + i * 0.42, y + 0.25, 0.16)
+    rect("Metal1", x1 + 0.07, y + 0.1, x1 + 0.33 + (count - 1) * 0.42, y + 0.4)
+
+
+def centred(gap, specs):
+    return -row_width(gap, specs) / 2
+
+
+# ------------------------------------------------------------------------------
+# Switches and their buses
+# ------------------------------------------------------------------------------
+
+# Strips rise on Metal1 to the source and drain buses above the row, and
+# gate bars drop to the clock buses below it.
+y = 0.0
+ptap(-HALF, HALF, y)
+
+SWITCH_N = [
+    ("nmos", 1.0, 0.5, 1, "VCMO", "RP",   "P1", "bot"),   # MS1
+    ("nmos", 1.0, 0.5, 1, "RP",   "OUTP", "P2", "bot"),   # MS5
+    ("nmos", 0.5, 0.5, 1, "VBN",  "RC",   "P1", "bot"),   # MS9
+    ("nmos", 0.5, 0.5, 1, "RC",   "CMFB", "P2", "bot"),   # MS10
+    ("nmos", 1.0, 0.5, 1, "OUTN", "RN",   "P2", "bot"),   # MS7
+    ("nmos", 1.0, 0.5, 1, "RN",   "VCMO", "P1", "bot"),   # MS3
+]
+SWITCH_P = [
+    ("pmos", 2.0, 0.5, 1, "VCMO", "RP",   "P1B", "bot"),  # MS2
+    ("pmos", 2.0, 0.5, 1, "RP",   "OUTP", "P2B", "bot"),  # MS6
+    ("pmos", 1.0, 0.5, 1, "RC",   "CMFB", "P2B", "bot"),  # MS11
+    ("pmos", 2.0, 0.5, 1, "OUTN", "RN",   "P2B", "bot"),  # MS8
+    ("pmos", 2.0, 0.5, 1, "RN",   "VCMO", "P1B", "bot"),  # MS4
+]
+CLOCK_LEVEL = {"P1": 1.2, "P1B": 1.2, "P2": 1.9, "P2B": 1.9}
+SD_NETS = ["VCMO", "RP", "OUTP", "VBN", "RC", "CMFB", "OUTN", "RN"]
+
+y_switch = y + 3.2
+switches = place_row(-HALF + 1.0, y_switch, 1.2, SWITCH_N)
+switches += place_row(HALF - 1.0 - row_width(1.2, SWITCH_P), y_switch, 1.2, SWITCH_P)
+y_bus = y_switch + 2.0 + 0.8
+bus_y = {net: y_bus + i * 0.7 for i, net in enumerate(SD_NETS)}
+
+bus_x = {}
+for unit in switches:
+    for sx, net in unit.strips():
+        rect("Metal1", sx - 0.08, unit.y + 0.2, sx + 0.08, bus_y[net] + 0.145)
+        via1(sx, bus_y[net])
+        bus_x.setdefault(net, []).append(sx)
+    unit.gate_bar()
+    gx = unit.gates()[0]
+    level = y + CLOCK_LEVEL[unit.gate]
+    rect("Metal1", gx - 0.13, level - 0.145, gx + 0.13, unit.bar_y())
+    via1(gx, level)
+    bus_x.setdefault(unit.gate, []).append(gx)
+for net, xs in bus_x.items():
+    level = bus_y[net] if net in bus_y else y + CLOCK_LEVEL[net]
+    hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, level)
+    to_trunk(net, min(xs) if trunk_x[net] < 0 else max(xs), level)
+
+switch_well_x = HALF - 1.0 - row_width(1.2, SWITCH_P) - 1.0
+y_tap = bus_y[SD_NETS[-1]] + 0.8
+ntap(switch_well_x + 0.6, HALF - 0.6, y_tap, "VDD")
+rect("NWell", switch_well_x, y_switch - 1.2, HALF, y_tap + 1.1)
+y = y_tap + 1.9
+
+# ------------------------------------------------------------------------------
+# Sinks MN3/MN4: two rows, common centroid
+# ------------------------------------------------------------------------------
+
+SINK = (16.0, 2.0, 2)          # w, l, ng of one unit (MN3 and MN4 are four each)
+SINK_GAP = 0.6
+
+
+def sink_row(order):
+    w, l, ng = SINK
+    specs = [("nmos", w, l, ng, "VSS", "VSS", None, "top")]
+    for name in order:
+        specs.append(("nmos", w, l, ng, "VSS", "FP" if name == "A" else "FN", "CMFB", "top"))
+    specs.append(("nmos", w, l, ng, "VSS", "VSS", None, "top"))
+    return specs
+
+
+ptap(-HALF, HALF, y)
+y += 1.6
+for order in ("ABBA", "BAAB"):
+    specs = sink_row(order)
+    units = place_row(centred(SINK_GAP, specs), y, SINK_GAP, specs)
+    height = units[0].height
+    wire_row(units, {"VSS": 0.6, "FP": 1.2, "FN": 1.8})
+    y += height + 1.4
+    ptap(-HALF, HALF, y)
+    y += 1.6
+
+# ------------------------------------------------------------------------------
+# NMOS cascodes MN5/MN6 with boosters MB1/MB2
+# ------------------------------------------------------------------------------
+
+CASCODE_N = (10.0, 0.5, 2)     # MN5 and MN6 are two units each
+BOOSTER = (5.0, 2.0, 1)
+w, l, ng = CASCODE_N
+bw, bl, bng = BOOSTER
+specs = [
+    ("nmos", bw, bl, bng, "VSS", "GP", "FP", "bot"),           # MB1
+    ("nmos", w, l, ng, "VSS", "VSS", None, "top"),
+    ("nmos", w, l, ng, "FP", "OUTP", "GP", "top"),             # MN5
+    ("nmos", w, l, ng, "FN", "OUTN", "GN", "bot"),             # MN6
+    ("nmos", w, l, ng, "FN", "OUTN", "GN", "bot"),             # MN6
+    ("nmos", w, l, ng, "FP", "OUTP", "GP", "top"),             # MN5
+    ("nmos", w, l, ng, "VSS", "VSS", None, "top"),
+    ("nmos", bw, bl, bng, "VSS", "GN", "FN", "top"),           # MB2
+]
+units = place_row(centred(0.6, specs), y, 0.6, specs)
+wire_row(units, {"VSS": 0.4, "FP": 1.0, "OUTP": 1.6, "GP": 2.2, "GN": 2.8,
+                 "OUTN": 3.4, "FN": 4.0})
+y += units[0].height + 1.4
+ptap(-HALF, HALF, y)
+y += 2.4
+
+# ------------------------------------------------------------------------------
+# Input pair MP1/MP2 in its own well, tied to the tail
+# ------------------------------------------------------------------------------
+
+PAIR = (12.0, 0.5, 2)          # MP1 and MP2 are four units each
+w, l, ng = PAIR
+specs = [("pmos", w, l, ng, "tail", "tail", None, "top")]
+for name in "ABBAABBA":
+    if name == "A":
+        specs.append(("pmos", w, l, ng, "tail", "FN", "INP", "top"))     # MP1
+    else:
+        specs.append(("pmos", w, l, ng, "tail", "FP", "INN", "bot"))     # MP2
+specs.append(("pmos", w, l, ng, "tail", "tail", None, "top"))
+x0 = centred(0.6, specs)
+well_bottom = y
+ntap(x0, -x0, y + 0.6, "tail")
+y += 2.3
+units = place_row(x0, y, 0.6, specs)
+wire_row(units, {"tail": 0.6, "FN": 2.4, "FP": 4.2})
+y += units[0].height + 1.2
+rect("NWell", x0 - 0.6, well_bottom, -x0 + 0.6, y)
+y += 2.2
+
+# ------------------------------------------------------------------------------
+# VDD well: tail source MP0, PMOS cascodes MP5/MP6, sources MP3/MP4, loads ML1/ML2
+# ------------------------------------------------------------------------------
+
+well_bottom = y
+ntap(-HALF + 1.0, HALF - 1.0, y + 0.6, "VDD")
+y += 2.3
+
+TAIL = (8.0, 1.0, 2)           # MP0 is eight units
+w, l, ng = TAIL
+specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
+specs += [("pmos", w, l, ng, "VDD", "tail", "VBP", "top")] * 8
+specs += [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
+units = place_row(centred(0.6, specs), y, 0.6, specs)
+wire_row(units, {"VDD": 0.6, "tail": 2.2})
+y += units[0].height + 1.6
+
+CASCODE_P = (12.0, 0.5, 2)     # MP5 and MP6 are two units each
+w, l, ng = CASCODE_P
+specs = [
+    ("pmos", w, l, ng, "VDD", "VDD", None, "bot"),
+    ("pmos", w, l, ng, "SP", "OUTP", "VBPC", "top"),           # MP5
+    ("pmos", w, l, ng, "SN", "OUTN", "VBPC", "top"),           # MP6
+    ("pmos", w, l, ng, "SN", "OUTN", "VBPC", "top"),           # MP6
+    ("pmos", w, l, ng, "SP", "OUTP", "VBPC", "top"),           # MP5
+    ("pmos", w, l, ng, "VDD", "VDD", None, "bot"),
+]
+units = place_row(centred(0.6, specs), y, 0.6, specs)
+wire_row(units, {"VDD": 0.6, "SP": 1.8, "OUTP": 2.6, "OUTN": 3.4, "SN": 4.2})
+y += units[0].height + 1.6
+
+SOURCE = (8.0, 1.0, 2)         # MP3 and MP4 are four units each
+LOAD = (4.0, 1.0, 1)
+w, l, ng = SOURCE
+lw, ll, lng = LOAD
+specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot"),
+         ("pmos", lw, ll, lng, "VDD", "GP", "VBP", "top")]     # ML1
+for name in "ABABBABA":
+    drain = "SP" if name == "A" else "SN"                        # MP3, MP4
+    specs.append(("pmos", w, l, ng, "VDD", drain, "VBP", "top"))
+specs += [("pmos", lw, ll, lng, "VDD", "GN", "VBP", "top"),    # ML2
+          ("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
+units = place_row(centred(0.6, specs), y, 0.6, specs)
+wire_row(units, {"VDD": 0.5, "SP": 1.2, "SN": 1.9, "GP": 2.6, "GN": 3.3})
+y += units[0].height + 1.2
+ntap(-HALF + 1.0, HALF - 1.0, y, "VDD")
+y += 1.1
+rect("NWell", -HALF + 0.4, well_bottom, HALF - 0.4, y)
+y_top = y
+
+# ------------------------------------------------------------------------------
+# Capacitors: one column each side, plates reach the trunks on Metal4
+# ------------------------------------------------------------------------------
+
+
+def capacitor(x, y, size, top_net, bottom_net, facing):
+    """MIM at (x, y), lower left; the leads leave towards facing (+1 or -1)."""
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{size:g}u", "l": f"{size:g}u"})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    edge = x + size if facing > 0 else x
+    # top plate: TopMetal1 lead to a TopVia1 beside the bottom plate
+    lead_y = y + size - 1.2
+    via_x = edge + facing * 2.0
+    rect("TopMetal1", edge - facing * 1.0, lead_y - 0.82, via_x + facing * 0.82, lead_y + 0.82)
+    square("TopVia1", via_x, lead_y, 0.42)
+    square("Metal5", via_x, lead_y, 0.62)
+    via4(via_x, lead_y)
+    to_trunk_m4(top_net, via_x, lead_y)
+    # bottom plate: Metal5 tab
+    tab_y = y + 1.0
+    rect("Metal5", edge, tab_y - 0.5, edge + facing * 1.4, tab_y + 0.5)
+    via4(edge + facing * 1.0, tab_y)
+    to_trunk_m4(bottom_net, edge + facing * 1.0, tab_y)
+
+
+CAPS = [(10.0, "OUTP", "CMFB", "OUTN"), (10.0, "RP", "RC", "RN"), (8.0, "GP", "VSS", "GN")]
+column_left = trunk_x["VDD"] - 3.5
+column_right = trunk_x["RSTB"] + 3.0
+cy = 6.0
+for size, left_top, bottom, right_top in CAPS:
+    capacitor(column_left - size, cy, size, left_top, bottom, +1)
+    capacitor(column_right, cy + 2.0, size, right_top, bottom, -1)
+    cy += size + 4.0
+
+# ------------------------------------------------------------------------------
+# Trunks and ports
+# ------------------------------------------------------------------------------
+
+for net, ys in trunk_y.items():
+    if not ys:
+        ys.extend([y_top - 6.0, y_top - 3.0])
+    vline("Metal3", trunk_x[net], min(ys) - 0.25, max(ys) + 0.25, WIDE.get(net, 0.3))
+
+PORTS = ["INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "VBP", "VBPC", "VBNC", "VBN",
+         "VCMO", "P1", "P1B", "P2", "P2B", "RST", "RSTB"]
+for net in PORTS:
+    label("Metal3", trunk_x[net], max(trunk_y[net]) + 0.1, net)
+
+layout.write(OUTPUT)
