@@ -19,7 +19,7 @@ LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 .PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test tests signoff test \
         filter correct block clean
 
-all: netlists arrays rtl
+all: netlists arrays rtl layout
 
 setup:
 	bash scripts/setup.sh
@@ -72,6 +72,9 @@ layout-rules: $(LAYOUTS)
 layout-rules-test:
 	$(PYTHON) tests/layout_rules_test.py
 
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/png.py
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -89,6 +92,7 @@ test: setup
 	$(MAKE) all
 	$(MAKE) tests
 	$(MAKE) layout-rules-test
+	$(MAKE) layout-rules
 	$(MAKE) signoff
 
 # Whole filter at the typical corner
