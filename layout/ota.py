@@ -159,6 +159,7 @@ class Unit:
 
 def place_row(x, y, gap, specs):
     """Units left to right from x, activ bottoms at y."""
+    assert -HALF <= x and x + row_width(gap, specs) <= HALF, "row wider than the device area"
     units = []
     for kind, w, l, ng, source, drain, gate, side in specs:
         unit = Unit(kind, x, y, w, l, ng, source, drain, gate, side)
@@ -175,8 +176,12 @@ def row_width(gap, specs):
     return sum(ng * (l + 0.38) + 0.3 for _, _, l, ng, *_ in specs) + gap * (len(specs) - 1)
 
 
-def wire_row(units, levels, gate_trunks=True):
-    """Straps inside the activ at the given heights, gate bars and dummies."""
+def wire_row(units, nets):
+    """Straps spread over the activ height in the order given, gate bars and dummies."""
+    height = min(unit.height for unit in units)
+    step = min(2.0, (height - 0.8) / max(len(nets) - 1, 1))
+    assert step >= 0.6, "too many straps for the finger width"
+    levels = {net: 0.4 + i * step for i, net in enumerate(nets)}
     for net, level in levels.items():
         xs = []
         for unit in units:
@@ -205,13 +210,12 @@ def wire_row(units, levels, gate_trunks=True):
         gx = unit.gates()[len(unit.gates()) // 2]
         via1(gx, unit.bar_y())
         lines.setdefault((unit.gate, unit.side), []).append((gx, unit.bar_y()))
-    if gate_trunks:
-        for (net, _), points in lines.items():
-            xs = [p[0] for p in points]
-            y = points[0][1]
-            hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, y)
-            to_trunk(net, min(xs) if trunk_x[net] < 0 else max(xs), y)
-    return lines
+    for (net, _), points in lines.items():
+        xs = [p[0] for p in points]
+        y = points[0][1]
+        hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, y)
+        to_trunk(net, min(xs) if trunk_x[net] < 0 else max(xs), y)
+    return max(unit.height for unit in units)
 
 
 def ptap(x1, x2, y):
@@ -319,9 +323,7 @@ y += 1.6
 for order in ("ABBA", "BAAB"):
     specs = sink_row(order)
     units = place_row(centred(SINK_GAP, specs), y, SINK_GAP, specs)
-    height = units[0].height
-    wire_row(units, {"VSS": 0.6, "FP": 1.2, "FN": 1.8})
-    y += height + 1.4
+    y += wire_row(units, ["VSS", "FP", "FN"]) + 1.4
     ptap(-HALF, HALF, y)
     y += 1.6
 
@@ -344,9 +346,7 @@ specs = [
     ("nmos", bw, bl, bng, "VSS", "GN", "FN", "top"),           # MB2
 ]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-wire_row(units, {"VSS": 0.4, "FP": 1.0, "OUTP": 1.6, "GP": 2.2, "GN": 2.8,
-                 "OUTN": 3.4, "FN": 4.0})
-y += units[0].height + 1.4
+y += wire_row(units, ["VSS", "FP", "OUTP", "GP", "GN", "OUTN", "FN"]) + 1.4
 ptap(-HALF, HALF, y)
 y += 2.4
 
@@ -368,8 +368,7 @@ well_bottom = y
 ntap(x0, -x0, y + 0.6, "tail")
 y += 2.3
 units = place_row(x0, y, 0.6, specs)
-wire_row(units, {"tail": 0.6, "FN": 2.4, "FP": 4.2})
-y += units[0].height + 1.2
+y += wire_row(units, ["tail", "FN", "FP"]) + 1.2
 rect("NWell", x0 - 0.6, well_bottom, -x0 + 0.6, y)
 y += 2.2
 
@@ -387,8 +386,7 @@ specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
 specs += [("pmos", w, l, ng, "VDD", "tail", "VBP", "top")] * 8
 specs += [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-wire_row(units, {"VDD": 0.6, "tail": 2.2})
-y += units[0].height + 1.6
+y += wire_row(units, ["VDD", "tail"]) + 1.6
 
 CASCODE_P = (12.0, 0.5, 2)     # MP5 and MP6 are two units each
 w, l, ng = CASCODE_P
@@ -401,8 +399,7 @@ specs = [
     ("pmos", w, l, ng, "VDD", "VDD", None, "bot"),
 ]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-wire_row(units, {"VDD": 0.6, "SP": 1.8, "OUTP": 2.6, "OUTN": 3.4, "SN": 4.2})
-y += units[0].height + 1.6
+y += wire_row(units, ["VDD", "SP", "OUTP", "OUTN", "SN"]) + 1.6
 
 SOURCE = (8.0, 1.0, 2)         # MP3 and MP4 are four units each
 LOAD = (4.0, 1.0, 1)
@@ -416,8 +413,7 @@ for name in "ABABBABA":
 specs += [("pmos", lw, ll, lng, "VDD", "GN", "VBP", "top"),    # ML2
           ("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-wire_row(units, {"VDD": 0.5, "SP": 1.2, "SN": 1.9, "GP": 2.6, "GN": 3.3})
-y += units[0].height + 1.2
+y += wire_row(units, ["VDD", "SP", "SN", "GP", "GN"]) + 1.2
 ntap(-HALF + 1.0, HALF - 1.0, y, "VDD")
 y += 1.1
 rect("NWell", -HALF + 0.4, well_bottom, HALF - 0.4, y)

@@ -16,7 +16,9 @@ fi
 # scipy only serves the test that compares the evolution with scipy's
 python3 -c 'import scipy' 2>/dev/null || python3 -m pip install --quiet scipy
 
-for tool in ngspice xschem iverilog signoff; do
+for tool in ngspice xschem iverilog klayout signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
+"${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null \
+    || { echo "setup: ${PYTHON_EXE:-python3} has no klayout module"; exit 1; }
 mkdir -p "$HOME/.xschem"

@@ -87,8 +87,9 @@ timed like clkgen; the ring-down bench, with clkgen itself, reads 0.07% lower.
 
 ## 4 Use
 
-The tools the project needs are ngspice 45, xschem, Icarus Verilog, tclsh 8.6
-with tcllib, python3 with scipy (for one test), and `signoff`, the project's
+The tools the project needs are ngspice 45, xschem, Icarus Verilog, KLayout
+with its Python module (the interpreter named by $PYTHON_EXE), tclsh 8.6 with
+tcllib, python3 with scipy (for one test), and `signoff`, the project's
 sign-off command. `make setup` installs the Debian and Python packages; the
 other tools must be on the PATH. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
@@ -108,6 +109,10 @@ Further targets:
 | `make correct` | the simulation-in-the-loop capacitor search of both biquads (about an hour on 8 cores), then the input capacitors; writes design/caps.tcl and runs/correct |
 | `make netlists`| xschem netlists of the leaf cells into build/netlists                     |
 | `make tests`   | the Tcl tests alone                                                       |
+| `make layout`  | the drawn cells (the OTA) from their KLayout scripts into build/layout    |
+| `make layout-rules` | the project's own LU.b and wide-metal spacing check on every drawn cell |
+| `make layout-rules-test` | the test of that check on small planted layouts                  |
+| `make doc/ota_layout.png` | the picture of the OTA layout                                   |
 
 ## 5 Layout of the sources
 
@@ -121,5 +126,6 @@ Further targets:
 | scripts/    | first cut, array and schematic generators, the correction driver          |
 | benches/    | sign-off benches (ngspice decks), their post-processing and block benches |
 | signoff/    | sign-off configuration, locked limits and the pending list                |
+| layout/     | KLayout scripts: the OTA layout, the own rule check, the layout picture   |
 | runs/       | recorded results of runs made outside CI                                  |
 | doc/        | design review record and design failure notes                             |
