@@ -420,38 +420,45 @@ rect("NWell", -HALF + 0.4, well_bottom, HALF - 0.4, y)
 y_top = y
 
 # ------------------------------------------------------------------------------
-# Capacitors: one column each side, plates reach the trunks on Metal4
+# Capacitors: matched pairs over the devices, bottom plates shared
 # ------------------------------------------------------------------------------
 
 
-def capacitor(x, y, size, top_net, bottom_net, facing):
-    """MIM at (x, y), lower left; the leads leave towards facing (+1 or -1)."""
+def capacitor(x, y, size, net, facing):
+    """MIM at (x, y), lower left; the top plate leaves towards facing (+1 or -1)."""
     cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{size:g}u", "l": f"{size:g}u"})
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
     edge = x + size if facing > 0 else x
-    # top plate: TopMetal1 lead to a TopVia1 beside the bottom plate
     lead_y = y + size - 1.2
     via_x = edge + facing * 2.0
     rect("TopMetal1", edge - facing * 1.0, lead_y - 0.82, via_x + facing * 0.82, lead_y + 0.82)
     square("TopVia1", via_x, lead_y, 0.42)
     square("Metal5", via_x, lead_y, 0.62)
     via4(via_x, lead_y)
-    to_trunk_m4(top_net, via_x, lead_y)
-    # bottom plate: Metal5 tab
+    to_trunk_m4(net, via_x, lead_y)
+
+
+def capacitor_pair(y, size, left_net, right_net, bottom_net):
+    gap = 1.8
+    capacitor(-gap / 2 - size, y, size, left_net, -1)
+    capacitor(gap / 2, y, size, right_net, +1)
+    rect("Metal5", -gap / 2, y - 0.6, gap / 2, y + size + 0.6)
+    # bottom plate: Metal5 tab on the left, where all bottom nets have their trunks
+    edge = -gap / 2 - size
     tab_y = y + 1.0
-    rect("Metal5", edge, tab_y - 0.5, edge + facing * 1.4, tab_y + 0.5)
-    via4(edge + facing * 1.0, tab_y)
-    to_trunk_m4(bottom_net, edge + facing * 1.0, tab_y)
+    rect("Metal5", edge, tab_y - 0.5, edge - 1.4, tab_y + 0.5)
+    via4(edge - 1.0, tab_y)
+    to_trunk_m4(bottom_net, edge - 1.0, tab_y)
+    return y + size + 2.4
 
 
-CAPS = [(10.0, "OUTP", "CMFB", "OUTN"), (10.0, "RP", "RC", "RN"), (8.0, "GP", "VSS", "GN")]
-column_left = trunk_x["VDD"] - 3.5
-column_right = trunk_x["RSTB"] + 3.0
+CB = 8.0                       # booster compensation CB1/CB2
+CR = 10.0                      # CMFB refresh CR1/CR2
+CS = 10.0                      # CMFB sense CS1/CS2
 cy = 6.0
-for size, left_top, bottom, right_top in CAPS:
-    capacitor(column_left - size, cy, size, left_top, bottom, +1)
-    capacitor(column_right, cy + 2.0, size, right_top, bottom, -1)
-    cy += size + 4.0
+cy = capacitor_pair(cy, CB, "GP", "GN", "VSS")
+cy = capacitor_pair(cy, CR, "RP", "RN", "RC")
+cy = capacitor_pair(cy, CS, "OUTP", "OUTN", "CMFB")
 
 # ------------------------------------------------------------------------------
 # Trunks and ports
