@@ -81,34 +81,4 @@ XCNT2 CNT VCMI P1  P1B  VDD VSS tgate wnmos=3u lnmos=0.13u wpmos=1u lpmos=0.13u
 XCNB1 CNB OUTN P2D P2DB VDD VSS tgate
 XCNB2 CNB VCMO P1D P1DB VDD VSS tgate
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* Schematic-level estimates until the extracted layout replaces them:
-* 8 fF on each summing node, 15 fF on each OTA output, 2 fF on each plate net.
-CWX1P X1P VSS 8f
-CWX1N X1N VSS 8f
-CWX2P X2P VSS 8f
-CWX2N X2N VSS 8f
-CWV1P OUTP VSS 15f
-CWV1N OUTN VSS 15f
-CWV2P V2P VSS 15f
-CWV2N V2N VSS 15f
-CWAPT APT VSS 2f
-CWAPB APB VSS 2f
-CWANT ANT VSS 2f
-CWANB ANB VSS 2f
-CWCPT CPT VSS 2f
-CWCPB CPB VSS 2f
-CWCNT CNT VSS 2f
-CWCNB CNB VSS 2f
-CWEPT EPT VSS 2f
-CWEPB EPB VSS 2f
-CWENT ENT VSS 2f
-CWENB ENB VSS 2f
-CWGPT GPT VSS 2f
-CWGPB GPB VSS 2f
-CWGNT GNT VSS 2f
-CWGNB GNB VSS 2f
 .ends biquad_core
