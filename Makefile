@@ -13,7 +13,7 @@ ARRAYS    := $(BUILD)/spice/caps_b1.spice $(BUILD)/spice/caps_b2.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON    ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-DRAWN     := ota
+DRAWN     := ota biquad1
 LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 
 .PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test tests signoff test \
@@ -63,6 +63,9 @@ $(BUILD)/layout/%.gds: layout/%.py
 	@mkdir -p $(BUILD)/layout
 	$(KLAYOUT) -rd output=$@ -r $< >$(BUILD)/layout/$*.log 2>&1 || { cat $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no layout from $<"; exit 1; }
+
+# biquad 1 places the OTA as drawn
+$(BUILD)/layout/biquad1.gds: $(BUILD)/layout/ota.gds
 
 layout-rules: $(LAYOUTS)
 	@status=0; for cell in $(DRAWN); do \

@@ -1,0 +1,59 @@
+* Breqo ring-down of biquad 1 alone
+* ==============================================================================
+* ringdown_b1.sp  --  pole frequency and Q of biquad 1 from its free decay
+* ==============================================================================
+* The biquad 1 half of ringdown.sp, with the same timing, source, clock
+* generator and next-stage load, so that the drawn biquad 1 is judged alone.
+
+.include spice/biquad_core.spice
+.include spice/biquad1.spice
+.include benches/fixtures.spice
+
+.param period=166.6667n
+
+* ------------------------------------------------------------------------------
+* Supply, bias and clock
+* ------------------------------------------------------------------------------
+
+VSUP  SUP   0     {vdd}
+RSUP  SUP   VDD   1
+VGND  VSS   0     0
+IBIAS SUP   IBIAS 10u
+RBIAS SUP   IBIAS 10meg
+
+XBIAS IBIAS VDD VSS
++ VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2
++ VBP3 VBPC3 VBNC3 VBN3 VBP4 VBPC4 VBNC4 VBN4 VCMO VCMI
++ bias
+
+VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
+RCLK  CLKS  CLK   50
+VRST  RSTIN 0     pwl(0 {vdd} {16*period} {vdd} {16*period+1n} 0)
+
+XCLK1 CLK RSTIN VDD VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
+
+* ------------------------------------------------------------------------------
+* Biquad 1 into the next stage's input
+* ------------------------------------------------------------------------------
+
+VIP1  SIP1  0     pulse(0.6 0.625 {20*period+60n} 1n 1n {7*period} 1)
+VIN1  SIN1  0     pulse(0.6 0.575 {20*period+60n} 1n 1n {7*period} 1)
+RIP1  SIP1  IP1   1k
+RIN1  SIN1  IN1   1k
+XBQ1  IP1 IN1 O1P O1N VDD VSS
++ VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
++ AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB
++ biquad1
+XLD1  O1P O1N AP1D AP1DB AP2D AP2DB VCMO VCMI VDD VSS stageload
+
+* The switched-capacitor nodes float at DC, so the start is set here.
+.ic v(VCMO)={vdd/2} v(VCMI)={vdd/4} v(O1P)={vdd/2} v(O1N)={vdd/2}
++   v(XBQ1.V2P)={vdd/2} v(XBQ1.V2N)={vdd/2} v(XBQ1.X1P)={vdd/4} v(XBQ1.X1N)={vdd/4}
++   v(XBQ1.X2P)={vdd/4} v(XBQ1.X2N)={vdd/4} v(XBQ1.XCORE.XOTA1.CMFB)=0.256 v(XBQ1.XCORE.XOTA2.CMFB)=0.256
+
+.save v(O1P) v(O1N)
+.control
+tran 10n 25u
+wrdata ringdown.txt v(O1P)-v(O1N)
+.endc
+.end
