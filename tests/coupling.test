@@ -1,0 +1,100 @@
+# ==============================================================================
+# coupling.test  --  net-pair coupling of an extracted biquad
+# ==============================================================================
+
+proc coupling_row {rows a b} {
+    foreach row $rows {
+        if {[lsort [lrange $row 0 1]] eq [lsort [list $a $b]]} {
+            return $row
+        }
+    }
+    error "no row for $a $b"
+}
+
+proc coupling_case {name text} {
+    set file [file join [scratch $name] netlist.spice]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+# ------------------------------------------------------------------------------
+# Known couplings
+# ------------------------------------------------------------------------------
+
+case coupling_sums_and_classes {
+    set rows [::breqo::coupling::table [::breqo::coupling::read [case_file coupling_good.spice] biquad1]]
+    check {[llength $rows] == 276} "24 nets give 276 pairs, not [llength $rows]"
+
+    lassign [coupling_row $rows APT CPB] - - class femto limit verdict
+    check {$class eq "e_like"} "APT-CPB is E-like, not $class"
+    near $femto 0.06 1e-9 "APT-CPB, both lines summed"
+    check {$verdict eq "met"} "APT-CPB 0.06 fF meets 0.1 fF"
+
+    lassign [coupling_row $rows EPT GNB] - - class femto - verdict
+    near $femto 0.08 1e-9 "EPT-GNB written with an f suffix"
+
+    lassign [coupling_row $rows X1N GPB] - - class femto - verdict
+    check {$class eq "e_like" && $verdict eq "unmet"} "X1N-GPB 0.12 fF is an unmet E-like coupling"
+
+    lassign [coupling_row $rows X1P OUTP] - - class femto limit verdict
+    check {$class eq "output_summing" && $limit == 1.0 && $verdict eq "met"} "X1P-OUTP is output to summing node, met"
+    near $femto 0.9 1e-9 "X1P-OUTP"
+
+    lassign [coupling_row $rows X2N V2P] - - class femto limit verdict
+    check {$class eq "own" && $verdict eq "-"} "X2N-V2P is the integrating capacitor B, not bounded"
+    lassign [coupling_row $rows OUTP OUTN] - - class
+    check {$class eq "other"} "OUTP-OUTN has no bound"
+    lassign [coupling_row $rows APB CPT] - - class femto
+    check {$class eq "e_like" && $femto == 0.0} "APB-CPT is E-like and absent, so zero"
+}
+
+case coupling_worst_either_order {
+    set low  [list A B e_like 0.05 0.1 met]
+    set high [list C D e_like 0.07 0.1 met]
+    check {[lindex [::breqo::coupling::worst [list $low $high] e_like] 0] eq "C"} "worst of low, high"
+    check {[lindex [::breqo::coupling::worst [list $high $low] e_like] 0] eq "C"} "worst of high, low"
+    set rows [::breqo::coupling::table [::breqo::coupling::read [case_file coupling_good.spice] biquad1]]
+    lassign [::breqo::coupling::worst $rows e_like] a b - femto
+    check {[lsort [list $a $b]] eq {GPB X1N}} "worst E-like pair is X1N-GPB, not $a-$b"
+}
+
+case coupling_bound_is_strict {
+    lassign [::breqo::coupling::classify EPB X1P] class limit
+    check {$class eq "e_like" && $limit == 0.1} "EPB-X1P is E-like at 0.1 fF"
+    lassign [::breqo::coupling::classify V2N X1P] class limit
+    check {$class eq "output_summing" && $limit == 1.0} "V2N-X1P is output to summing node at 1 fF"
+}
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+case coupling_missing_file {
+    fails {::breqo::coupling::read [case_file none.spice] biquad1} "*no extracted netlist*"
+}
+
+case coupling_missing_cell {
+    fails {::breqo::coupling::read [case_file coupling_good.spice] biquad2} "*no subcircuit biquad2*"
+}
+
+case coupling_missing_net {
+    set text [string map {"X11 gnt gnb" "X11 gnt vss" "Cw2 ept gnb 0.08f" ""} [read [open [case_file coupling_good.spice]]]]
+    fails {::breqo::coupling::read [coupling_case missing_net $text] biquad1} "*net GNB is not in*"
+}
+
+case coupling_garbled_line {
+    set text [string map {"Cw2 ept gnb 0.08f" "Cw2 ept gnb"} [read [open [case_file coupling_good.spice]]]]
+    fails {::breqo::coupling::read [coupling_case garbled $text] biquad1} "*not 'name net net value'*"
+}
+
+case coupling_unknown_unit {
+    set text [string map {"Cw2 ept gnb 0.08f" "Cw2 ept gnb 0.08meg"} [read [open [case_file coupling_good.spice]]]]
+    fails {::breqo::coupling::read [coupling_case unit $text] biquad1} "*unknown unit*"
+}
+
+case coupling_truncated {
+    set text [string map {".ends" ""} [read [open [case_file coupling_good.spice]]]]
+    fails {::breqo::coupling::read [coupling_case truncated $text] biquad1} "*has no .ends*"
+}
