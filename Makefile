@@ -16,7 +16,7 @@ KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN     := ota biquad1
 LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test tests signoff test \
+.PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test coupling tests signoff test \
         filter correct block clean
 
 all: netlists arrays rtl layout
@@ -78,6 +78,11 @@ layout-rules-test:
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/png.py
 
+# Extracted net-pair coupling of biquad 1 against its bounds
+coupling: $(BUILD)/layout/biquad1.gds arrays netlists
+	signoff extract signoff/biquad1.toml biquad1
+	tclsh scripts/coupling.tcl $(BUILD)/extracted/biquad1.spice
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -96,6 +101,7 @@ test: setup
 	$(MAKE) tests
 	$(MAKE) layout-rules-test
 	$(MAKE) layout-rules
+	$(MAKE) coupling
 	$(MAKE) signoff
 
 # Whole filter at the typical corner

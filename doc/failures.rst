@@ -110,3 +110,43 @@ A [[goal]] on startup.settled could not be judged, because goals see only the
 rows' figures (spec.startup and so on). The goal was removed: the start-up
 bench already reports the whole record when an output ends outside the band,
 which fails the locked start-up row itself.
+
+3 Layout
+========
+
+3.1 Top-plate strips coupled to the next column's bottom plates
+---------------------------------------------------------------
+
+The first capacitor array of biquad 1 put its columns 4 um apart with a
+grounded Metal5 line between the bottom plates. The extraction gave E-like
+couplings of up to 0.81 fF (APT to CPB) and 3.7 fF from OTA1's summing node
+to OTA2's output (X1P to V2N), against bounds of 0.1 fF and 1 fF (scratch
+extraction in build/extracted). The edge of each column's TopMetal1 strip
+sees the next column's bottom plate across the gap, and a Metal5 line does
+not screen it: a two-column test gave 0.18 fF for 30 um of column with or
+without the Metal5 line (scratch run build/probe/pair). A grounded TopMetal1
+strip between the columns removed it, so the columns are now 6.56 um apart
+with a grounded TopMetal1 strip over a grounded Metal5 strip between every
+two of them. The worst E-like coupling fell to 0.079 fF.
+
+3.2 Risers beside the plates of a longer column
+-----------------------------------------------
+
+The remaining E-like couplings (EPT to APB 0.079 fF, APT to CPB 0.057 fF)
+came from the Metal4 risers that take a short column's plates out under its
+dummies, beside the bottom plate of a longer neighbour. Grounded Metal4 lines
+1.2 um either side of every riser brought every E-like pair below 0.0001 fF
+in the extraction.
+
+3.3 Damping capacitor split over two columns
+--------------------------------------------
+
+Each column adds about 0.10 fF between its own plates at its ends, on top of
+0.19 fF per unit. With E split into two columns of four units a side, E
+carried 0.218 fF of parasitic per unit against 0.203 fF for D, so E/D rose
+by 0.23%. The extracted biquad 1 rang down with Q 6.433 against 6.459 on the
+schematic at tt (-0.40%), more than half of the 0.3% that the Breqo
+architecture, section 5, gives the parasitic spread (scratch runs
+build/signoff/b1ext_tt and b1sch of that state). E now takes one centre
+column a side, which brings its parasitic to 0.205 fF per unit, and A moved
+to the two columns beside it (25 and 24 units).

@@ -23,7 +23,7 @@ LAYER = {
     "Via4": (66, 0),   "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 PIN = {"Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2)}
-UP = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
 def snap(value):
@@ -54,11 +54,11 @@ VIA = {"Metal1": ("Via1", 0.19, 0.29, 0.29), "Metal2": ("Via2", 0.19, 0.29, 0.29
 
 def stack(x, y, lower, upper):
     """Vias from layer lower up to layer upper at one point."""
-    for layer in UP[UP.index(lower):UP.index(upper)]:
+    for layer in METALS[METALS.index(lower):METALS.index(upper)]:
         cut, size, below, above = VIA[layer]
         square(cut, x, y, size)
         square(layer, x, y, below)
-        square(UP[UP.index(layer) + 1], x, y, above)
+        square(METALS[METALS.index(layer) + 1], x, y, above)
 
 
 def label(layer, x, y, text):
@@ -133,7 +133,7 @@ T_LINES = ["VSS", "X1P", "VSS", "X2P", "VSS", "X1N", "VSS", "X2N", "VSS",
            "APT|ANT", "EPT|ENT", "GPT|GNT", "CPT|CNT", "VCMI", "VSS"]
 LINE_PITCH = 0.8
 
-# Switches: position, terminal nets, gate nets
+# Switches: plate net, the net it is switched to, gate, complement
 T_SWITCHES = [("A{}T", "X1{}", "P1", "P1B"), ("A{}T", "VCMI", "P2", "P2B"),
               ("E{}T", "VCMI", "P2", "P2B"), ("E{}T", "X1{}", "P1", "P1B"),
               ("G{}T", "VCMI", "P2", "P2B"), ("G{}T", "X1{}", "P1", "P1B"),
@@ -158,18 +158,11 @@ LABEL_X = -SIDE - 8.9
 BANK = 80.0
 REACH = RING_X - 5.0
 
-OTA1_X, OTA2_X = -56.77, 61.3
+GAP = 50.0
 
 
 def fill(net, side):
     return net.format(side) if "{}" in net else net
-
-
-def split(entry, x):
-    if "|" not in entry:
-        return entry
-    left, right = entry.split("|")
-    return left if x < 0 else right
 
 
 # ------------------------------------------------------------------------------
@@ -453,34 +446,53 @@ for side, sign in (("P", 1), ("N", -1)):
 # Ports are found from the OTA's own labels, which are then removed so that
 # the two copies do not share names in the flattened layout.
 ota_port = {}
-for layer in (PIN["Metal3"],):
-    index = layout.layer(*layer)
-    for shape in ota.shapes(index).each():
-        if shape.is_text():
-            ota_port[shape.text_string] = (shape.text_dpos.x, shape.text_dpos.y)
-    ota.shapes(index).clear()
+index = layout.layer(*PIN["Metal3"])
+for shape in ota.shapes(index).each():
+    if shape.is_text():
+        ota_port[shape.text_string] = (shape.text_dpos.x, shape.text_dpos.y)
+ota.shapes(index).clear()
+
+# Every port has its way out. RST and RSTB are not used inside the OTA and
+# stay open, so a port added to the OTA stops this script until it is routed.
+DOWN = ["P1", "P1B", "P2", "P2B", "VCMO", "VBN"]
+UP = ["VBP", "VBPC", "VBNC"]
+OPEN = ["RST", "RSTB"]
+handled = DOWN + UP + OPEN + ["INP", "INN", "OUTP", "OUTN", "VDD", "VSS"]
+assert sorted(ota_port) == sorted(handled), f"OTA ports {sorted(ota_port)}"
 
 y_ota = t_bank["top"] + 2.1
 y_jog = t_bank["top"] + 1.0
 y_band = y_ota + ota.dbbox().top + 1.0
 OTAS = [
-    (OTA1_X, {"INP": "X1P", "INN": "X1N", "OUTP": "OUTP", "OUTN": "OUTN", "P1": "P1",
+    (-GAP / 2 - ota.dbbox().right, {"INP": "X1P", "INN": "X1N", "OUTP": "OUTP", "OUTN": "OUTN", "P1": "P1",
               "P1B": "P1B", "P2": "P2", "P2B": "P2B", "VBP": "VBP1", "VBPC": "VBPC1",
               "VBNC": "VBNC1", "VBN": "VBN"}),
-    (OTA2_X, {"INP": "X2P", "INN": "X2N", "OUTP": "V2P", "OUTN": "V2N", "P1": "P2",
+    (GAP / 2 - ota.dbbox().left, {"INP": "X2P", "INN": "X2N", "OUTP": "V2P", "OUTN": "V2N", "P1": "P2",
               "P1B": "P2B", "P2": "P1", "P2B": "P1B", "VBP": "VBP2", "VBPC": "VBPC2",
               "VBNC": "VBNC2", "VBN": "VBN"}),
 ]
-SUMMING_SLOT = {"X1P": -82.0, "X1N": -36.08, "X2P": 36.08, "X2N": 82.0}
-TRACK_BAND = {"OUTP": 0.0, "V2P": 0.0, "OUTN": 0.8, "V2N": 0.8}
+BANK_SPAN = [(slot - 1.5, slot + 1.5) for slot in SWITCH_SLOTS + [-slot for slot in SWITCH_SLOTS]]
 
+
+def free_slot(x, drops):
+    """The middle between two column risers nearest x, clear of switches and drops."""
+    spaces = [column + PITCH_X / 2 for column, *_ in COLUMNS]
+    spaces = [space for space in spaces
+              if not any(low - 2.0 < space < high + 2.0 for low, high in BANK_SPAN)
+              and not any(abs(space - drop) < 2.0 for drop in drops)]
+    return min(spaces, key=lambda space: abs(space - x))
+
+
+drops = [origin + ota_port[name][0] for origin, _ in OTAS for name in DOWN + ["VSS"]]
+TRACK_BAND = {"OUTP": 0.0, "V2P": 0.0, "OUTN": 0.8, "V2N": 0.8}
 for origin, nets in OTAS:
     top.insert(pya.DCellInstArray(ota.cell_index(), pya.DTrans(snap(origin), snap(y_ota))))
     port = {name: (origin + px, y_ota + py) for name, (px, py) in ota_port.items()}
 
     # clocks, references and ground drop to the switch row below
-    for name in ("P1", "P1B", "P2", "P2B", "VCMO", "VBN"):
+    for name in DOWN:
         x, py = port[name]
+        assert not any(low < x < high for low, high in BANK_SPAN), f"{name} drops onto a switch"
         level = tracks[nets.get(name, name)]
         vline("Metal3", x, level - 0.145, py + 0.15)
         stack(x, level, "Metal2", "Metal3")
@@ -492,7 +504,7 @@ for origin, nets in OTAS:
     for name in ("INP", "INN"):
         net = nets[name]
         x, py = port[name]
-        slot = SUMMING_SLOT[net]
+        slot = free_slot(x, drops)
         vline("Metal3", x, y_jog - 0.15, py + 0.15)
         hline("Metal3", min(x, slot) - 0.15, max(x, slot) + 0.15, y_jog)
         stack(slot, y_jog, "Metal3", "Metal4")
@@ -516,7 +528,7 @@ for origin, nets in OTAS:
     x, py = port["VDD"]
     vline("Metal3", x, py, y_band + 2.2, 1.0)
     stack(x, y_band + 2.2, "Metal3", "Metal5")
-    for name in ("VBP", "VBPC", "VBNC"):
+    for name in UP:
         x, py = port[name]
         vline("Metal3", x, py, y_band + 3.8)
         label("Metal3", x, y_band + 3.6, nets[name])
