@@ -109,10 +109,11 @@ Further targets:
 | `make correct` | the simulation-in-the-loop capacitor search of both biquads (about an hour on 8 cores), then the input capacitors; writes design/caps.tcl and runs/correct |
 | `make netlists`| xschem netlists of the leaf cells into build/netlists                     |
 | `make tests`   | the Tcl tests alone                                                       |
-| `make layout`  | the drawn cells (the OTA) from their KLayout scripts into build/layout    |
+| `make layout`  | the drawn cells (the OTA and biquad 1) from their KLayout scripts into build/layout |
 | `make layout-rules` | the project's own LU.b and wide-metal spacing check on every drawn cell |
 | `make layout-rules-test` | the test of that check on small planted layouts                  |
-| `make doc/ota_layout.png` | the picture of the OTA layout                                   |
+| `make coupling` | extracts biquad 1 and lists the coupling of every pair of its switched nets against the E-like and output bounds |
+| `make doc/ota_layout.png`, `make doc/biquad1_layout.png` | the pictures of the two layouts |
 
 ## 5 Layout of the sources
 
@@ -122,10 +123,10 @@ Further targets:
 | spice/      | hand-written SPICE above the leaves: biquad_core, biquad1, biquad2, breqo, sequencer |
 | design/     | first-cut and corrected unit counts, design targets                       |
 | rtl/        | seq, the start-up sequencer                                              |
-| tcl/breqo/  | the correction library: fits, objective, differential evolution, simplex, ngspice runs |
-| scripts/    | first cut, array and schematic generators, the correction driver          |
+| tcl/breqo/  | the correction library: fits, objective, differential evolution, simplex, ngspice runs, net-pair coupling |
+| scripts/    | first cut, array and schematic generators, the correction driver, the coupling list |
 | benches/    | sign-off benches (ngspice decks), their post-processing and block benches |
 | signoff/    | sign-off configuration, locked limits and the pending list                |
-| layout/     | KLayout scripts: the OTA layout, the own rule check, the layout picture   |
+| layout/     | KLayout scripts: the OTA and biquad 1 layouts, the own rule check, the layout picture |
 | runs/       | recorded results of runs made outside CI                                  |
 | doc/        | design review record and design failure notes                             |
