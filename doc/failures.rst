@@ -150,3 +150,7 @@ architecture, section 5, gives the parasitic spread (scratch runs
 build/signoff/b1ext_tt and b1sch of that state). E now takes one centre
 column a side, which brings its parasitic to 0.205 fF per unit, and A moved
 to the two columns beside it (25 and 24 units).
+After the move, Q of the extracted biquad 1 is 0.12% below the schematic at
+tt but 0.41% below it at slow_cold (runs/biquad1/summary.txt). Extracted
+capacitance to ground put on the schematic explains 0.06% of that, so the
+cause is not found yet.
