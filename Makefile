@@ -11,10 +11,15 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS := $(addprefix $(NETLISTS)/,$(addsuffix .spice,$(CELLS)))
 ARRAYS    := $(BUILD)/spice/caps_b1.spice $(BUILD)/spice/caps_b2.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON    ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN     := ota biquad1
+LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: setup all netlists arrays rtl tests signoff test filter correct block clean
+.PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test coupling tests signoff test \
+        filter correct block clean
 
-all: netlists arrays rtl
+all: netlists arrays rtl layout
 
 setup:
 	bash scripts/setup.sh
@@ -49,6 +54,36 @@ $(BUILD)/rtl/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Drawn cells and the project's own layout rules
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.py
+	@mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -rd output=$@ -r $< >$(BUILD)/layout/$*.log 2>&1 || { cat $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no layout from $<"; exit 1; }
+
+# biquad 1 places the OTA as drawn
+$(BUILD)/layout/biquad1.gds: $(BUILD)/layout/ota.gds
+
+layout-rules: $(LAYOUTS)
+	@status=0; for cell in $(DRAWN); do \
+	  $(PYTHON) layout/rules.py $(BUILD)/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
+layout-rules-test:
+	$(PYTHON) tests/layout_rules_test.py
+
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/png.py
+
+# Extracted net-pair coupling of biquad 1 against its bounds
+coupling: $(BUILD)/layout/biquad1.gds arrays netlists
+	signoff extract signoff/biquad1.toml biquad1
+	tclsh scripts/coupling.tcl $(BUILD)/extracted/biquad1.spice
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -64,6 +99,9 @@ signoff: all
 test: setup
 	$(MAKE) all
 	$(MAKE) tests
+	$(MAKE) layout-rules-test
+	$(MAKE) layout-rules
+	$(MAKE) coupling
 	$(MAKE) signoff
 
 # Whole filter at the typical corner

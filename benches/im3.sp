@@ -48,7 +48,9 @@ RINN  SN2 INN  1k
 * Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
 * which triples the time points; xtrtol keeps the default of the other benches.
 set xtrtol=7
-tran 10n 41.67u
+* Without the 5 ns step limit ngspice stops at fast_hot with timestep too
+* small at a rising clock edge (runs/fast_hot).
+tran 10n 41.67u 0 5n
 wrdata im3.txt v(OUTP)-v(OUTN)
 .endc
 .end

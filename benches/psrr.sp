@@ -47,7 +47,9 @@ RINN  SN    INN   1k
 * Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
 * which triples the time points; xtrtol keeps the default of the other benches.
 set xtrtol=7
-tran 10n 25u
+* Without the 5 ns step limit ngspice stops at fast_hot with timestep too
+* small at a rising clock edge (runs/fast_hot).
+tran 10n 25u 0 5n
 wrdata psrr.txt v(OUTP)-v(OUTN)
 .endc
 .end

@@ -56,7 +56,9 @@ RINN  SN6 INN  1k
 * Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
 * which triples the time points; xtrtol keeps the default of the other benches.
 set xtrtol=7
-tran 10n 41.67u
+* Without the 5 ns step limit ngspice stops at fast_hot with timestep too
+* small at a rising clock edge (runs/fast_hot).
+tran 10n 41.67u 0 5n
 * power over the 150 whole periods after reset and start-up (16.67 to 41.67 us)
 meas tran isup avg i(VSUP) from=16.6667u to=41.6667u
 let power_mw = -isup * v(sup)[0] * 1000

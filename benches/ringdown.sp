@@ -75,7 +75,9 @@ XLD2  O2P O2N AP1D AP1DB AP2D AP2DB VMID VDD VSS adcload
 
 .save v(O1P) v(O1N) v(O2P) v(O2N)
 .control
-tran 10n 10u
+* Without the 5 ns step limit ngspice stops at fast_hot with timestep too
+* small at a rising clock edge (runs/fast_hot).
+tran 10n 10u 0 5n
 wrdata ringdown.txt v(O1P)-v(O1N) v(O2P)-v(O2N)
 .endc
 .end

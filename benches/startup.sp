@@ -73,7 +73,9 @@ XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 * Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
 * which triples the time points; xtrtol keeps the default of the other benches.
 set xtrtol=7
-tran 10n 23.34u
+* Without the 5 ns step limit ngspice stops at fast_hot with timestep too
+* small at a rising clock edge (runs/fast_hot).
+tran 10n 23.34u 0 5n
 wrdata startup.txt v(OUTP) v(OUTN) v(VCMO_REF) v(RCMI) v(XDUT.XCORE.VCMO) v(XDUT.XCORE.VCMI) v(READY) v(XDUT.XCORE.VBP1) v(XDUT.XCORE.VBPC1) v(XDUT.XCORE.VBNC1) v(XDUT.XCORE.VBN1) v(XDUT.XCORE.VBP2) v(XDUT.XCORE.VBPC2) v(XDUT.XCORE.VBNC2) v(XDUT.XCORE.VBN2) v(XDUT.XCORE.VBP3) v(XDUT.XCORE.VBPC3) v(XDUT.XCORE.VBNC3) v(XDUT.XCORE.VBN3) v(XDUT.XCORE.VBP4) v(XDUT.XCORE.VBPC4) v(XDUT.XCORE.VBNC4) v(XDUT.XCORE.VBN4) v(RB1) v(RB2) v(RB3) v(RB4) v(RB5) v(RB6) v(RB7) v(RB8) v(RB9) v(RB10) v(RB11) v(RB12) v(RB13) v(RB14) v(RB15) v(RB16)
 .endc
 .end

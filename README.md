@@ -52,6 +52,11 @@ transistor-level leaf cells from xschem with estimated wire loads, and the
 kit's junction areas. No layout exists yet. A figure marked "not measured"
 comes from a run that ngspice stopped (doc/failures.rst, section 2.4).
 
+Biquad 1 has since been drawn (layout/biquad1.py, 59,543 um2). Its own
+sign-off run, its ring-down on the schematic and on the extracted layout,
+and the coupling of its switched nets are recorded in runs/biquad1; the
+table below predates it.
+
 | Row                   | Limit            | tt              | slow_cold       | fast_hot     |
 |-----------------------|------------------|-----------------|-----------------|--------------|
 | f0 biquad 1 / 2 (kHz) | 398 to 402       | 399.86 / 399.86 | 399.88 / 399.90 | not measured |
@@ -87,8 +92,9 @@ timed like clkgen; the ring-down bench, with clkgen itself, reads 0.07% lower.
 
 ## 4 Use
 
-The tools the project needs are ngspice 45, xschem, Icarus Verilog, tclsh 8.6
-with tcllib, python3 with scipy (for one test), and `signoff`, the project's
+The tools the project needs are ngspice 45, xschem, Icarus Verilog, KLayout
+with its Python module (the interpreter named by $PYTHON_EXE), tclsh 8.6 with
+tcllib, python3 with scipy (for one test), and `signoff`, the project's
 sign-off command. `make setup` installs the Debian and Python packages; the
 other tools must be on the PATH. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
@@ -108,6 +114,11 @@ Further targets:
 | `make correct` | the simulation-in-the-loop capacitor search of both biquads (about an hour on 8 cores), then the input capacitors; writes design/caps.tcl and runs/correct |
 | `make netlists`| xschem netlists of the leaf cells into build/netlists                     |
 | `make tests`   | the Tcl tests alone                                                       |
+| `make layout`  | the drawn cells (the OTA and biquad 1) from their KLayout scripts into build/layout |
+| `make layout-rules` | the project's own LU.b and wide-metal spacing check on every drawn cell |
+| `make layout-rules-test` | the test of that check on small planted layouts                  |
+| `make coupling` | extracts biquad 1 and lists the coupling of every pair of its switched nets against the E-like and output bounds |
+| `make doc/ota_layout.png`, `make doc/biquad1_layout.png` | the pictures of the two layouts |
 
 ## 5 Layout of the sources
 
@@ -117,9 +128,10 @@ Further targets:
 | spice/      | hand-written SPICE above the leaves: biquad_core, biquad1, biquad2, breqo, sequencer |
 | design/     | first-cut and corrected unit counts, design targets                       |
 | rtl/        | seq, the start-up sequencer                                              |
-| tcl/breqo/  | the correction library: fits, objective, differential evolution, simplex, ngspice runs |
-| scripts/    | first cut, array and schematic generators, the correction driver          |
+| tcl/breqo/  | the correction library: fits, objective, differential evolution, simplex, ngspice runs, net-pair coupling |
+| scripts/    | first cut, array and schematic generators, the correction driver, the coupling list |
 | benches/    | sign-off benches (ngspice decks), their post-processing and block benches |
 | signoff/    | sign-off configuration, locked limits and the pending list                |
+| layout/     | KLayout scripts: the OTA and biquad 1 layouts, the own rule check, the layout picture |
 | runs/       | recorded results of runs made outside CI                                  |
 | doc/        | design review record and design failure notes                             |
