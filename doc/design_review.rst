@@ -200,3 +200,56 @@ covers each.
      - startup bench, which prints VCMI and VCMO at READY and at its end and
        every reference against a steady bias cell (runs/range_reset); the
        startup row at every corner in ``signoff run``.
+   * - 14
+     - The first CI took 66 minutes on 8 cores, about 500 CPU-minutes, and
+       long runs reached signoff's 30-minute run limit on a loaded machine.
+     - serious
+     - Bench lengths of the Breqo architecture, section 7 (ring-down 60,
+       response and IM3 250, supply rejection 150, start-up 140 periods),
+       with every fit taking the decaying pole terms. One clkgen with
+       doubled output stages drives both biquads, and the benches' ADC load
+       takes ideal phases instead of a third clkgen. seq costs nothing once
+       xtrtol is set back to 7 (ngspice lowers trtol to 1 for any XSPICE
+       device).
+     - runs/bench_lengths (tt before and after each change, time points);
+       CI's wall and CPU time in the README.
+   * - 15
+     - The loop bench held OTA2's switches in states that never occur and
+       used plain capacitors of the first-cut counts.
+     - serious
+     - biquad_core takes the OTA inputs as ports of their own, and the loop
+       bench builds each OTA's whole biquad (kit capacitor arrays of the
+       corrected counts, real switches held in each phase, its next-stage
+       load, its own bias cell) and breaks the loop at that OTA: eight cases,
+       differential and common mode.
+     - loop bench, ``signoff run`` at every corner. The local loops of the
+       regulated cascodes are not broken by any bench yet (pending).
+   * - 16
+     - Coupling between E-like plate nets moves Q and no row would see it.
+     - serious
+     - Biquad 1 is drawn with grounded TopMetal1 and Metal5 strips between
+       the array columns and grounded Metal4 lines beside every riser.
+     - scripts/coupling.tcl on the extracted biquad 1 (runs/biquad1): worst
+       E-like coupling below 0.0001 fF, worst output to summing node
+       0.742 fF. That layout predates the present OTA and switch set, so it
+       is not yet in the filter's benches (pending).
+   * - 17
+     - No bench ran at fast_hot: timestep too small at a rising clock edge.
+     - serious
+     - Every transient bench limits the time step to 5 ns.
+     - The ring-down at tt moved by 0.0001% in f0 with the limit (scratch
+       runs of the 150-period deck, 399.8580 against 399.8575 kHz); every
+       bench at fast_hot in ``signoff run``.
+   * - 18
+     - The ring-down fit had no guard against a second decaying mode.
+     - serious
+     - The fit fails when its residual exceeds 0.2% of the pair's
+       amplitude, and the bench prints that ratio (about 1e-5 to 1e-4 on the
+       circuit).
+     - Tests fit_ringdown_second_mode and fit_ringdown_bench_record
+       (tests/fit.test).
+   * - 19
+     - The leaf schematics are device grids, not drawn schematics.
+     - serious
+     - Not done yet.
+     - Pending.

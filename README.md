@@ -18,10 +18,11 @@ gain, settling, switch resistance and parasitics into the unit counts.
             | caps_b1   |       | caps_b2   |
             +-----^-----+       +-----^-----+
                   |  P1, P2, P1D, P2D, RST |
-            +-----+-----+       +-----+-----+
- CLK ------>|  clkgen   |       |  clkgen   |<---- CLK
-            +-----^-----+       +-----^-----+
-                  +---- RST_INT ------+
+                  +-----------+-----------+
+                        +-----+-----+
+ CLK ------------------>|  clkgen   |
+                        +-----^-----+
+                              | RST_INT
  RST_N ---> seq (SystemVerilog, Icarus via d_cosim) --> READY
  IBIAS ---> bias: one cascode branch set per OTA, VCMO (range centre), VCMI (VDD/4)
 ```
@@ -43,6 +44,12 @@ The top cell `breqo` (spice/breqo.spice) has the ports below.
 | IBIAS      | input     | 10 uA bias current, sunk by the IP                       |
 | RST_N      | input     | asynchronous reset, active low                           |
 | READY      | output    | high 16 clock periods after RST_N rises                  |
+
+The ADC that follows must hold its sample after the filter's own sampling
+switches open and before the next transfer starts: between 5.7 ns and 7.9 ns
+after the rising clock edge over the three corners (runs/clkgen). Opening it
+at the clock edge instead moved biquad 2's f0 by 1% in the ring-down
+(doc/failures.rst, section 2.7).
 
 ## 3 Results
 
