@@ -82,9 +82,9 @@ def label(layer, x, y, text):
 # Metal4.
 HALF = 23.0
 PITCH = 0.7
-LEFT = ["VDD", "VSS", "VBN", "VCMO", "P1", "P2", "RC", "CMFB", "RP", "GP",
+LEFT = ["VDD", "VSS", "BT1", "BM1", "VBN", "VCMO", "P1", "P2", "RC", "CMFB", "RP", "GP",
         "OUTP", "FP", "SP", "INP", "VBP", "tail"]
-RIGHT = ["RSTB", "RST", "VBNC", "P2B", "P1B", "RN", "GN", "OUTN", "FN", "SN",
+RIGHT = ["BM2", "BT2", "RSTB", "RST", "VBNC", "P2B", "P1B", "RN", "GN", "OUTN", "FN", "SN",
          "INN", "VBPC"]
 WIDE = {"VDD": 1.0, "VSS": 1.0}
 
@@ -245,6 +245,34 @@ def centred(gap, specs):
     return -row_width(gap, specs) / 2
 
 
+def bus_row(y, gap, specs):
+    """Small devices from y up: gate lines, the row, then source and drain buses."""
+    gate_nets = list(dict.fromkeys(spec[6] for spec in specs))
+    gate_y = {net: y + i * 0.7 for i, net in enumerate(gate_nets)}
+    y_row = gate_y[gate_nets[-1]] + 1.3
+    units = place_row(centred(gap, specs), y_row, gap, specs)
+    nets = list(dict.fromkeys(net for spec in specs for net in spec[4:6]))
+    y_bus = y_row + max(unit.height for unit in units) + 0.8
+    bus_y = {net: y_bus + i * 0.7 for i, net in enumerate(nets)}
+
+    xs = {}
+    for unit in units:
+        for sx, net in unit.strips():
+            rect("Metal1", sx - 0.08, unit.y + 0.2, sx + 0.08, bus_y[net] + 0.145)
+            via1(sx, bus_y[net])
+            xs.setdefault((net, bus_y[net]), []).append(sx)
+        unit.gate_bar()
+        gx = unit.gates()[0]
+        level = gate_y[unit.gate]
+        rect("Metal1", gx - 0.13, level - 0.145, gx + 0.13, unit.bar_y())
+        via1(gx, level)
+        xs.setdefault((unit.gate, level), []).append(gx)
+    for (net, level), points in xs.items():
+        hline("Metal2", min(points) - 0.15, max(points) + 0.15, level)
+        to_trunk(net, min(points) if trunk_x[net] < 0 else max(points), level)
+    return bus_y[nets[-1]] + 0.8
+
+
 # ------------------------------------------------------------------------------
 # Switches and their buses
 # ------------------------------------------------------------------------------
@@ -302,10 +330,23 @@ rect("NWell", switch_well_x, y_switch - 1.2, HALF, y_tap + 1.1)
 y = y_tap + 1.9
 
 # ------------------------------------------------------------------------------
+# Booster mirrors ML1/MK1 and ML2/MK2
+# ------------------------------------------------------------------------------
+
+MIRROR = [
+    ("nmos", 1.0, 4.0, 1, "VSS", "BM1", "BM1", "bot"),  # ML1
+    ("nmos", 1.0, 4.0, 1, "VSS", "GP",  "BM1", "bot"),  # MK1
+    ("nmos", 1.0, 4.0, 1, "VSS", "GN",  "BM2", "bot"),  # MK2
+    ("nmos", 1.0, 4.0, 1, "VSS", "BM2", "BM2", "bot"),  # ML2
+]
+ptap(-HALF, HALF, y)
+y = bus_row(y + 1.2, 1.2, MIRROR)
+
+# ------------------------------------------------------------------------------
 # Sinks MN3/MN4: two rows, common centroid
 # ------------------------------------------------------------------------------
 
-SINK = (16.0, 2.0, 2)          # w, l, ng of one unit (MN3 and MN4 are four each)
+SINK = (16.0, 2.0, 2)          # w, l, ng of one unit (MN3 and MN4 are six each)
 SINK_GAP = 0.6
 
 
@@ -320,7 +361,7 @@ def sink_row(order):
 
 ptap(-HALF, HALF, y)
 y += 1.6
-for order in ("ABBA", "BAAB"):
+for order in ("ABBAAB", "BAABBA"):
     specs = sink_row(order)
     units = place_row(centred(SINK_GAP, specs), y, SINK_GAP, specs)
     y += wire_row(units, ["VSS", "FP", "FN"]) + 1.4
@@ -328,25 +369,20 @@ for order in ("ABBA", "BAAB"):
     y += 1.6
 
 # ------------------------------------------------------------------------------
-# NMOS cascodes MN5/MN6 with boosters MB1/MB2
+# NMOS cascodes MN5/MN6
 # ------------------------------------------------------------------------------
 
-CASCODE_N = (10.0, 0.5, 2)     # MN5 and MN6 are two units each
-BOOSTER = (5.0, 2.0, 1)
+CASCODE_N = (10.0, 0.5, 2)     # MN5 and MN6 are four units each
 w, l, ng = CASCODE_N
-bw, bl, bng = BOOSTER
-specs = [
-    ("nmos", bw, bl, bng, "VSS", "GP", "FP", "bot"),           # MB1
-    ("nmos", w, l, ng, "VSS", "VSS", None, "top"),
-    ("nmos", w, l, ng, "FP", "OUTP", "GP", "top"),             # MN5
-    ("nmos", w, l, ng, "FN", "OUTN", "GN", "bot"),             # MN6
-    ("nmos", w, l, ng, "FN", "OUTN", "GN", "bot"),             # MN6
-    ("nmos", w, l, ng, "FP", "OUTP", "GP", "top"),             # MN5
-    ("nmos", w, l, ng, "VSS", "VSS", None, "top"),
-    ("nmos", bw, bl, bng, "VSS", "GN", "FN", "top"),           # MB2
-]
+specs = [("nmos", w, l, ng, "VSS", "VSS", None, "top")]
+for name in "ABBAABBA":
+    if name == "A":
+        specs.append(("nmos", w, l, ng, "FP", "OUTP", "GP", "top"))    # MN5
+    else:
+        specs.append(("nmos", w, l, ng, "FN", "OUTN", "GN", "bot"))    # MN6
+specs.append(("nmos", w, l, ng, "VSS", "VSS", None, "top"))
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VSS", "FP", "OUTP", "GP", "GN", "OUTN", "FN"]) + 1.4
+y += wire_row(units, ["VSS", "FP", "OUTP", "OUTN", "FN"]) + 1.4
 ptap(-HALF, HALF, y)
 y += 2.4
 
@@ -373,7 +409,7 @@ rect("NWell", x0 - 0.6, well_bottom, -x0 + 0.6, y)
 y += 2.2
 
 # ------------------------------------------------------------------------------
-# VDD well: tail source MP0, PMOS cascodes MP5/MP6, sources MP3/MP4, loads ML1/ML2
+# VDD well: tail source MP0, PMOS cascodes MP5/MP6, sources MP3/MP4, boosters
 # ------------------------------------------------------------------------------
 
 well_bottom = y
@@ -388,32 +424,38 @@ specs += [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
 y += wire_row(units, ["VDD", "tail"]) + 1.6
 
-CASCODE_P = (12.0, 0.5, 2)     # MP5 and MP6 are two units each
+CASCODE_P = (12.0, 1.0, 2)     # MP5 and MP6 are four units each
 w, l, ng = CASCODE_P
-specs = [
-    ("pmos", w, l, ng, "VDD", "VDD", None, "bot"),
-    ("pmos", w, l, ng, "SP", "OUTP", "VBPC", "top"),           # MP5
-    ("pmos", w, l, ng, "SN", "OUTN", "VBPC", "top"),           # MP6
-    ("pmos", w, l, ng, "SN", "OUTN", "VBPC", "top"),           # MP6
-    ("pmos", w, l, ng, "SP", "OUTP", "VBPC", "top"),           # MP5
-    ("pmos", w, l, ng, "VDD", "VDD", None, "bot"),
-]
+specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
+for name in "ABBAABBA":
+    drain = "OUTP" if name == "A" else "OUTN"
+    source = "SP" if name == "A" else "SN"
+    specs.append(("pmos", w, l, ng, source, drain, "VBPC", "top"))    # MP5, MP6
+specs.append(("pmos", w, l, ng, "VDD", "VDD", None, "bot"))
 units = place_row(centred(0.6, specs), y, 0.6, specs)
 y += wire_row(units, ["VDD", "SP", "OUTP", "OUTN", "SN"]) + 1.6
 
 SOURCE = (8.0, 1.0, 2)         # MP3 and MP4 are four units each
-LOAD = (4.0, 1.0, 1)
+TAIL_B = (4.0, 1.0, 1)
 w, l, ng = SOURCE
-lw, ll, lng = LOAD
+lw, ll, lng = TAIL_B
 specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot"),
-         ("pmos", lw, ll, lng, "VDD", "GP", "VBP", "top")]     # ML1
+         ("pmos", lw, ll, lng, "VDD", "BT1", "VBP", "top")]    # MT1
 for name in "ABABBABA":
     drain = "SP" if name == "A" else "SN"                        # MP3, MP4
     specs.append(("pmos", w, l, ng, "VDD", drain, "VBP", "top"))
-specs += [("pmos", lw, ll, lng, "VDD", "GN", "VBP", "top"),    # ML2
+specs += [("pmos", lw, ll, lng, "VDD", "BT2", "VBP", "top"),   # MT2
           ("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VDD", "SP", "SN", "GP", "GN"]) + 1.2
+y += wire_row(units, ["VDD", "SP", "SN", "BT1", "BT2"]) + 1.2
+
+BOOSTER = [
+    ("pmos", 1.0, 1.0, 1, "BT1", "BM1", "VBNC", "bot"),  # MR1
+    ("pmos", 1.0, 1.0, 1, "BT1", "GP",  "FP",   "bot"),  # MB1
+    ("pmos", 1.0, 1.0, 1, "BT2", "GN",  "FN",   "bot"),  # MB2
+    ("pmos", 1.0, 1.0, 1, "BT2", "BM2", "VBNC", "bot"),  # MR2
+]
+y = bus_row(y, 1.2, BOOSTER)
 ntap(-HALF + 1.0, HALF - 1.0, y, "VDD")
 y += 1.1
 rect("NWell", -HALF + 0.4, well_bottom, HALF - 0.4, y)
@@ -452,7 +494,7 @@ def capacitor_pair(y, size, left_net, right_net, bottom_net):
     return y + size + 2.4
 
 
-CB = 8.0                       # booster compensation CB1/CB2
+CB = 4.0                       # booster compensation CB1/CB2
 CR = 10.0                      # CMFB refresh CR1/CR2
 CS = 10.0                      # CMFB sense CS1/CS2
 cy = 6.0
