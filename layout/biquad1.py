@@ -138,14 +138,17 @@ T_SWITCHES = [("A{}T", "X1{}", "P1", "P1B"), ("A{}T", "VCMI", "P2", "P2B"),
               ("E{}T", "VCMI", "P2", "P2B"), ("E{}T", "X1{}", "P1", "P1B"),
               ("G{}T", "VCMI", "P2", "P2B"), ("G{}T", "X1{}", "P1", "P1B"),
               ("C{}T", "X2{}", "P2", "P2B"), ("C{}T", "VCMI", "P1", "P1B")]
-B_SWITCHES = [("A{}B", "V2{}", "P1D", "P1DB"), ("A{}B", "VCMO", "P2D", "P2DB"),
-              ("E{}B", "OUT{}", "P2D", "P2DB"), ("E{}B", "VCMO", "P1D", "P1DB"),
-              ("G{}B", "IN{}", "P2D", "P2DB"), ("G{}B", "VCMO", "P1D", "P1DB"),
-              ("C{}B", "OUT{}", "P2D", "P2DB"), ("C{}B", "VCMO", "P1D", "P1DB")]
+B_SWITCHES = [("A{}B", "V2{}", "P1D", "P1DB"), ("E{}B", "OUT{}", "P2D", "P2DB"),
+              ("G{}B", "IN{}", "P2D", "P2DB"), ("C{}B", "OUT{}", "P2D", "P2DB")]
 OTHER = {"P": "N", "N": "P"}
 # two switches in each space between column risers, under OTA1 and OTA2
 SWITCH_SLOTS = [x + offset for x in (-12 * PITCH_X, -11 * PITCH_X, -10 * PITCH_X, -9 * PITCH_X)
                 for offset in (1.9, 4.66)]
+
+# Signal-side plates of one capacitor are shorted by one switch in the
+# middle, where the split lines of that capacitor meet.
+SHORTS = [(-5.0, "A", "P2D", "P2DB"), (-1.6, "E", "P1D", "P1DB"),
+          (1.6, "G", "P1D", "P1DB"), (5.0, "C", "P1D", "P1DB")]
 
 # Signal-side and reset switches are the tgate defaults, OTA-side ones are short
 SIGNAL = (6.0, 0.5, 12.0, 0.5)
@@ -231,11 +234,17 @@ for level, net in ((b_bank["vss"], "VSS"), (b_bank["vdd"], "VDD")):
 
 b_stubs = []
 for side, sign in (("P", 1), ("N", -1)):
-    for slot, (plate, other, en, enb) in zip(SWITCH_SLOTS, B_SWITCHES):
+    for slot, (plate, other, en, enb) in zip(SWITCH_SLOTS[::2], B_SWITCHES):
         other = other.format(OTHER[side]) if other in ("V2{}", "IN{}") else fill(other, side)
         tracks = b_bank["tracks"]
         stub_a, stub_b = tgate(sign * slot, b_bank["y_n"], SIGNAL, tracks[en], tracks[enb])
         b_stubs += [(stub_a, plate.format(side)), (stub_b, other)]
+split = {}
+for slot, capacitor, en, enb in SHORTS:
+    tracks = b_bank["tracks"]
+    stub_a, stub_b = tgate(slot, b_bank["y_n"], SIGNAL, tracks[en], tracks[enb])
+    b_stubs += [(stub_a, capacitor + "PB"), (stub_b, capacitor + "NB")]
+    split[capacitor + "PB|" + capacitor + "NB"] = (stub_a[0] + 0.2, stub_b[0] - 0.2)
 
 y = b_bank["top"] + 1.0
 b_line = {}
@@ -246,9 +255,9 @@ for i, entry in enumerate(B_LINES):
         for x in (EDGE["VSS"], -EDGE["VSS"]):
             stack(x, level, "Metal3", "Metal5")
     elif "|" in entry:
-        left, right = entry.split("|")
-        hline("Metal3", -REACH, -2.0, level)
-        hline("Metal3", 2.0, REACH, level)
+        left_end, right_start = split[entry]
+        hline("Metal3", -REACH, left_end, level)
+        hline("Metal3", right_start, REACH, level)
     b_line[entry] = level
     for net in entry.split("|"):
         b_line[net] = level
@@ -537,7 +546,7 @@ for origin, nets in OTAS:
 # Reset switches between the OTAs
 # ------------------------------------------------------------------------------
 
-RESET = [(-4.5, "X1P", "OUTN"), (-1.5, "X1N", "OUTP"), (1.5, "X2N", "V2P"), (4.5, "X2P", "V2N")]
+RESET = [(-4.5, "X1P", "X1N"), (-1.5, "OUTP", "OUTN"), (1.5, "V2N", "V2P"), (4.5, "X2N", "X2P")]
 y = y_ota + 6.0
 ptap(-7.0, 7.0, y)
 rst_y, y_n = y + 1.2, y + 2.8
@@ -561,24 +570,30 @@ stack(11.3, y_ntap + 0.25, "Metal2", "Metal3")
 vline("Metal3", 11.3, y_ntap + 0.25, y_band + 2.2)
 stack(11.3, y_band + 2.2, "Metal3", "Metal5")
 
-for slot, summing, output in RESET:
-    (xa, ya), (xb, yb) = tgate(slot, y_n, SIGNAL, rst_y, rstb_y)
-    stack(xa, ya, "Metal2", "Metal4")
-    vline("Metal4", xa, t_line[summing] - 0.19, ya)
-    stack(xa, t_line[summing], "Metal3", "Metal4")
-    stack(xb, yb, "Metal2", "Metal3")
-    level = y_band + TRACK_BAND[output]
-    vline("Metal3", xb, yb, level + 0.19)
-    stack(xb, level, "Metal3", "Metal4")
+# Summing nodes go down to their lines, outputs up to the band
+band_end = {}
+for slot, first, second in RESET:
+    stubs = tgate(slot, y_n, SIGNAL, rst_y, rstb_y)
+    for (x, stub_y), net in zip(stubs, (first, second)):
+        if net in t_line:
+            stack(x, stub_y, "Metal2", "Metal4")
+            vline("Metal4", x, t_line[net] - 0.19, stub_y)
+            stack(x, t_line[net], "Metal3", "Metal4")
+        else:
+            stack(x, stub_y, "Metal2", "Metal3")
+            level = y_band + TRACK_BAND[net]
+            vline("Metal3", x, stub_y, level + 0.19)
+            stack(x, level, "Metal3", "Metal4")
+            band_end[net] = x
 
 # ------------------------------------------------------------------------------
 # Output band, edges and supply rail
 # ------------------------------------------------------------------------------
 
-hline("Metal4", EDGE["OUTP"] - 0.2, -0.5, y_band)
-hline("Metal4", EDGE["OUTN"] - 0.2, -3.5, y_band + 0.8)
-hline("Metal4", 2.1, EDGE["V2P"] + 0.2, y_band)
-hline("Metal4", 5.1, EDGE["V2N"] + 0.2, y_band + 0.8)
+for net in ("OUTP", "OUTN"):
+    hline("Metal4", EDGE[net] - 0.2, band_end[net] + 0.2, y_band + TRACK_BAND[net])
+for net in ("V2P", "V2N"):
+    hline("Metal4", band_end[net] - 0.2, EDGE[net] + 0.2, y_band + TRACK_BAND[net])
 for net in ("OUTP", "OUTN", "V2P", "V2N"):
     level = y_band + TRACK_BAND[net]
     stack(EDGE[net], level, "Metal4", "Metal5")
