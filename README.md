@@ -52,7 +52,7 @@ transistor-level leaf cells from xschem with estimated wire loads, and the
 kit's junction areas. No layout exists yet. A figure marked "not measured"
 comes from a run that ngspice stopped (doc/failures.rst, section 2.4).
 
-Biquad 1 has since been drawn (layout/biquad1.py, 59,543 um2). Its own
+Biquad 1 has since been drawn (layout/biquad1.py, 63,561 um2). Its own
 sign-off run, its ring-down on the schematic and on the extracted layout,
 and the coupling of its switched nets are recorded in runs/biquad1; the
 table below predates it.
