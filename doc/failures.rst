@@ -241,7 +241,9 @@ architecture, section 5, gives the parasitic spread (scratch runs
 build/signoff/b1ext_tt and b1sch of that state). E now takes one centre
 column a side, which brings its parasitic to 0.205 fF per unit, and A moved
 to the two columns beside it (25 and 24 units).
-After the move, Q of the extracted biquad 1 is 0.12% below the schematic at
-tt but 0.41% below it at slow_cold (runs/biquad1/summary.txt). Extracted
-capacitance to ground put on the schematic explains 0.06% of that, so the
-cause is not found yet.
+After the move, Q of the extracted biquad 1 was 0.12% below the schematic at
+tt but 0.41% below it at slow_cold, on the layout of the earlier OTA and
+switch set (the records of that state were replaced when the layout followed
+the present circuit). Extracted capacitance to ground put on the schematic
+explained 0.06% of that, and the cause was not found. The present layout has
+not been compared at slow_cold yet.
