@@ -142,8 +142,14 @@ The sparse solver with a 1 TOhm shunt on every node (rshunt) ran the IM3 and
 supply-rejection cases through (build/me/ts, cases M3 and P2), so the benches
 no longer ask for KLU. The ring-down at fast_hot still stops at 2.34 us in
 the CI run of this state. A largest time step of 2 ns (tran 10n 25u 0 2n)
-runs that deck through (build/me/ts2, case T) but is not applied yet, so the
-ring-down rows at fast_hot stand on the pending list.
+runs that deck through (build/me/ts2, case T) but was not applied then.
+
+The stop is a NaN: a floating-point trap preloaded into ngspice found the
+first invalid operation to be a log of a negative argument inside the PSP
+model, in the PMOS of a transmission gate that was on, reached by a Newton
+iterate at the clock edge (the OSDI models have no voltage limiting). Every
+transient bench now limits the step to 5 ns, which moves the typical
+ring-down f0 by 0.0005% at most and costs 3% in run time (runs/fast_hot).
 
 2.5 The sequencer tripled the whole filter's time points
 --------------------------------------------------------

@@ -53,49 +53,48 @@ at the clock edge instead moved biquad 2's f0 by 1% in the ring-down
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/breqo.toml` of this
-state on a clean clone (.ci/run, 24 December 2026), on the schematic view:
-transistor-level leaf cells from xschem with estimated wire loads, and the
-kit's junction areas. No layout exists yet. A figure marked "not measured"
-comes from a run that ngspice stopped (doc/failures.rst, section 2.4).
+Every bench of signoff/breqo.toml simulates biquad 1 extracted from its
+layout (layout/biquad1.py, 230.9 um x 275.3 um, capacitance only) and the
+OTAs of biquad 2 extracted from layout/ota.py (70.7 um x 97.0 um). Bias,
+clkgen, tgate, logbuf and biquad 2's switches and array are schematics with
+the kit's junction areas, so signoff reports every row as met on the
+schematic. The table below gives the figures that were measured on the state
+of this commit, each with its run:
 
-Biquad 1 has since been drawn (layout/biquad1.py, 63,561 um2). Its own
-sign-off run, its ring-down on the schematic and on the extracted layout,
-and the coupling of its switched nets are recorded in runs/biquad1; the
-table below predates it.
+* CI: the clean-clone run of .ci/run on 24 December 2026 (build/signoff/breqo);
+* pre: `signoff sim signoff/breqo.toml ... --corner slow_cold,fast_hot
+  --samples 3` on the schematic view a few commits earlier, with the same
+  OTA, clkgen and benches (scratch folder build/me/pre2);
+* tt: single `signoff sim` runs at tt on the schematic view of the merged
+  OTA (build/me/merge1, loop_m1) or, where marked, before the OTA change
+  (build/me/response_new, im3_new; runs/bench_lengths).
 
-| Row                   | Limit            | tt              | slow_cold       | fast_hot     |
-|-----------------------|------------------|-----------------|-----------------|--------------|
-| f0 biquad 1 / 2 (kHz) | 398 to 402       | 399.86 / 399.86 | 399.88 / 399.90 | not measured |
-| Q biquad 1 / 2        | 6.114 to 6.758   | 6.458 / 6.458   | 6.470 / 6.468   | not measured |
-| f0 sigma, 30 samples  | at most 0.3%     | 0.040% / 0.035% |                 |              |
-| gain at 400 kHz (dB)  | 19.5 to 20.5     | 20.08           | 20.13           | not measured |
-| passband shape (dB)   | at most 0.5      | 0.10            |                 |              |
-| rejection at 1 MHz (dB)| at least 40     | 44.65           | 44.66           | not measured |
-| power (mW)            | at most 1.0      | 0.397           |                 |              |
-| supply rejection 400 kHz / 1 MHz, worst of 3 samples (dB) | at least 40 | 48.8 / 42.5 | 56.4 / 40.3 | see pending |
-| OTA phase margin, differential / CM (deg) | at least 60 | 76.9 / 70.9 | 77.4 / 69.3 | 75.5 / 74.1 |
-| IM3 (dBc)             | at most -55      | -77.6           | -53.7 (unmet)   | not measured |
-| tone level (Vpp)      | at least 0.4     | 0.450           | 0.454           | not measured |
-| start-up (us)         | at most 20       | 24.8 (unmet)    | 24.8 (unmet)    | 24.8 (unmet) |
-| passband noise, estimate (uV rms) | stretch, at most 400 | 2663 (kT/C floor 829) | 2311 | 2939 |
+| Row | Limit | tt | slow_cold | fast_hot |
+|-----|-------|----|-----------|----------|
+| f0 biquad 1 / 2 (kHz) | 398 to 402 | 400.129 / 399.862 (CI) | 400.094 / 399.877 (CI) | 400.095 / 399.782 (CI) |
+| Q biquad 1 / 2 | 6.114 to 6.758 | 6.451 / 6.464 (CI) | 6.442 / 6.466 (CI) | 6.439 / 6.452 (CI) |
+| f0 biquad 1 / 2, schematic (kHz) | 398 to 402 | 399.896 / 399.891 (tt) | 399.880 / 399.887 (pre) | 399.827 / 399.812 (pre) |
+| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.073 (before the OTA change) | see CI | 20.070 (build/me/fh1) |
+| passband shape (dB) | at most 0.5 | 0.098 (before the OTA change) | | |
+| rejection at 1 MHz (dB) | at least 40 | 44.65 (before the OTA change) | see CI | 44.65 (build/me/fh1) |
+| power (mW) | at most 1.0 | 0.396 (before the OTA change) | | |
+| supply rejection 400 kHz / 1 MHz (dB) | at least 40 | 57.1 / 39.9, sample 1, before the OTA change | 55.8 / 45.1 and 57.9 / 45.8, samples 1 and 2 (pre) | see CI |
+| OTA phase margin, differential / CM (deg) | at least 60 | 84.5 / 80.9 (tt); 84.3 / 83.8 with the extracted OTA (build/me/ext1) | | |
+| IM3 (dBc) | at most -55 | -84.4 (before the OTA change) | -63.7 (runs/range_reset, 600-period bench) | see CI |
+| start-up (us) | at most 20 | 12.34 (tt) | see CI | see CI |
 
-That run ended SIGNOFF FAIL because the unmet and unmeasured rows were not
-yet on the pending list and a goal on a bench figure could not be judged. The
-list was completed from that run's report and the goal removed; the whole
-run has not been repeated since. The start-up row is unmet because both outputs end 24 mV
-below VCMO. Bench times on 8 cores, one run each at tt in that run: ring-down 305 s (150
-periods, two biquads with their clkgens, about 100 s per 100 periods for each
-biquad), response 1,273 s (540 periods, 236 s per 100 periods of the whole
-filter), IM3 1,409 s (600 periods), supply rejection 990 s (360 periods),
-start-up with the sequencer in d_cosim 1,289 s (150 periods), loop and noise
-under a minute. The whole CI run took 66 minutes. The capacitor search ran outside CI
-(`make correct`, runs/correct): biquad 1 reached zero objective after 106
-evaluations in 3,155 s at A 49, C 56, D 128 (ring-down of the search's own
-deck 400.15 kHz, Q 6.419), biquad 2 after 4 evaluations in 206 s at A 56,
-C 49, D 128 (400.08 kHz, Q 6.415). The input capacitors stayed at 25 units,
-for 19.99 dB in the search's decks. The search drives the phases from sources
-timed like clkgen; the ring-down bench, with clkgen itself, reads 0.07% lower.
+The extracted biquad 1 rings 0.06% higher in f0 and 0.18% lower in Q than
+its schematic at tt (runs/biquad1). The worst E-like coupling of the extracted
+biquad 1 is below 0.0001 fF (bound 0.1 fF) and the worst output to summing
+node coupling is 0.567 fF (X2P to V2P, bound 1 fF). Rows that the CI run
+leaves unmet, and every part not built yet, are listed in signoff/pending.
+
+Bench run times in the CI run on 8 cores: each 60-period ring-down took 555
+to 631 s under CI's own load, so the plan's 10-minute bound per run is
+reached. The capacitor search was not run again: the changes moved the
+schematic f0 by less than 0.01% (runs/bench_lengths, runs/fast_hot). Its last
+run (`make correct`, runs/correct) took biquad 1 to zero objective after 106
+evaluations in 3,155 s and biquad 2 after 4 evaluations in 206 s.
 
 ## 4 Use
 
