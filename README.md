@@ -90,8 +90,8 @@ node coupling is 0.567 fF (X2P to V2P, bound 1 fF). Rows that the CI run
 leaves unmet, and every part not built yet, are listed in signoff/pending.
 
 Bench run times in the CI run on 8 cores: each 60-period ring-down took 555
-to 631 s under CI's own load, so the plan's 10-minute bound per run is
-reached. The capacitor search was not run again: the changes moved the
+to 631 s under CI's own load, so the plan's bound of 10 minutes per run is
+exceeded at tt and slow_cold. The capacitor search was not run again: the changes moved the
 schematic f0 by less than 0.01% (runs/bench_lengths, runs/fast_hot). Its last
 run (`make correct`, runs/correct) took biquad 1 to zero objective after 106
 evaluations in 3,155 s and biquad 2 after 4 evaluations in 206 s.
