@@ -208,6 +208,29 @@ figures are recorded in runs/range_reset. Those runs predate xtrtol 7 in the
 benches with seq (section 2.5) and the lengths of the Breqo architecture,
 section 7 (runs/bench_lengths).
 
+2.9 Initial conditions on nets that the extracted view renames
+--------------------------------------------------------------
+
+The benches set the start of the switched-capacitor nets of both biquads with
+.ic. In the extracted biquad 1 those nets are renamed, and in a fault copy,
+where the layout no longer matches the patched schematic, they have no names
+at all. ngspice ignored the missing nodes in the whole-filter benches and
+stopped with an .ic syntax error in the fault copy, so the damping fault gave
+no value. The .ic lines now name only top-level nets and biquad 2, and
+biquad 1 starts from its reset. At tt the 60-period ring-down moved by
++0.003 and -0.002 kHz in f0 and by less than 0.002 in Q (schematic view of
+the rest, build/me, runs/bench_lengths).
+
+2.10 A fault in the core could not move the drawn biquad
+--------------------------------------------------------
+
+The damping-phase fault patches biquad_core.spice, and it was aimed at Q of
+biquad 1. Biquad 1 is simulated from its layout, so the patch reached only
+biquad 2, which then oscillated (pole radius 1.03 a period). The ring-down
+fit stopped with an error on a growing oscillation, and a fault that ends in
+no value is not caught. The fit now returns the unstable pair with a negative
+Q (-6.53 for biquad 2 at tt), and the fault is aimed at Q of biquad 2.
+
 3 Layout
 ========
 

@@ -196,6 +196,21 @@ case fit_ringdown_other_pole {
     within [dict get $fit q] 4.0 1e-4 "Q"
 }
 
+case fit_ringdown_growing {
+    # an unstable pair at 400 kHz growing by 3 % a period, Q near -8
+    set w [expr {2.0 * $::pi * 400e3 / $::fs}]
+    set r 1.03
+    set theta [expr {sqrt($w * $w - log($r) * log($r))}]
+    set samples {}
+    for {set n 0} {$n < 24} {incr n} {
+        lappend samples [expr {0.6 + 0.01 * pow($r, $n) * cos($theta * $n + 0.3)}]
+    }
+    set fit [::breqo::fit::ringdown $samples $::fs]
+    within [dict get $fit f0] 400e3 1e-6 "f0 of a growing pair"
+    within [dict get $fit q] [expr {-$w / (2.0 * log($r))}] 1e-6 "negative Q"
+    check {[dict get $fit q] < 0.0} "a growing pair has a negative Q"
+}
+
 # decay count extra: the 400 kHz pair plus a real mode (r = 0.9) of extra times its amplitude
 proc decay {count extra} {
     set samples {}
@@ -214,8 +229,8 @@ case fit_ringdown_second_mode {
 }
 
 case fit_ringdown_bench_record {
-    # the ring-down bench's 31 samples of free decay
-    set fit [::breqo::fit::ringdown [decay 31 0.0] $::fs]
+    # the ring-down bench's 24 samples of free decay
+    set fit [::breqo::fit::ringdown [decay 24 0.0] $::fs]
     within [dict get $fit f0] 400e3 1e-6 "f0"
     within [dict get $fit q] 6.436 1e-6 "Q"
     if {[dict get $fit spread] > 1e-9} {

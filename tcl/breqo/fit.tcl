@@ -262,9 +262,11 @@ proc ::breqo::fit::ringdown {samples fs {limit 2e-3}} {
 
     set fit [sine $samples $fs {} -poles [list [list $r $theta]] -fitpoles 1]
     lassign [lindex [dict get $fit poles] 0] r theta
+    # A growing oscillation is an unstable pair, so its Q comes out negative
+    # and a Q row fails with a value.
     set logr [expr {log($r)}]
-    if {$logr >= 0.0} {
-        error "fit ringdown: the oscillation does not decay (r = $r)"
+    if {$logr == 0.0} {
+        error "fit ringdown: the oscillation neither decays nor grows"
     }
     set radius [expr {sqrt($logr * $logr + $theta * $theta)}]
     lassign [dict get $fit terms] p q
