@@ -16,7 +16,7 @@ KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN     := ota biquad1
 LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test coupling tests signoff test \
+.PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test coupling loads tests signoff test \
         filter correct block clean
 
 all: netlists arrays rtl layout
@@ -82,6 +82,10 @@ doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
 coupling: $(BUILD)/layout/biquad1.gds arrays netlists
 	signoff extract signoff/biquad1.toml biquad1
 	tclsh scripts/coupling.tcl $(BUILD)/extracted/biquad1.spice
+
+# Biquad 2's wire loads from the extracted biquad 1 (rewrites spice/biquad2.spice)
+loads: coupling
+	tclsh scripts/loads.tcl $(BUILD)/extracted/biquad1.spice spice/biquad2.spice
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

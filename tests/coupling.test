@@ -98,3 +98,40 @@ case coupling_truncated {
     set text [string map {".ends" ""} [read [open [case_file coupling_good.spice]]]]
     fails {::breqo::coupling::read [coupling_case truncated $text] biquad1} "*has no .ends*"
 }
+
+# ------------------------------------------------------------------------------
+# Biquad 2 loads
+# ------------------------------------------------------------------------------
+
+proc load_of {rows a b} {
+    foreach row $rows {
+        if {[lsort [lrange $row 0 1]] eq [lsort [list $a $b]]} {
+            return [expr {[lindex $row 2] * 1e15}]
+        }
+    }
+    return ""
+}
+
+case coupling_loads_kept_and_grounded {
+    set channel [open [case_file coupling_good.spice] r]
+    set text [read $channel]
+    close $channel
+    set text [string map [list ".ends" "Cw8 xcore_inner x1p 2e-15\nCw9 VDD apt 3e-16\n.ends"] $text]
+    set file [coupling_case loads $text]
+    set ports {INP INN OUTP OUTN VDD VSS}
+    set rows [::breqo::coupling::loads [::breqo::coupling::read $file biquad1] $ports]
+
+    near [load_of $rows X1P VSS] 12.0 1e-9 "X1P to VSS takes its own 10 fF and the inner 2 fF"
+    near [load_of $rows X1P OUTP] 0.9 1e-9 "X1P-OUTP kept"
+    near [load_of $rows X2N V2P] 50.0 1e-9 "X2N-V2P kept"
+    near [load_of $rows APT VDD] 0.3 1e-9 "APT to the VDD port kept"
+    near [load_of $rows APT VSS] 0.06 1e-9 "APT-CPB below 0.1 fF goes to VSS at APT"
+    near [load_of $rows CPB VSS] 0.06 1e-9 "and at CPB"
+    check {[load_of $rows APT CPB] eq ""} "APT-CPB is not kept"
+    check {[load_of $rows X1P XCORE_INNER] eq ""} "an inner net is never named"
+    check {[llength [lsearch -all -index 1 $rows VSS]] == 24} "one ground load a listed net"
+}
+
+case coupling_loads_missing_netlist {
+    fails {::breqo::coupling::read [file join [scratch loads_missing] none.spice] biquad1} "*no extracted netlist*"
+}

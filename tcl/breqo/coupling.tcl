@@ -171,3 +171,46 @@ proc ::breqo::coupling::worst {rows class} {
     }
     return $best
 }
+
+# loads pairs ports ?least?: capacitors that carry the extracted couplings of the
+# listed nets into a schematic biquad. A coupling to a listed net or a port is
+# kept between the two nets; one below least, or to an inner net of the
+# extracted cell, goes to VSS at each listed end, so every net keeps its total.
+proc ::breqo::coupling::loads {pairs ports {least 0.1e-15}} {
+    set listed [nets]
+    set kept [dict create]
+    set ground [dict create]
+    foreach net $listed {
+        dict set ground $net 0.0
+    }
+    dict for {key farad} $pairs {
+        lassign $key a b
+        if {$a eq $b || $farad <= 0.0} {
+            continue
+        }
+        set inner_a [expr {$a ni $listed}]
+        set inner_b [expr {$b ni $listed}]
+        if {$inner_a && $inner_b} {
+            continue
+        }
+        set far_a [expr {$inner_a && $a ni $ports}]
+        set far_b [expr {$inner_b && $b ni $ports}]
+        if {$farad < $least || $far_a || $far_b || "VSS" in $key} {
+            foreach net $key {
+                if {$net in $listed} {
+                    dict set ground $net [expr {[dict get $ground $net] + $farad}]
+                }
+            }
+        } else {
+            dict set kept $key $farad
+        }
+    }
+    set rows {}
+    foreach net $listed {
+        lappend rows [list $net VSS [dict get $ground $net]]
+    }
+    foreach key [lsort [dict keys $kept]] {
+        lappend rows [list {*}$key [dict get $kept $key]]
+    }
+    return $rows
+}
