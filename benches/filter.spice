@@ -16,13 +16,11 @@ VADC  VDDA  0     {vdd}
 XADCP AP1D AP1DB AP2D AP2DB VSS adcphases period={period}
 XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 
-* The switched-capacitor nodes float at DC, so the start is set here.
+* The switched-capacitor nodes float at DC, so the start is set here. Biquad
+* 1 is left to its reset, because its inner net names differ between the
+* schematic and the extracted layout.
 .ic v(XDUT.XCORE.VCMO)={vdd/2} v(XDUT.XCORE.VCMI)={vdd/4}
 +   v(XDUT.XCORE.MIDP)={vdd/2} v(XDUT.XCORE.MIDN)={vdd/2}
-+   v(XDUT.XCORE.XBQ1.V2P)={vdd/2} v(XDUT.XCORE.XBQ1.V2N)={vdd/2}
-+   v(XDUT.XCORE.XBQ1.X1P)={vdd/4} v(XDUT.XCORE.XBQ1.X1N)={vdd/4}
-+   v(XDUT.XCORE.XBQ1.X2P)={vdd/4} v(XDUT.XCORE.XBQ1.X2N)={vdd/4}
-+   v(XDUT.XCORE.XBQ1.XCORE.XOTA1.CMFB)=0.256 v(XDUT.XCORE.XBQ1.XCORE.XOTA2.CMFB)=0.256
 +   v(OUTP)={vdd/2} v(OUTN)={vdd/2}
 +   v(XDUT.XCORE.XBQ2.V2P)={vdd/2} v(XDUT.XCORE.XBQ2.V2N)={vdd/2}
 +   v(XDUT.XCORE.XBQ2.X1P)={vdd/4} v(XDUT.XCORE.XBQ2.X1N)={vdd/4}

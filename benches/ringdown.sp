@@ -2,8 +2,8 @@
 * ==============================================================================
 * ringdown.sp  --  pole frequency and Q of each biquad from its free decay
 * ==============================================================================
-* 60 clock periods: reset to period 16, a 50 mV differential input pulse of
-* 7 periods from period 20, free decay from period 29 on. The outputs are
+* 43 clock periods: reset to period 8, a 50 mV differential input pulse of
+* 7 periods from period 10, free decay from period 19 on. The outputs are
 * written for the post-processing fit, one sample a period at the ADC instant.
 * One clock generator drives both biquads, as in the filter.
 
@@ -32,7 +32,7 @@ XBIAS IBIAS VDD VSS
 
 VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
 RCLK  CLKS  CLK   50
-VRST  RSTIN 0     pwl(0 {vdd} {16*period} {vdd} {16*period+1n} 0)
+VRST  RSTIN 0     pwl(0 {vdd} {8*period} {vdd} {8*period+1n} 0)
 
 XCLK  CLK RSTIN VDD VSS P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB clkgen
 
@@ -40,8 +40,8 @@ XCLK  CLK RSTIN VDD VSS P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB clkgen
 * Biquad 1 into the next stage's input
 * ------------------------------------------------------------------------------
 
-VIP1  SIP1  0     pulse(0.6 0.625 {20*period+60n} 1n 1n {7*period} 1)
-VIN1  SIN1  0     pulse(0.6 0.575 {20*period+60n} 1n 1n {7*period} 1)
+VIP1  SIP1  0     pulse(0.6 0.625 {10*period+60n} 1n 1n {7*period} 1)
+VIN1  SIN1  0     pulse(0.6 0.575 {10*period+60n} 1n 1n {7*period} 1)
 RIP1  SIP1  IP1   1k
 RIN1  SIN1  IN1   1k
 XBQ1  IP1 IN1 O1P O1N VDD VSS
@@ -54,8 +54,8 @@ XLD1  O1P O1N P1D P1DB P2D P2DB VCMI VDD VSS stageload
 * Biquad 2 into the ADC
 * ------------------------------------------------------------------------------
 
-VIP2  SIP2  0     pulse(0.6 0.625 {20*period+60n} 1n 1n {7*period} 1)
-VIN2  SIN2  0     pulse(0.6 0.575 {20*period+60n} 1n 1n {7*period} 1)
+VIP2  SIP2  0     pulse(0.6 0.625 {10*period+60n} 1n 1n {7*period} 1)
+VIN2  SIN2  0     pulse(0.6 0.575 {10*period+60n} 1n 1n {7*period} 1)
 RIP2  SIP2  IP2   1k
 RIN2  SIN2  IN2   1k
 XBQ2  IP2 IN2 O2P O2N VDD VSS
@@ -65,19 +65,22 @@ XBQ2  IP2 IN2 O2P O2N VDD VSS
 XADCP AP1D AP1DB AP2D AP2DB VSS adcphases period={period}
 XLD2  O2P O2N AP1D AP1DB AP2D AP2DB VMID VDD VSS adcload
 
-* The switched-capacitor nodes float at DC, so the start is set here.
+* The switched-capacitor nodes float at DC, so the start is set here. Biquad
+* 1 is left to its reset, because its inner net names differ between the
+* schematic and the extracted layout.
 .ic v(VCMO)={vdd/2} v(VCMI)={vdd/4} v(O1P)={vdd/2} v(O1N)={vdd/2}
-+   v(XBQ1.V2P)={vdd/2} v(XBQ1.V2N)={vdd/2} v(XBQ1.X1P)={vdd/4} v(XBQ1.X1N)={vdd/4}
-+   v(XBQ1.X2P)={vdd/4} v(XBQ1.X2N)={vdd/4} v(XBQ1.XCORE.XOTA1.CMFB)=0.256 v(XBQ1.XCORE.XOTA2.CMFB)=0.256
 +   v(O2P)={vdd/2} v(O2N)={vdd/2} v(XBQ2.V2P)={vdd/2} v(XBQ2.V2N)={vdd/2}
 +   v(XBQ2.X1P)={vdd/4} v(XBQ2.X1N)={vdd/4} v(XBQ2.X2P)={vdd/4} v(XBQ2.X2N)={vdd/4}
 +   v(XBQ2.XCORE.XOTA1.CMFB)=0.256 v(XBQ2.XCORE.XOTA2.CMFB)=0.256
 
 .save v(O1P) v(O1N) v(O2P) v(O2N)
 .control
+* A looser step control halves the Newton iterations and moved f0 and Q by
+* under 0.01 kHz and 0.006 at tt (runs/bench_lengths).
+option reltol=2e-3 trtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
-tran 10n 10u 0 5n
+tran 10n 7.1667u 0 5n
 wrdata ringdown.txt v(O1P)-v(O1N) v(O2P)-v(O2N)
 .endc
 .end

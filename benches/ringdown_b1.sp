@@ -28,7 +28,7 @@ XBIAS IBIAS VDD VSS
 
 VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
 RCLK  CLKS  CLK   50
-VRST  RSTIN 0     pwl(0 {vdd} {16*period} {vdd} {16*period+1n} 0)
+VRST  RSTIN 0     pwl(0 {vdd} {8*period} {vdd} {8*period+1n} 0)
 
 XCLK1 CLK RSTIN VDD VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
 
@@ -36,8 +36,8 @@ XCLK1 CLK RSTIN VDD VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkge
 * Biquad 1 into the next stage's input
 * ------------------------------------------------------------------------------
 
-VIP1  SIP1  0     pulse(0.6 0.625 {20*period+60n} 1n 1n {7*period} 1)
-VIN1  SIN1  0     pulse(0.6 0.575 {20*period+60n} 1n 1n {7*period} 1)
+VIP1  SIP1  0     pulse(0.6 0.625 {10*period+60n} 1n 1n {7*period} 1)
+VIN1  SIN1  0     pulse(0.6 0.575 {10*period+60n} 1n 1n {7*period} 1)
 RIP1  SIP1  IP1   1k
 RIN1  SIN1  IN1   1k
 XBQ1  IP1 IN1 O1P O1N VDD VSS
@@ -46,16 +46,19 @@ XBQ1  IP1 IN1 O1P O1N VDD VSS
 + biquad1
 XLD1  O1P O1N AP1D AP1DB AP2D AP2DB VCMI VDD VSS stageload
 
-* The switched-capacitor nodes float at DC, so the start is set here.
+* The switched-capacitor nodes float at DC, so the start is set here. Biquad
+* 1 is left to its reset, because its inner net names differ between the
+* schematic and the extracted layout.
 .ic v(VCMO)={vdd/2} v(VCMI)={vdd/4} v(O1P)={vdd/2} v(O1N)={vdd/2}
-+   v(XBQ1.V2P)={vdd/2} v(XBQ1.V2N)={vdd/2} v(XBQ1.X1P)={vdd/4} v(XBQ1.X1N)={vdd/4}
-+   v(XBQ1.X2P)={vdd/4} v(XBQ1.X2N)={vdd/4} v(XBQ1.XCORE.XOTA1.CMFB)=0.256 v(XBQ1.XCORE.XOTA2.CMFB)=0.256
 
 .save v(O1P) v(O1N)
 .control
+* A looser step control halves the Newton iterations and moved f0 and Q by
+* under 0.01 kHz and 0.006 at tt (runs/bench_lengths).
+option reltol=2e-3 trtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
-tran 10n 10u 0 5n
+tran 10n 7.1667u 0 5n
 wrdata ringdown.txt v(O1P)-v(O1N)
 .endc
 .end

@@ -4,9 +4,9 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# free decay from period 29 to the end of the 60-period record
-set first 29
-set count 31
+# free decay from period 19 to the end of the 43-period record
+set first 19
+set count 24
 
 # The arguments name the biquads in the record's column order (default both).
 set biquads [expr {[llength $argv] ? $argv : {1 2}}]
