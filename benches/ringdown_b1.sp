@@ -54,7 +54,7 @@ XLD1  O1P O1N AP1D AP1DB AP2D AP2DB VCMI VDD VSS stageload
 .save v(O1P) v(O1N)
 .control
 * A looser step control halves the Newton iterations and moved f0 and Q by
-* under 0.01 kHz and 0.006 at tt (runs/bench_lengths).
+* under 0.02 kHz and 0.005 at tt (runs/bench_lengths).
 option reltol=2e-3 trtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
