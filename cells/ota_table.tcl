@@ -45,3 +45,17 @@ set devices {
     {nmos MS10 {RC P2 CMFB VSS}      {w=0.5u l=0.5u ng=1} "refresh inner plate onto CMFB: tgate, so a CMFB node held high is still refreshed"}
     {pmos MS11 {RC P2B CMFB VDD}     {w=1u l=0.5u ng=1} "refresh inner plate onto CMFB: PMOS half"}
 }
+
+# ------------------------------------------------------------------------------
+# Variant for the booster loop bench
+# ------------------------------------------------------------------------------
+
+# Only the booster gates move, to ports of their own, so the bench can break
+# each regulated-cascode loop where the booster senses.
+set variants {
+    ota_break {
+        banner "ota_break.sch  --  OTA with the booster inputs as ports"
+        pins   {ipin SENSEP  ipin SENSEN}
+        rewire {MB1 G SENSEP  MB2 G SENSEN}
+    }
+}

@@ -3,11 +3,19 @@
 # gen_sch.tcl  --  types out a flat xschem schematic from a device table
 # ==============================================================================
 
-# Usage: tclsh scripts/gen_sch.tcl cells/ota_table.tcl cells/ota.sch
+# Usage: tclsh scripts/gen_sch.tcl cells/ota_table.tcl cells/ota.sch [variant]
 # The table holds the pins, every device with its nets and sizes, and the
-# reason for each size, which is placed beside the device.
+# reason for each size, which is placed beside the device. A variant named in
+# the table's variants adds pins and moves device terminals onto other nets.
 
 source [lindex $argv 0]
+set rewire {}
+if {$argc > 2} {
+    set variant [dict get $variants [lindex $argv 2]]
+    set banner [dict get $variant banner]
+    lappend pins {*}[dict get $variant pins]
+    set rewire [dict get $variant rewire]
+}
 
 set pinxy(nmos)  {D {20 -30} G {-20 0} S {20 30} B {20 0}}
 set pinxy(pmos)  {D {20 30} G {-20 0} S {20 -30} B {20 0}}
@@ -36,6 +44,7 @@ foreach {kind name} $pins {
 
 set col 0
 set row 0
+set moved {}
 foreach device $devices {
     lassign $device type name nets params note
     set params [join $params]
@@ -51,6 +60,12 @@ foreach device $devices {
     }
     puts $out "C {$symbol($type)} $x $y 0 0 {$attr}"
     set names [dict keys $pinxy($type)]
+    foreach {target pin net} $rewire {
+        if {$target eq $name} {
+            lset nets [lsearch -exact $names $pin] $net
+            dict set moved $target 1
+        }
+    }
     foreach pin $names net [lrange $nets 0 [llength $names]-1] {
         lassign [dict get $pinxy($type) $pin] dx dy
         set flip [expr {$dx > 0 ? 1 : 0}]
@@ -61,3 +76,10 @@ foreach device $devices {
     if {[incr col] == $columns} { set col 0; incr row }
 }
 close $out
+
+foreach {target pin net} $rewire {
+    if {![dict exists $moved $target]} {
+        puts stderr "gen_sch: no device $target in [lindex $argv 0]"
+        exit 1
+    }
+}
