@@ -10,16 +10,17 @@ NETLISTS  := $(BUILD)/netlists
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETS := $(addprefix $(NETLISTS)/,$(addsuffix .spice,$(CELLS)))
 ARRAYS    := $(BUILD)/spice/caps_b1.spice $(BUILD)/spice/caps_b2.spice
+CORES     := $(BUILD)/spice/biquad_core_break.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON    ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN     := ota biquad1
 LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test coupling tests signoff test \
+.PHONY: setup all netlists arrays cores rtl layout layout-rules layout-rules-test coupling tests signoff test \
         filter correct block clean
 
-all: netlists arrays rtl layout
+all: netlists arrays cores rtl layout
 
 setup:
 	bash scripts/setup.sh
@@ -37,8 +38,13 @@ $(NETLISTS)/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	  -o $(NETLISTS) -N $*.spice $< >$(NETLISTS)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
 
+# ota_break.sch is typed out again whenever the table changes, so it never
+# lags behind the OTA that is drawn and netlisted
+cells/ota_break.sch: cells/ota_table.tcl scripts/gen_sch.tcl
+	tclsh scripts/gen_sch.tcl cells/ota_table.tcl $@ ota_break
+
 # ------------------------------------------------------------------------------
-# Capacitor arrays and the sequencer
+# Capacitor arrays, the booster-break core and the sequencer
 # ------------------------------------------------------------------------------
 
 arrays: $(ARRAYS)
@@ -46,6 +52,12 @@ arrays: $(ARRAYS)
 $(ARRAYS) &: design/caps.tcl scripts/gen_caps.tcl
 	@mkdir -p $(BUILD)/spice
 	tclsh scripts/gen_caps.tcl design/caps.tcl $(BUILD)/spice
+
+cores: $(CORES)
+
+$(BUILD)/spice/biquad_core_break.spice: spice/biquad_core.spice scripts/gen_break_core.tcl
+	@mkdir -p $(BUILD)/spice
+	tclsh scripts/gen_break_core.tcl $< $@
 
 rtl: $(BUILD)/rtl/seq.vvp
 
