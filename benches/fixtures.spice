@@ -186,3 +186,77 @@ Vcmo  cmo  vss  dc 0 ac 0
 Ccop  cmo  outp 1e-18
 Ccon  cmo  outn 1e-18
 .ends
+
+* ------------------------------------------------------------------------------
+* One biquad with its phases held, for the booster loop bench
+* ------------------------------------------------------------------------------
+
+* The loopbiquad network with both OTAs as ota_break. The differential and
+* common-mode breaks stay in place without injection, only to set the
+* operating point, so the main loops are closed at every analysed frequency.
+* Each booster input is tied back to its folding node through a break of its
+* own, and the bench sets the injection of one of them.
+.subckt boosterbiquad VDD VSS biquad=1 ph1=1
+IBIAS VDD  IBIAS 10u
+RBIAS VDD  IBIAS 10meg
+VMID  VMID VSS   {vdd/2}
+XBIAS IBIAS VDD VSS
++ VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2
++ VBP3 VBPC3 VBNC3 VBN3 VBP4 VBPC4 VBNC4 VBN4 VCMO VCMI
++ bias
+
+* held phases and reset
+VP1   P1   VSS {ph1*vdd}
+VP1B  P1B  VSS {(1-ph1)*vdd}
+VP1D  P1D  VSS {ph1*vdd}
+VP1DB P1DB VSS {(1-ph1)*vdd}
+VP2   P2   VSS {(1-ph1)*vdd}
+VP2B  P2B  VSS {ph1*vdd}
+VP2D  P2D  VSS {(1-ph1)*vdd}
+VP2DB P2DB VSS {ph1*vdd}
+VRST  RST  VSS 0
+VRSTB RSTB VSS {vdd}
+
+* quiet input, 1 kOhm a side
+RINP  VMID INP 1k
+RINN  VMID INN 1k
+
+XCORE INP INN OUTP OUTN X1P X1N X2P X2N V2P V2N I1P I1N I2P I2N VDD VSS
++ VBP1 VBPC1 VBNC1 VBN1 VBP2 VBPC2 VBNC2 VBN2 VCMO VCMI
++ P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB
++ APT APB ANT ANB CPT CPB CNT CNB EPT EPB ENT ENB GPT GPB GNT GNB
++ SENSE1P SENSE1N SENSE2P SENSE2N
++ biquad_core_break
+
+.if (biquad == 1)
+XCAPS APT APB ANT ANB X2P V2N X2N V2P CPT CPB CNT CNB
++ X1P OUTN X1N OUTP EPT EPB ENT ENB GPT GPB GNT GNB
++ caps_b1
+XLOAD OUTP OUTN P1D P1DB P2D P2DB VCMI VDD VSS stageload
+.else
+XCAPS APT APB ANT ANB X2P V2N X2N V2P CPT CPB CNT CNB
++ X1P OUTN X1N OUTP EPT EPB ENT ENB GPT GPB GNT GNB
++ caps_b2
+XLOAD OUTP OUTN P1D P1DB P2D P2DB VMID VDD VSS adcload
+.endif
+
+XBRK1 X1P X1N I1P I1N OUTP OUTN XCORE.XOTA1.CMFB VCMI VBN1 VCMO VSS loopbreak
+XBRK2 X2P X2N I2P I2N V2P V2N XCORE.XOTA2.CMFB VCMI VBN2 VCMO VSS loopbreak
+
+* booster breaks: folding node, then booster input
+XBST1P XCORE.XOTA1.FP SENSE1P VSS boosterbreak
+XBST1N XCORE.XOTA1.FN SENSE1N VSS boosterbreak
+XBST2P XCORE.XOTA2.FP SENSE2P VSS boosterbreak
+XBST2N XCORE.XOTA2.FN SENSE2N VSS boosterbreak
+.ends boosterbiquad
+
+* ------------------------------------------------------------------------------
+* Loop break at one booster input
+* ------------------------------------------------------------------------------
+
+* Voltage and current injection between the folding node (FOLD) and the
+* booster input (SENSE), both zero until the bench sets an AC magnitude.
+.subckt boosterbreak FOLD SENSE VSS
+Vinj  SENSE FOLD  dc 0 ac 0
+Iinj  VSS   SENSE dc 0 ac 0
+.ends boosterbreak
