@@ -223,7 +223,10 @@ covers each.
        load, its own bias cell) and breaks the loop at that OTA: eight cases,
        differential and common mode.
      - loop bench, ``signoff run`` at every corner. The local loops of the
-       regulated cascodes are not broken by any bench yet (pending).
+       regulated cascodes are broken at the booster inputs by the booster
+       bench (row booster_phase_margin of the OTA's configuration), with a
+       worst margin of 70.75 deg at fast_hot on the schematic OTA
+       (runs/booster).
    * - 16
      - Coupling between E-like plate nets moves Q and no row would see it.
      - serious

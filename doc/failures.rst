@@ -208,6 +208,18 @@ figures are recorded in runs/range_reset. Those runs predate xtrtol 7 in the
 benches with seq (section 2.5) and the lengths of the Breqo architecture,
 section 7 (runs/bench_lengths).
 
+2.9 Letters in a control-block test are vectors
+-----------------------------------------------
+
+The first booster bench chose its injection with ``if $kind = v`` and its
+side with ``if $s = p``. ngspice reads a bare word on the right of such a
+test as a vector, found none, and printed only a warning, so no break was
+injected and every case came back with a flat 0 dB or with no crossover.
+A second slip in the same deck compared against ``{$plot}.vector`` inside
+``if``, where the braces are not taken away. The bench now loops over
+numbers and keeps the worst margin in a shell variable. The failed runs
+were scratch runs at tt and were not kept.
+
 3 Layout
 ========
 
