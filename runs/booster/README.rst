@@ -45,6 +45,20 @@ each run's log (``grep '^booster'`` of run.log) are kept here as tt.txt,
 slow_cold.txt and fast_hot.txt. Every one of the 32 loops crossed 0 dB, and
 no log holds a failed measure.
 
+Both rows of the OTA's configuration were then judged together on the same
+state:
+
+.. code-block:: sh
+
+   signoff run signoff/ota.toml --only spec -j 2 --out build/signoff/ota_spec -v
+
+That run took 598 s on two cores. It gave booster_phase_margin 70.751 to
+71.469 deg and ota_phase_margin 83.503 to 85.547 deg over the three corners,
+the latter on the extracted OTA. Both rows are met on the schematic and both
+fail as sign-off items, because bias, tgate, the capacitor arrays and
+ota_break have no layout. The row for ota_phase_margin is on the pending
+list for that reason, and booster_phase_margin needs a row of the same kind.
+
 3 Results
 =========
 
