@@ -18,7 +18,7 @@ differential loop and the common-mode loop stay live, with the OTA in its own
 biquad network as in the loop bench: kit capacitor arrays of the corrected
 counts, switches held in each phase, the next-stage load and its own bias
 cell. Each OTA of each biquad is run in its transfer and its hold state, and
-each side separately, which gives 32 loops per corner.
+each side separately, which gives 16 loops per corner.
 
 The break needs an OTA whose booster inputs are ports. That OTA (ota_break)
 is typed out from the OTA's own device table (cells/ota_table.tcl) and
@@ -42,7 +42,7 @@ The three corners were run in one command on the state of commit ff53294:
 
 Each corner took about 100 s of one core and under 1 GB. The figure lines of
 each run's log (``grep '^booster'`` of run.log) are kept here as tt.txt,
-slow_cold.txt and fast_hot.txt. Every one of the 32 loops crossed 0 dB, and
+slow_cold.txt and fast_hot.txt. Every one of the 16 loops crossed 0 dB, and
 no log holds a failed measure.
 
 Both rows of the OTA's configuration were then judged together on the same
@@ -63,7 +63,7 @@ list for that reason, and booster_phase_margin needs a row of the same kind.
 =========
 
 The table below gives the worst phase margin and the lowest unity-gain
-frequency over the 32 loops at each corner, against the project's row
+frequency over the 16 loops at each corner, against the project's row
 booster_phase_margin (at least 60 deg).
 
 .. list-table::
