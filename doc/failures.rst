@@ -231,6 +231,18 @@ fit stopped with an error on a growing oscillation, and a fault that ends in
 no value is not caught. The fit now returns the unstable pair with a negative
 Q (-6.53 for biquad 2 at tt), and the fault is aimed at Q of biquad 2.
 
+2.11 Letters in a control-block test are vectors
+-----------------------------------------------
+
+The first booster bench chose its injection with ``if $kind = v`` and its
+side with ``if $s = p``. ngspice reads a bare word on the right of such a
+test as a vector, found none, and printed only a warning, so no break was
+injected and every case came back with a flat 0 dB or with no crossover.
+A second slip in the same deck compared against ``{$plot}.vector`` inside
+``if``, where the braces are not taken away. The bench now loops over
+numbers and keeps the worst margin in a shell variable. The failed runs
+were scratch runs at tt and were not kept.
+
 3 Layout
 ========
 
