@@ -232,7 +232,7 @@ no value is not caught. The fit now returns the unstable pair with a negative
 Q (-6.53 for biquad 2 at tt), and the fault is aimed at Q of biquad 2.
 
 2.11 Letters in a control-block test are vectors
------------------------------------------------
+------------------------------------------------
 
 The first booster bench chose its injection with ``if $kind = v`` and its
 side with ``if $s = p``. ngspice reads a bare word on the right of such a
