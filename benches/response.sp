@@ -53,9 +53,12 @@ RINN  SN6 INN  1k
 
 .save v(OUTP) v(OUTN) v(SUP) i(VSUP)
 .control
-* Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
-* which triples the time points; xtrtol keeps the default of the other benches.
-set xtrtol=7
+* Any XSPICE device makes ngspice set trtol to xtrtol (default 1) for the whole
+* circuit. A looser step control than the defaults moved the gain by 0.008 dB
+* and the rejection by 0.015 dB at tt (runs/bench_lengths) and halved the run
+* time. Records shorter than 250 periods leave the six-tone fit ill-conditioned.
+option reltol=2e-3
+set xtrtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
 tran 10n 41.67u 0 5n

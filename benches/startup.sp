@@ -70,9 +70,11 @@ XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 + v(XDUT.XCORE.VBN4) v(RB1) v(RB2) v(RB3) v(RB4) v(RB5) v(RB6) v(RB7) v(RB8)
 + v(RB9) v(RB10) v(RB11) v(RB12) v(RB13) v(RB14) v(RB15) v(RB16)
 .control
-* Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
-* which triples the time points; xtrtol keeps the default of the other benches.
-set xtrtol=7
+* Any XSPICE device makes ngspice set trtol to xtrtol (default 1) for the whole
+* circuit. A looser step control than the defaults left the settling time at
+* tt unchanged to 1 ns (runs/bench_lengths) and cut the run time by 43%.
+option reltol=2e-3
+set xtrtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
 tran 10n 23.34u 0 5n
