@@ -176,8 +176,12 @@ def row_width(gap, specs):
     return sum(ng * (l + 0.38) + 0.3 for _, _, l, ng, *_ in specs) + gap * (len(specs) - 1)
 
 
-def wire_row(units, nets):
-    """Straps spread over the activ height in the order given, gate bars and dummies."""
+def wire_row(units, nets, raised=()):
+    """Straps spread over the activ height in the order given, gate bars and dummies.
+
+    Gate lines of the nets in raised run one track beyond the bar, so that two
+    gate nets can leave on the same side of the row.
+    """
     height = min(unit.height for unit in units)
     step = min(2.0, (height - 0.8) / max(len(nets) - 1, 1))
     assert step >= 0.6, "too many straps for the finger width"
@@ -208,11 +212,13 @@ def wire_row(units, nets):
             continue
         unit.gate_bar()
         gx = unit.gates()[len(unit.gates()) // 2]
-        via1(gx, unit.bar_y())
-        lines.setdefault((unit.gate, unit.side), []).append((gx, unit.bar_y()))
-    for (net, _), points in lines.items():
-        xs = [p[0] for p in points]
-        y = points[0][1]
+        level = unit.bar_y()
+        if unit.gate in raised:
+            level += 0.7 if unit.side == "top" else -0.7
+            rect("Metal1", gx - 0.13, min(level, unit.bar_y()), gx + 0.13, max(level, unit.bar_y()))
+        via1(gx, level)
+        lines.setdefault((unit.gate, level), []).append(gx)
+    for (net, y), xs in lines.items():
         hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, y)
         to_trunk(net, min(xs) if trunk_x[net] < 0 else max(xs), y)
     return max(unit.height for unit in units)
@@ -343,46 +349,31 @@ ptap(-HALF, HALF, y)
 y = bus_row(y + 1.2, 1.2, MIRROR)
 
 # ------------------------------------------------------------------------------
-# Sinks MN3/MN4: two rows, common centroid
+# Sinks MN3/MN4 and NMOS cascodes MN5/MN6: one row, common centroid
 # ------------------------------------------------------------------------------
 
-SINK = (16.0, 2.0, 2)          # w, l, ng of one unit (MN3 and MN4 are six each)
-SINK_GAP = 0.6
+# Every unit below is one finger, because Magic extracts each finger as a
+# transistor of its own and the simulated cost follows that count. Row-end
+# dummies are real transistors with every terminal on one net. Poly on field
+# oxide would leave floating poly in the extraction, and the kit's PCell gives
+# the dummy the same end diffusion as the devices it guards.
+SINK = (24.0, 2.0, 1)          # MN3 and MN4 are four units each
+CASCODE_N = (20.0, 0.5, 1)     # MN5 and MN6 are two units each
+ROLE = {
+    "D": ("nmos", *SINK, "VSS", "VSS", None, "top"),                  # dummy
+    "A": ("nmos", *SINK, "VSS", "FP", "CMFB", "bot"),                 # MN3
+    "B": ("nmos", *SINK, "VSS", "FN", "CMFB", "bot"),                 # MN4
+    "a": ("nmos", *CASCODE_N, "FP", "OUTP", "GP", "top"),             # MN5
+    "b": ("nmos", *CASCODE_N, "FN", "OUTN", "GN", "top"),             # MN6
+}
 
-
-def sink_row(order):
-    w, l, ng = SINK
-    specs = [("nmos", w, l, ng, "VSS", "VSS", None, "top")]
-    for name in order:
-        specs.append(("nmos", w, l, ng, "VSS", "FP" if name == "A" else "FN", "CMFB", "top"))
-    specs.append(("nmos", w, l, ng, "VSS", "VSS", None, "top"))
-    return specs
-
-
+# The cascodes sit in the middle of the sinks and need no dummies of their
+# own, because a cascode's mismatch reaches the input divided by its gain.
+specs = [ROLE[name] for name in "DABBAabbaABBAD"]
 ptap(-HALF, HALF, y)
 y += 1.6
-for order in ("ABBAAB", "BAABBA"):
-    specs = sink_row(order)
-    units = place_row(centred(SINK_GAP, specs), y, SINK_GAP, specs)
-    y += wire_row(units, ["VSS", "FP", "FN"]) + 1.4
-    ptap(-HALF, HALF, y)
-    y += 1.6
-
-# ------------------------------------------------------------------------------
-# NMOS cascodes MN5/MN6
-# ------------------------------------------------------------------------------
-
-CASCODE_N = (10.0, 0.5, 2)     # MN5 and MN6 are four units each
-w, l, ng = CASCODE_N
-specs = [("nmos", w, l, ng, "VSS", "VSS", None, "top")]
-for name in "ABBAABBA":
-    if name == "A":
-        specs.append(("nmos", w, l, ng, "FP", "OUTP", "GP", "top"))    # MN5
-    else:
-        specs.append(("nmos", w, l, ng, "FN", "OUTN", "GN", "bot"))    # MN6
-specs.append(("nmos", w, l, ng, "VSS", "VSS", None, "top"))
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VSS", "FP", "OUTP", "OUTN", "FN"]) + 1.4
+y += wire_row(units, ["VSS", "FP", "OUTP", "OUTN", "FN"], raised=["GN"]) + 1.4
 ptap(-HALF, HALF, y)
 y += 2.4
 
@@ -390,7 +381,7 @@ y += 2.4
 # Input pair MP1/MP2 in its own well, tied to the tail
 # ------------------------------------------------------------------------------
 
-PAIR = (12.0, 0.5, 2)          # MP1 and MP2 are four units each
+PAIR = (12.0, 0.5, 1)          # MP1 and MP2 are four units each
 w, l, ng = PAIR
 specs = [("pmos", w, l, ng, "tail", "tail", None, "top")]
 for name in "ABBAABBA":
@@ -409,51 +400,37 @@ rect("NWell", x0 - 0.6, well_bottom, -x0 + 0.6, y)
 y += 2.2
 
 # ------------------------------------------------------------------------------
-# VDD well: tail source MP0, PMOS cascodes MP5/MP6, sources MP3/MP4, boosters
+# VDD well: tail MP0, sources MP3/MP4, PMOS cascodes MP5/MP6, boosters
 # ------------------------------------------------------------------------------
 
+# Tail, sources and cascodes share one row. The tail fingers stand at both
+# ends, where they take the row-end shift in place of dummies, because the
+# CMFB loop absorbs a tail error while the matched pairs sit inside.
 well_bottom = y
 ntap(-HALF + 1.0, HALF - 1.0, y + 0.6, "VDD")
 y += 2.3
 
-TAIL = (8.0, 1.0, 2)           # MP0 is eight units
-w, l, ng = TAIL
-specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
-specs += [("pmos", w, l, ng, "VDD", "tail", "VBP", "top")] * 8
-specs += [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
+TAIL = (16.0, 1.0, 1)          # MP0 is four units
+SOURCE = (16.0, 1.0, 1)        # MP3 and MP4 are two units each
+CASCODE_P = (24.0, 1.0, 1)     # MP5 and MP6 are two units each
+ROLE = {
+    "T": ("pmos", *TAIL, "VDD", "tail", "VBP", "bot"),                # MP0
+    "S": ("pmos", *SOURCE, "VDD", "SP", "VBP", "bot"),                # MP3
+    "s": ("pmos", *SOURCE, "VDD", "SN", "VBP", "bot"),                # MP4
+    "C": ("pmos", *CASCODE_P, "SP", "OUTP", "VBPC", "top"),           # MP5
+    "c": ("pmos", *CASCODE_P, "SN", "OUTN", "VBPC", "top"),           # MP6
+}
+specs = [ROLE[name] for name in "TCcSsTTsScCT"]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VDD", "tail"]) + 1.6
-
-CASCODE_P = (12.0, 1.0, 2)     # MP5 and MP6 are four units each
-w, l, ng = CASCODE_P
-specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
-for name in "ABBAABBA":
-    drain = "OUTP" if name == "A" else "OUTN"
-    source = "SP" if name == "A" else "SN"
-    specs.append(("pmos", w, l, ng, source, drain, "VBPC", "top"))    # MP5, MP6
-specs.append(("pmos", w, l, ng, "VDD", "VDD", None, "bot"))
-units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VDD", "SP", "OUTP", "OUTN", "SN"]) + 1.6
-
-SOURCE = (8.0, 1.0, 2)         # MP3 and MP4 are four units each
-TAIL_B = (4.0, 1.0, 1)
-w, l, ng = SOURCE
-lw, ll, lng = TAIL_B
-specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot"),
-         ("pmos", lw, ll, lng, "VDD", "BT1", "VBP", "top")]    # MT1
-for name in "ABABBABA":
-    drain = "SP" if name == "A" else "SN"                        # MP3, MP4
-    specs.append(("pmos", w, l, ng, "VDD", drain, "VBP", "top"))
-specs += [("pmos", lw, ll, lng, "VDD", "BT2", "VBP", "top"),   # MT2
-          ("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
-units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VDD", "SP", "SN", "BT1", "BT2"]) + 1.2
+y += wire_row(units, ["VDD", "tail", "SP", "SN", "OUTP", "OUTN"]) + 1.6
 
 BOOSTER = [
+    ("pmos", 4.0, 1.0, 1, "VDD", "BT1", "VBP",  "bot"),  # MT1
     ("pmos", 1.0, 1.0, 1, "BT1", "BM1", "VBNC", "bot"),  # MR1
     ("pmos", 1.0, 1.0, 1, "BT1", "GP",  "FP",   "bot"),  # MB1
     ("pmos", 1.0, 1.0, 1, "BT2", "GN",  "FN",   "bot"),  # MB2
     ("pmos", 1.0, 1.0, 1, "BT2", "BM2", "VBNC", "bot"),  # MR2
+    ("pmos", 4.0, 1.0, 1, "VDD", "BT2", "VBP",  "bot"),  # MT2
 ]
 y = bus_row(y, 1.2, BOOSTER)
 ntap(-HALF + 1.0, HALF - 1.0, y, "VDD")
