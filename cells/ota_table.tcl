@@ -8,7 +8,7 @@ set pins {
 set devices {
     {pmos MP0 {tail VBP VDD VDD} {w=64u l=1u ng=4} "tail: 32 uA, 16 bias units of 4u/1u drawn as four 16u fingers"}
     {pmos MP1 {FN INP tail tail} {w=48u l=0.5u ng=4} "input pair: weak inversion at 16 uA, body to source for headroom at VCMI 0.3 V"}
-    {pmos MP2 {FP INN tail tail} {w=48u l=0.5u ng=4} "input pair: matched to MP1, fingers interleaved ABBAABBA"}
+    {pmos MP2 {FP INN tail tail} {w=48u l=0.5u ng=4} "input pair: matched to MP1, two-finger units common-centroid with MP1"}
     {pmos MP3 {SP VBP VDD VDD} {w=32u l=1u ng=2} "output source: 16 uA, half the tail so both output edges slew alike"}
     {pmos MP4 {SN VBP VDD VDD} {w=32u l=1u ng=2} "output source: matched to MP3"}
     {pmos MP5 {OUTP VBPC SP VDD} {w=48u l=1u ng=2} "PMOS cascode: 16 uA, L 1u for output resistance, wide for a low saturation voltage"}
@@ -28,7 +28,7 @@ set devices {
     {cap  CB1 {GP VSS}               {w=4u l=4u}        "booster compensation: 25 fF at the cascode gate"}
     {cap  CB2 {GN VSS}               {w=4u l=4u}        "booster compensation: matched to CB1"}
     {nmos MN3 {FP CMFB VSS VSS} {w=96u l=2u ng=4} "sink: 32 uA near weak inversion, so a current error moves the CMFB level little"}
-    {nmos MN4 {FN CMFB VSS VSS} {w=96u l=2u ng=4} "sink: matched to MN3, fingers interleaved ABBAABBA"}
+    {nmos MN4 {FN CMFB VSS VSS} {w=96u l=2u ng=4} "sink: matched to MN3, two-finger units common-centroid with MN3"}
     {cap  CS1 {OUTP CMFB}            {w=10u l=10u}      "CMFB sense: 151 fF, sets the CM loop gain against the sink gates"}
     {cap  CS2 {OUTN CMFB}            {w=10u l=10u}      "CMFB sense: matched to CS1"}
     {cap  CR1 {RP RC}                {w=10u l=10u}      "CMFB refresh: equal to the sense cap, so a rail state is cleared within the 16 reset periods; the refresh runs through RST and nothing is forced"}

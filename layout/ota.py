@@ -176,12 +176,8 @@ def row_width(gap, specs):
     return sum(ng * (l + 0.38) + 0.3 for _, _, l, ng, *_ in specs) + gap * (len(specs) - 1)
 
 
-def wire_row(units, nets, raised=()):
-    """Straps spread over the activ height in the order given, gate bars and dummies.
-
-    Gate lines of the nets in raised run one track beyond the bar, so that two
-    gate nets can leave on the same side of the row.
-    """
+def wire_row(units, nets):
+    """Straps spread over the activ height in the order given, gate bars and dummies."""
     height = min(unit.height for unit in units)
     step = min(2.0, (height - 0.8) / max(len(nets) - 1, 1))
     assert step >= 0.6, "too many straps for the finger width"
@@ -212,13 +208,11 @@ def wire_row(units, nets, raised=()):
             continue
         unit.gate_bar()
         gx = unit.gates()[len(unit.gates()) // 2]
-        level = unit.bar_y()
-        if unit.gate in raised:
-            level += 0.7 if unit.side == "top" else -0.7
-            rect("Metal1", gx - 0.13, min(level, unit.bar_y()), gx + 0.13, max(level, unit.bar_y()))
-        via1(gx, level)
-        lines.setdefault((unit.gate, level), []).append(gx)
-    for (net, y), xs in lines.items():
+        via1(gx, unit.bar_y())
+        lines.setdefault((unit.gate, unit.side), []).append((gx, unit.bar_y()))
+    for (net, _), points in lines.items():
+        xs = [p[0] for p in points]
+        y = points[0][1]
         hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, y)
         to_trunk(net, min(xs) if trunk_x[net] < 0 else max(xs), y)
     return max(unit.height for unit in units)
@@ -352,28 +346,31 @@ y = bus_row(y + 1.2, 1.2, MIRROR)
 # Sinks MN3/MN4 and NMOS cascodes MN5/MN6: one row, common centroid
 # ------------------------------------------------------------------------------
 
-# Every unit below is one finger, because Magic extracts each finger as a
-# transistor of its own and the simulated cost follows that count. Row-end
-# dummies are real transistors with every terminal on one net. Poly on field
-# oxide would leave floating poly in the extraction, and the kit's PCell gives
-# the dummy the same end diffusion as the devices it guards.
-SINK = (24.0, 2.0, 1)          # MN3 and MN4 are four units each
-CASCODE_N = (20.0, 0.5, 1)     # MN5 and MN6 are two units each
+# Units are two fingers with the drain strip between them, so the drawn
+# junctions equal what the schematic's ng gives and the extraction holds one
+# transistor for each finger. Row-end dummies are real one-finger transistors
+# with every terminal on one net. Poly on field oxide would float in the
+# extraction, and the PCell gives the dummy the end diffusion of the devices
+# it guards.
+SINK = (48.0, 2.0, 2)          # MN3 and MN4 are two units each
+CASCODE_N = (40.0, 0.5, 2)     # MN5 and MN6 are one unit each
+DUMMY_N = (24.0, 2.0, 1)
 ROLE = {
-    "D": ("nmos", *SINK, "VSS", "VSS", None, "top"),                  # dummy
+    "D": ("nmos", *DUMMY_N, "VSS", "VSS", None, "top"),
     "A": ("nmos", *SINK, "VSS", "FP", "CMFB", "bot"),                 # MN3
     "B": ("nmos", *SINK, "VSS", "FN", "CMFB", "bot"),                 # MN4
     "a": ("nmos", *CASCODE_N, "FP", "OUTP", "GP", "top"),             # MN5
     "b": ("nmos", *CASCODE_N, "FN", "OUTN", "GN", "top"),             # MN6
 }
 
-# The cascodes sit in the middle of the sinks and need no dummies of their
-# own, because a cascode's mismatch reaches the input divided by its gain.
-specs = [ROLE[name] for name in "DABBAabbaABBAD"]
+# The cascodes sit between the sink halves and need no dummies of their own,
+# because a cascode's mismatch reaches the input divided by its gain. GP
+# leaves to the left and GN to the right, so both gate lines share one level.
+specs = [ROLE[name] for name in "DABabBAD"]
 ptap(-HALF, HALF, y)
 y += 1.6
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VSS", "FP", "OUTP", "OUTN", "FN"], raised=["GN"]) + 1.4
+y += wire_row(units, ["VSS", "FP", "OUTP", "OUTN", "FN"]) + 1.4
 ptap(-HALF, HALF, y)
 y += 2.4
 
@@ -381,15 +378,15 @@ y += 2.4
 # Input pair MP1/MP2 in its own well, tied to the tail
 # ------------------------------------------------------------------------------
 
-PAIR = (12.0, 0.5, 1)          # MP1 and MP2 are four units each
+PAIR = (24.0, 0.5, 2)          # MP1 and MP2 are two units each
 w, l, ng = PAIR
-specs = [("pmos", w, l, ng, "tail", "tail", None, "top")]
-for name in "ABBAABBA":
+specs = [("pmos", w / 2, l, 1, "tail", "tail", None, "top")]
+for name in "ABBA":
     if name == "A":
         specs.append(("pmos", w, l, ng, "tail", "FN", "INP", "top"))     # MP1
     else:
         specs.append(("pmos", w, l, ng, "tail", "FP", "INN", "bot"))     # MP2
-specs.append(("pmos", w, l, ng, "tail", "tail", None, "top"))
+specs.append(("pmos", w / 2, l, 1, "tail", "tail", None, "top"))
 x0 = centred(0.6, specs)
 well_bottom = y
 ntap(x0, -x0, y + 0.6, "tail")
@@ -403,16 +400,15 @@ y += 2.2
 # VDD well: tail MP0, sources MP3/MP4, PMOS cascodes MP5/MP6, boosters
 # ------------------------------------------------------------------------------
 
-# Tail, sources and cascodes share one row. The tail fingers stand at both
-# ends, where they take the row-end shift in place of dummies, because the
-# CMFB loop absorbs a tail error while the matched pairs sit inside.
+# The tail halves stand at the row ends in place of dummies. The CMFB loop
+# absorbs a tail error, and the matched pairs inside see a uniform row.
 well_bottom = y
 ntap(-HALF + 1.0, HALF - 1.0, y + 0.6, "VDD")
 y += 2.3
 
-TAIL = (16.0, 1.0, 1)          # MP0 is four units
-SOURCE = (16.0, 1.0, 1)        # MP3 and MP4 are two units each
-CASCODE_P = (24.0, 1.0, 1)     # MP5 and MP6 are two units each
+TAIL = (32.0, 1.0, 2)          # MP0 is two units
+SOURCE = (32.0, 1.0, 2)        # MP3 and MP4 are one unit each
+CASCODE_P = (48.0, 1.0, 2)     # MP5 and MP6 are one unit each
 ROLE = {
     "T": ("pmos", *TAIL, "VDD", "tail", "VBP", "bot"),                # MP0
     "S": ("pmos", *SOURCE, "VDD", "SP", "VBP", "bot"),                # MP3
@@ -420,7 +416,7 @@ ROLE = {
     "C": ("pmos", *CASCODE_P, "SP", "OUTP", "VBPC", "top"),           # MP5
     "c": ("pmos", *CASCODE_P, "SN", "OUTN", "VBPC", "top"),           # MP6
 }
-specs = [ROLE[name] for name in "TCcSsTTsScCT"]
+specs = [ROLE[name] for name in "TCcSsT"]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
 y += wire_row(units, ["VDD", "tail", "SP", "SN", "OUTP", "OUTN"]) + 1.6
 
