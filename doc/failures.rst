@@ -208,6 +208,20 @@ figures are recorded in runs/range_reset. Those runs predate xtrtol 7 in the
 benches with seq (section 2.5) and the lengths of the Breqo architecture,
 section 7 (runs/bench_lengths).
 
+2.9 Per-finger extraction multiplied the OTA's transistors
+----------------------------------------------------------
+
+Magic extracts every gate finger as a PSP instance of its own, while the
+schematic holds a device of 16 fingers as one instance. The OTA was drawn as
+two-finger units of 4 to 8 um with a dummy unit at both ends of every row,
+so its extracted netlist held 153 transistors against 32 in the schematic,
+and the extracted biquad 1 held 370. Device evaluation takes most of
+ngspice's time, so every bench with a drawn OTA paid for each finger. The
+OTA is now drawn with fingers of 12 to 24 um, in two-finger units around a
+shared drain, with dummies only at the ends of the sink and input-pair rows.
+It extracts to 57 transistors and biquad 1 to 178, and each device's ng in
+the schematic is its drawn finger count.
+
 3 Layout
 ========
 
