@@ -220,7 +220,9 @@ ngspice's time, so every bench with a drawn OTA paid for each finger. The
 OTA is now drawn with fingers of 12 to 24 um, in two-finger units around a
 shared drain, with dummies only at the ends of the sink and input-pair rows.
 It extracts to 57 transistors and biquad 1 to 178, and each device's ng in
-the schematic is its drawn finger count.
+the schematic is its drawn finger count. The whole filter's 60-period
+ring-down at tt took 350.9 s of ngspice time against 546.8 s before, in two
+runs started together (runs/biquad1).
 
 3 Layout
 ========
