@@ -45,9 +45,12 @@ RINN  SN2 INN  1k
 
 .save v(OUTP) v(OUTN)
 .control
-* Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
-* which triples the time points; xtrtol keeps the default of the other benches.
-set xtrtol=7
+* Any XSPICE device makes ngspice set trtol to xtrtol (default 1) for the whole
+* circuit. A looser time-step tolerance (xtrtol 20 in place of 7) moved IM3 by
+* 0.02 dB at tt and halved the run time (runs/bench_lengths). The Newton
+* tolerance stays at its default, because a looser reltol raised the fit's
+* floor from -89 to -73 dBc.
+set xtrtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
 tran 10n 41.67u 0 5n
