@@ -44,9 +44,11 @@ RINN  SN    INN   1k
 
 .save v(OUTP) v(OUTN)
 .control
-* Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit,
-* which triples the time points; xtrtol keeps the default of the other benches.
-set xtrtol=7
+* Any XSPICE device makes ngspice set trtol to xtrtol (default 1) for the whole
+* circuit. With xtrtol 20 the step follows the 5 ns limit and the clock edges,
+* and the fit's floor on sample 1 at tt fell from 7.1 to 1.2 uV at 40% of the
+* run time (runs/bench_lengths). The Newton tolerance stays at its default.
+set xtrtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
 tran 10n 25u 0 5n
