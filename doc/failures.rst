@@ -243,21 +243,26 @@ A second slip in the same deck compared against ``{$plot}.vector`` inside
 numbers and keeps the worst margin in a shell variable. The failed runs
 were scratch runs at tt and were not kept.
 
-2.12 Per-finger extraction multiplied the OTA's transistors
------------------------------------------------------------
+2.12 Wider OTA fingers moved the output common mode
+---------------------------------------------------
 
 Magic extracts every gate finger as a PSP instance of its own, while the
-schematic holds a device of 16 fingers as one instance. The OTA was drawn as
-two-finger units of 4 to 8 um with a dummy unit at both ends of every row,
-so its extracted netlist held 153 transistors against 32 in the schematic,
-and the extracted biquad 1 held 370. Device evaluation takes most of
-ngspice's time, so every bench with a drawn OTA paid for each finger. The
-OTA is now drawn with fingers of 12 to 24 um, in two-finger units around a
-shared drain, with dummies only at the ends of the sink and input-pair rows.
-It extracts to 57 transistors and biquad 1 to 178, and each device's ng in
-the schematic is its drawn finger count. The whole filter's 60-period
-ring-down at tt took 350.9 s of ngspice time against 546.8 s before, in two
-runs started together (runs/biquad1).
+schematic holds a device of 16 fingers as one instance. The drawn OTA held
+153 transistors against 32 in the schematic, and the extracted biquad 1 held
+370, so every bench with a drawn OTA paid for each finger. The OTA was
+redrawn in fingers of 12 to 24 um (57 transistors, biquad 1 178), which cut
+the whole filter's 60-period ring-down at tt from 546.8 to 350.9 s.
+
+The wide fingers no longer matched the bias cell's unit devices (4 um for the
+PMOS sources, 6 um for the sink replica), and the kit's model gives a
+different gate voltage for the same current density at the wider finger. In
+the OTA block bench at tt the output common mode moved from 5 to 38 mV below
+VCMO and the OTA current fell from 64.3 to 58.3 uA (schematic, ng only).
+The whole-filter start-up bench then ended with its outputs 42 to 46 mV
+below VCMO and never settled, on the schematic and on the extracted view.
+The wide-finger layout was withdrawn. Its record is runs/biquad1/wide_fingers.txt.
+A layout with fewer transistors must keep the unit finger of every mirrored
+device equal to its bias replica.
 
 3 Layout
 ========

@@ -343,32 +343,44 @@ ptap(-HALF, HALF, y)
 y = bus_row(y + 1.2, 1.2, MIRROR)
 
 # ------------------------------------------------------------------------------
-# Sinks MN3/MN4 and NMOS cascodes MN5/MN6: one row, common centroid
+# Sinks MN3/MN4: two rows, common centroid
 # ------------------------------------------------------------------------------
 
-# Units are two fingers with the drain strip between them, so the drawn
-# junctions equal what the schematic's ng gives and the extraction holds one
-# transistor for each finger. Row-end dummies are real one-finger transistors
-# with every terminal on one net. Poly on field oxide would float in the
-# extraction, and the PCell gives the dummy the end diffusion of the devices
-# it guards.
-SINK = (48.0, 2.0, 2)          # MN3 and MN4 are two units each
-CASCODE_N = (40.0, 0.5, 2)     # MN5 and MN6 are one unit each
-DUMMY_N = (24.0, 2.0, 1)
-ROLE = {
-    "D": ("nmos", *DUMMY_N, "VSS", "VSS", None, "top"),
-    "A": ("nmos", *SINK, "VSS", "FP", "CMFB", "bot"),                 # MN3
-    "B": ("nmos", *SINK, "VSS", "FN", "CMFB", "bot"),                 # MN4
-    "a": ("nmos", *CASCODE_N, "FP", "OUTP", "GP", "top"),             # MN5
-    "b": ("nmos", *CASCODE_N, "FN", "OUTN", "GN", "top"),             # MN6
-}
+SINK = (16.0, 2.0, 2)          # w, l, ng of one unit (MN3 and MN4 are six each)
+SINK_GAP = 0.6
 
-# The cascodes sit between the sink halves and need no dummies of their own,
-# because a cascode's mismatch reaches the input divided by its gain. GP
-# leaves to the left and GN to the right, so both gate lines share one level.
-specs = [ROLE[name] for name in "DABabBAD"]
+
+def sink_row(order):
+    w, l, ng = SINK
+    specs = [("nmos", w, l, ng, "VSS", "VSS", None, "top")]
+    for name in order:
+        specs.append(("nmos", w, l, ng, "VSS", "FP" if name == "A" else "FN", "CMFB", "top"))
+    specs.append(("nmos", w, l, ng, "VSS", "VSS", None, "top"))
+    return specs
+
+
 ptap(-HALF, HALF, y)
 y += 1.6
+for order in ("ABBAAB", "BAABBA"):
+    specs = sink_row(order)
+    units = place_row(centred(SINK_GAP, specs), y, SINK_GAP, specs)
+    y += wire_row(units, ["VSS", "FP", "FN"]) + 1.4
+    ptap(-HALF, HALF, y)
+    y += 1.6
+
+# ------------------------------------------------------------------------------
+# NMOS cascodes MN5/MN6
+# ------------------------------------------------------------------------------
+
+CASCODE_N = (10.0, 0.5, 2)     # MN5 and MN6 are four units each
+w, l, ng = CASCODE_N
+specs = [("nmos", w, l, ng, "VSS", "VSS", None, "top")]
+for name in "ABBAABBA":
+    if name == "A":
+        specs.append(("nmos", w, l, ng, "FP", "OUTP", "GP", "top"))    # MN5
+    else:
+        specs.append(("nmos", w, l, ng, "FN", "OUTN", "GN", "bot"))    # MN6
+specs.append(("nmos", w, l, ng, "VSS", "VSS", None, "top"))
 units = place_row(centred(0.6, specs), y, 0.6, specs)
 y += wire_row(units, ["VSS", "FP", "OUTP", "OUTN", "FN"]) + 1.4
 ptap(-HALF, HALF, y)
@@ -378,15 +390,15 @@ y += 2.4
 # Input pair MP1/MP2 in its own well, tied to the tail
 # ------------------------------------------------------------------------------
 
-PAIR = (24.0, 0.5, 2)          # MP1 and MP2 are two units each
+PAIR = (12.0, 0.5, 2)          # MP1 and MP2 are four units each
 w, l, ng = PAIR
-specs = [("pmos", w / 2, l, 1, "tail", "tail", None, "top")]
-for name in "ABBA":
+specs = [("pmos", w, l, ng, "tail", "tail", None, "top")]
+for name in "ABBAABBA":
     if name == "A":
         specs.append(("pmos", w, l, ng, "tail", "FN", "INP", "top"))     # MP1
     else:
         specs.append(("pmos", w, l, ng, "tail", "FP", "INN", "bot"))     # MP2
-specs.append(("pmos", w / 2, l, 1, "tail", "tail", None, "top"))
+specs.append(("pmos", w, l, ng, "tail", "tail", None, "top"))
 x0 = centred(0.6, specs)
 well_bottom = y
 ntap(x0, -x0, y + 0.6, "tail")
@@ -397,36 +409,51 @@ rect("NWell", x0 - 0.6, well_bottom, -x0 + 0.6, y)
 y += 2.2
 
 # ------------------------------------------------------------------------------
-# VDD well: tail MP0, sources MP3/MP4, PMOS cascodes MP5/MP6, boosters
+# VDD well: tail source MP0, PMOS cascodes MP5/MP6, sources MP3/MP4, boosters
 # ------------------------------------------------------------------------------
 
-# The tail halves stand at the row ends in place of dummies. The CMFB loop
-# absorbs a tail error, and the matched pairs inside see a uniform row.
 well_bottom = y
 ntap(-HALF + 1.0, HALF - 1.0, y + 0.6, "VDD")
 y += 2.3
 
-TAIL = (32.0, 1.0, 2)          # MP0 is two units
-SOURCE = (32.0, 1.0, 2)        # MP3 and MP4 are one unit each
-CASCODE_P = (48.0, 1.0, 2)     # MP5 and MP6 are one unit each
-ROLE = {
-    "T": ("pmos", *TAIL, "VDD", "tail", "VBP", "bot"),                # MP0
-    "S": ("pmos", *SOURCE, "VDD", "SP", "VBP", "bot"),                # MP3
-    "s": ("pmos", *SOURCE, "VDD", "SN", "VBP", "bot"),                # MP4
-    "C": ("pmos", *CASCODE_P, "SP", "OUTP", "VBPC", "top"),           # MP5
-    "c": ("pmos", *CASCODE_P, "SN", "OUTN", "VBPC", "top"),           # MP6
-}
-specs = [ROLE[name] for name in "TCcSsT"]
+TAIL = (8.0, 1.0, 2)           # MP0 is eight units
+w, l, ng = TAIL
+specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
+specs += [("pmos", w, l, ng, "VDD", "tail", "VBP", "top")] * 8
+specs += [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VDD", "tail", "SP", "SN", "OUTP", "OUTN"]) + 1.6
+y += wire_row(units, ["VDD", "tail"]) + 1.6
+
+CASCODE_P = (12.0, 1.0, 2)     # MP5 and MP6 are four units each
+w, l, ng = CASCODE_P
+specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
+for name in "ABBAABBA":
+    drain = "OUTP" if name == "A" else "OUTN"
+    source = "SP" if name == "A" else "SN"
+    specs.append(("pmos", w, l, ng, source, drain, "VBPC", "top"))    # MP5, MP6
+specs.append(("pmos", w, l, ng, "VDD", "VDD", None, "bot"))
+units = place_row(centred(0.6, specs), y, 0.6, specs)
+y += wire_row(units, ["VDD", "SP", "OUTP", "OUTN", "SN"]) + 1.6
+
+SOURCE = (8.0, 1.0, 2)         # MP3 and MP4 are four units each
+TAIL_B = (4.0, 1.0, 1)
+w, l, ng = SOURCE
+lw, ll, lng = TAIL_B
+specs = [("pmos", w, l, ng, "VDD", "VDD", None, "bot"),
+         ("pmos", lw, ll, lng, "VDD", "BT1", "VBP", "top")]    # MT1
+for name in "ABABBABA":
+    drain = "SP" if name == "A" else "SN"                        # MP3, MP4
+    specs.append(("pmos", w, l, ng, "VDD", drain, "VBP", "top"))
+specs += [("pmos", lw, ll, lng, "VDD", "BT2", "VBP", "top"),   # MT2
+          ("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
+units = place_row(centred(0.6, specs), y, 0.6, specs)
+y += wire_row(units, ["VDD", "SP", "SN", "BT1", "BT2"]) + 1.2
 
 BOOSTER = [
-    ("pmos", 4.0, 1.0, 1, "VDD", "BT1", "VBP",  "bot"),  # MT1
     ("pmos", 1.0, 1.0, 1, "BT1", "BM1", "VBNC", "bot"),  # MR1
     ("pmos", 1.0, 1.0, 1, "BT1", "GP",  "FP",   "bot"),  # MB1
     ("pmos", 1.0, 1.0, 1, "BT2", "GN",  "FN",   "bot"),  # MB2
     ("pmos", 1.0, 1.0, 1, "BT2", "BM2", "VBNC", "bot"),  # MR2
-    ("pmos", 4.0, 1.0, 1, "VDD", "BT2", "VBP",  "bot"),  # MT2
 ]
 y = bus_row(y, 1.2, BOOSTER)
 ntap(-HALF + 1.0, HALF - 1.0, y, "VDD")
