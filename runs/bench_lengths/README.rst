@@ -125,3 +125,107 @@ seq adds one time point in 8,808. Without xtrtol, ngspice lowers trtol to 1
 for any XSPICE device: over 2 us of clkgen alone an adc_bridge on VSS raised
 the time points from 1,825 to 6,083, and `set xtrtol=7` brought them back to
 1,825 (build/me/x).
+
+Second cut: ring-down length and step control
+---------------------------------------------
+
+With biquad 1 and the OTAs of biquad 2 extracted, a 60-period ring-down took
+477 s at tt on a quiet machine, and device evaluation took 85% of ngspice's
+time (`rusage all` on 12 periods: 100.6 s of 116.4 s in matrix load). KLU in
+place of Sparse 1.3 saved 10%, so the cost is the number of Newton
+iterations. The ring-down runs below are signoff's own tt deck of commit
+45ae579 run again by hand (scratch folders, not kept), with one change each.
+The spread is the fit's residual relative to the amplitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring-down deck
+     - f0 biquad 1 / 2 (kHz)
+     - Q biquad 1 / 2
+     - Spread biquad 1 / 2
+     - Newton iterations
+   * - committed (60 periods)
+     - 400.1295 / 399.8619
+     - 6.45051 / 6.46397
+     - 7.2e-6 / 6.3e-6
+     - not counted (477 s)
+   * - reltol 2e-3
+     - 400.1843 / 399.8820
+     - 6.44238 / 6.45889
+     - 3.2e-4 / 9.4e-5
+     - 31,691
+   * - trtol 20
+     - 400.1442 / 399.8819
+     - 6.45302 / 6.47050
+     - 1.1e-4 / 1.3e-4
+     - 27,799
+   * - reltol 2e-3 and trtol 20
+     - 400.1243 / 399.8745
+     - 6.45518 / 6.46067
+     - 5.5e-5 / 5.3e-5
+     - 26,525
+   * - biquad 1 without .ic (60 periods)
+     - 400.1329 / 399.8596
+     - 6.45056 / 6.46580
+     - 7.0e-5 / 4.9e-5
+     - 45,896
+   * - 43 periods, reset to period 8, no .ic in biquad 1
+     - 400.1266 / 399.8613
+     - 6.45665 / 6.46229
+     - 9.8e-5 / 2.1e-5
+     - 32,953
+
+Every change moved f0 by less than 0.06 kHz and Q by less than 0.009, against
+tenths of tolerance of 0.4 kHz and 0.064. The ring-down bench now runs 43
+periods with reltol 2e-3 and trtol 20 (0.72 x 0.59 of the iterations).
+
+The whole-filter benches were compared on the schematic view at tt
+(`signoff sim ... --schematic`, scratch copies of the project started
+together, so both saw the same load). Loose means reltol 2e-3 with xtrtol 20,
+and xtrtol means xtrtol 20 with the default reltol.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Default
+     - Loose
+     - xtrtol 20 only
+   * - response, 250 periods
+     - gain / shape / rejection (dB), power (mW)
+     - 20.094 / 0.103 / 44.668, 0.4037 (1,420 s)
+     - 20.086 / 0.105 / 44.653, 0.4046 (685 s)
+     - not run
+   * - IM3, 250 periods
+     - IM3 (dBc) / tone (Vpp)
+     - -89.02 / 0.45055 (1,411 s)
+     - -72.59 / 0.45052 (1,070 s)
+     - -89.04 / 0.45053 (639 s)
+   * - supply rejection, 150 periods, sample 1
+     - 400 kHz / 1 MHz (dB), fit floor
+     - 60.10 / 44.39, 7.1 uV (855 s)
+     - 55.53 / 42.54, 8.8 uV (631 s)
+     - 57.84 / 51.25, 1.2 uV (339 s)
+   * - start-up, 140 periods
+     - settling time (us)
+     - 12.341 (628 s)
+     - 12.341 (356 s)
+     - not run
+
+The response and start-up benches take the loose control, IM3 and supply
+rejection xtrtol 20 alone, because a looser reltol raised the floor of their
+fits. With xtrtol 20 the supply-rejection figure moved by -2.3 dB at
+400 kHz and +6.9 dB at 1 MHz while the floor fell from 7.1 to 1.2 uV: the
+default run's 1 MHz output (about 11 uV) sat near its floor, so its figure
+was set by numerical noise rather than by the circuit. This move is larger
+than a tenth of any tolerance and is kept as it is, because the figure with
+the lower floor is the better measurement. The supply-rejection rows stay
+pending.
+
+Shorter records were tried on the recorded outputs by fitting their first
+periods only. The response fit is ill-conditioned below 250 periods: at 176
+periods the gain moved by -0.15 dB and at 151 periods by +0.42 dB on the loose
+record. IM3 read -72 to -80 dBc at 176 to 201 periods against -84 dBc at 250
+on the record of the first cut. Both benches keep 250 periods.
