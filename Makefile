@@ -17,7 +17,7 @@ DRAWN     := ota biquad1
 LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 
 .PHONY: setup all netlists arrays rtl layout layout-rules layout-rules-test coupling tests signoff test \
-        filter correct block clean
+        filter correct block crossings clean
 
 all: netlists arrays rtl layout
 
@@ -127,3 +127,7 @@ clean:
 CORNER ?= tt
 block: all
 	tclsh scripts/block.tcl $(BENCH) $(CORNER)
+
+# Every block bench once at each corner crossing (not part of CI): runs/crossings
+crossings: netlists arrays
+	tclsh scripts/crossings.tcl
