@@ -315,10 +315,12 @@ proc summary {} {
             if {[dict get $values status] ne {}} {
                 lappend notes "$corner: [dict get $values status]"
             }
-            set record [slurp [file join $folder record.txt]]
-            regexp -line {^commit\s+(\S+)} $record -> commit
-            regexp -line {^seconds\s+(\S+)} $record -> seconds
-            lappend notes "$corner: commit $commit, $seconds s"
+            if {[file exists [file join $folder record.txt]]} {
+                set record [slurp [file join $folder record.txt]]
+                regexp -line {^commit\s+(\S+)} $record -> commit
+                regexp -line {^seconds\s+(\S+)} $record -> seconds
+                lappend notes "$corner: commit $commit, $seconds s"
+            }
         }
 
         foreach name [dict get $spec figures] {
