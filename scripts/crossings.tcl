@@ -173,14 +173,14 @@ proc start {bench corner} {
     set folder [prepare $bench $corner]
     set command "cd '$folder' && timeout $limit ngspice -b deck.sp > run.log 2>&1; echo \$?"
     set channel [open |[list sh -c $command] r]
-    dict set running $channel [list $bench $corner $folder [clock seconds]]
+    dict set running $channel [list $bench $corner $folder [clock seconds] [commit]]
     fileevent $channel readable [list finish $channel]
     puts "crossings: $bench at $corner started in $folder"
 }
 
 proc finish {channel} {
     global running queue root benches done
-    lassign [dict get $running $channel] bench corner folder started
+    lassign [dict get $running $channel] bench corner folder started commit
     set status [string trim [read $channel]]
     close $channel
     dict unset running $channel
@@ -199,7 +199,7 @@ proc finish {channel} {
     spit [file join $folder record.txt] [join [list \
         "bench    [dict get $spec deck]" \
         "corner   $corner" \
-        "commit   [commit]" \
+        "commit   $commit" \
         "command  ngspice -b deck.sp[expr {$post eq {} ? {} : "; $post"}]" \
         "exit     $status" \
         "seconds  $seconds"] \n]\n
@@ -302,25 +302,25 @@ proc summary {} {
         append text [string trimright $header] \n
 
         set results {}
-        set notes {}
+        set runs {}
         foreach corner $columns {
             set folder [file join $build ${bench}_$corner]
             if {![file isdirectory $folder]} {
                 dict set results $corner {}
-                lappend notes "$corner: not run"
                 continue
             }
             set values [derive $bench [figures $folder]]
             dict set results $corner $values
-            if {[dict get $values status] ne {}} {
-                lappend notes "$corner: [dict get $values status]"
-            }
+            set commit -
+            set seconds -
             if {[file exists [file join $folder record.txt]]} {
                 set record [slurp [file join $folder record.txt]]
                 regexp -line {^commit\s+(\S+)} $record -> commit
                 regexp -line {^seconds\s+(\S+)} $record -> seconds
-                lappend notes "$corner: commit $commit, $seconds s"
             }
+            set status [dict get $values status]
+            lappend runs [format "%-18s %-20s %-8s %s" $corner $commit $seconds \
+                [expr {$status eq {} ? "ok" : $status}]]
         }
 
         foreach name [dict get $spec figures] {
@@ -330,7 +330,7 @@ proc summary {} {
                 if {[dict exists $values $name] && [dict get $values status] eq {}} {
                     set value [dict get $values $name]
                     if {[string is double -strict $value] && ![string match -nocase *n* $value]} {
-                        set value [format %.4g $value]
+                        set value [format %.6g $value]
                     }
                 } elseif {[dict size $values]} {
                     set value missing
@@ -341,9 +341,9 @@ proc summary {} {
             }
             append text [string trimright $row] \n
         }
-        append text \n
-        foreach note $notes {
-            append text "$note\n"
+        append text "\n[format "%-18s %-20s %-8s %s" run commit seconds status]\n"
+        foreach run $runs {
+            append text "$run\n"
         }
     }
     file mkdir [file join $root runs crossings]
