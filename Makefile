@@ -129,5 +129,8 @@ block: all
 	tclsh scripts/block.tcl $(BENCH) $(CORNER)
 
 # Every block bench once at each corner crossing (not part of CI): runs/crossings
-crossings: netlists arrays
+crossings: netlists arrays $(BUILD)/extracted/biquad1.spice
 	tclsh scripts/crossings.tcl
+
+$(BUILD)/extracted/biquad1.spice: $(BUILD)/layout/biquad1.gds $(ARRAYS) $(CELL_NETS)
+	signoff extract signoff/biquad1.toml biquad1

@@ -253,3 +253,28 @@ switch set (the records of that state were replaced when the layout followed
 the present circuit). Extracted capacitance to ground put on the schematic
 explained 0.06% of that, and the cause was not found. The present layout has
 not been compared at slow_cold yet.
+
+4 Corner crossings
+==================
+
+4.1 clkgen lag above its target at fast_hot_low
+-----------------------------------------------
+
+With ff transistors at 85 C and 1.14 V, the delayed phases fell 2.08 ns
+after the advanced ones, against the clock generator's own target of 1 to
+2 ns and 1.87 ns at fast_hot (schematic, build/crossings/clkgen_fast_hot_low,
+runs/crossings). The starved lag inverters slow down more than the supply
+falls. The gap and the ADC window still hold. Not mended: the proposed fix
+is lag loads of 2u x 0.5u in place of 2u x 0.55u, which has not been run.
+
+4.2 OTA gain at the ends of the swing at fast_hot_low
+-----------------------------------------------------
+
+At ff, 85 C and 1.14 V the OTA gives 64.07 dB at 0.25 V a side against
+72.16 dB at slow_cold, an 8.1 dB spread, and its 60 dB window of output
+common mode narrows to 0.479 to 0.578 V, with VCMO 16.6 mV above the centre
+(schematic, build/crossings/ota_range_fast_hot_low, runs/crossings). The
+upper end limits, so the PMOS output stack runs out of headroom first. Not
+mended: the proposed fix is a cascode bias (VBPC) that keeps the PMOS
+current sources' drain-source margin at the low supply, which has not been
+run.

@@ -73,6 +73,13 @@ set benches {
         post    {benches/post/ringdown.tcl 1}
         figures {f0_b1_khz q_b1 spread_b1}
     }
+    ringdown_b1_extracted {
+        deck      benches/ringdown_b1.sp
+        extracted build/extracted/biquad1.spice
+        config    signoff/biquad1.toml
+        post      {benches/post/ringdown.tcl 1}
+        figures   {f0_b1_khz q_b1 spread_b1}
+    }
     ringdown_b2 {
         deck    benches/block/ringdown_b2.sp
         config  signoff/biquad1.toml
@@ -152,11 +159,28 @@ proc prepare {bench corner} {
         lappend header ".include $netlist"
     }
 
+    # The extracted biquad 1 is flat, so its inner nets are named with
+    # underscores where the schematic has levels.
+    set extracted {}
+    if {[dict exists $spec extracted]} {
+        set extracted [file join $root [dict get $spec extracted]]
+        if {![file exists $extracted]} {
+            error "no extracted netlist $extracted (make crossings builds it)"
+        }
+        lappend header ".include $extracted"
+    }
+
     # Project includes are relative to the root, which is not the run folder.
     set body {}
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+(\S+)$} $line -> path] && [file pathtype $path] eq "relative"} {
+            if {$extracted ne {} && [file tail $path] eq "biquad1.spice"} {
+                continue
+            }
             set line ".include [file join $root $path]"
+        }
+        if {$extracted ne {}} {
+            regsub -all -nocase {\.(XCORE)\.(XOTA[0-9])\.(CMFB)} $line {.\1_\2_\3} line
         }
         lappend body $line
     }
@@ -282,8 +306,10 @@ proc summary {} {
     set text "$rule\nsummary.txt  --  block benches at the corner crossings\n$rule\n\n"
     append text "Written by scripts/crossings.tcl (make crossings) from the run folders in\n"
     append text "build/crossings/<bench>_<corner>. Every deck runs the schematic netlists of\n"
-    append text "build/netlists and build/spice. A run that ended with an error or no figure\n"
-    append text "is listed under its bench, and its figures read as missing.\n\n"
+    append text "build/netlists and build/spice, except ringdown_b1_extracted, which runs\n"
+    append text "biquad 1 as extracted from its layout (build/extracted/biquad1.spice). A run\n"
+    append text "that ended with an error or no figure is listed under its bench, and its\n"
+    append text "figures read as missing.\n\n"
 
     append text [format "%-18s %s\n" corner "MOS   VDD (V)  T (C)  R    C"]
     foreach corner $columns {
