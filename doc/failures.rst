@@ -278,3 +278,14 @@ upper end limits, so the PMOS output stack runs out of headroom first. Not
 mended: the proposed fix is a cascode bias (VBPC) that keeps the PMOS
 current sources' drain-source margin at the low supply, which has not been
 run.
+
+4.3 Extracted Q of biquad 1 at slow_mos_fast_rc
+-----------------------------------------------
+
+At ss, -40 C and 1.14 V with best-case resistors and capacitors, the
+extracted biquad 1 rang down with Q 6.445 against 6.469 on the schematic
+(-0.38%), above the 0.3% that the Breqo architecture, section 5, gives the
+parasitic spread (build/crossings/ringdown_b1_extracted_slow_mos_fast_rc,
+runs/crossings). The shift is -0.23% at slow_cold on the present layout.
+Not mended: the proposed fix is equal wiring capacitance per unit on E and
+D, which has not been run.

@@ -71,24 +71,28 @@ The script then writes summary.txt in this folder from every run folder, with
 every figure as printed. ``tclsh scripts/crossings.tcl NAME ...`` narrows the
 runs to the benches and corners named.
 
-Every run simulates the schematic view: the xschem netlists of the leaf
-cells, the hand-written biquads and the generated capacitor arrays. The
-extracted biquad 1 and OTA that CI simulates were not used. The block
-benches keep their own options. The loop and ring-down decks get the options
-of their sign-off configurations (method=trap, reltol=1e-3, rshunt=1e12) and
-every run gets seed 1.
+Every bench but one simulates the schematic view: the xschem netlists of
+the leaf cells, the hand-written biquads and the generated capacitor arrays.
+The bench ringdown_b1_extracted runs ringdown_b1.sp with biquad 1 as
+extracted from its layout (``signoff extract signoff/biquad1.toml biquad1``,
+capacitance only) in place of its schematic, and bias, clkgen and the load
+from their schematics. The extracted OTAs of biquad 2 were not used. The
+block benches keep their own options. The loop and ring-down decks get the
+options of their sign-off configurations (method=trap, reltol=1e-3,
+rshunt=1e12), and every run gets seed 1.
 
-The runs were made on commits 45ae579, 762c3b6, 0b74015 and 4a4fe6b
-(record.txt of each run, listed in summary.txt). They hold the same cells,
-biquads, arrays and benches, and differ only in the crossings script, its
-make target and the biquad 2 ring-down deck. The OTA is the one of commit
-45ae579, with 16-finger cascodes and 24-finger sinks.
+The runs were made on commits 45ae579, 762c3b6, 0b74015, 4a4fe6b and
+a0fec57, as record.txt of each run gives. These commits hold the same cells,
+biquads, arrays, layout and benches and differ only in the crossings script,
+its make target, the biquad 2 ring-down deck and these notes. A commit
+marked "dirty" had uncommitted edits of those same files only.
 
 Biquad 2 has no short bench of its own in the sign-off set, because
 ringdown.sp runs both biquads in one deck. benches/block/ringdown_b2.sp is
 the biquad 2 half of that deck (bias branches 3 and 4, one clkgen, the ADC
 load on its own phases), in the way that ringdown_b1.sp is the biquad 1 half.
-It is more than a two-line change of ringdown_b1.sp, because biquad 2 drives
+Its clkgen drives biquad 2 alone, where in ringdown.sp the same clkgen
+drives both biquads. It is more than a two-line change of ringdown_b1.sp, because biquad 2 drives
 the ADC load and not the next stage's input.
 
 3 Results
@@ -96,8 +100,9 @@ the ADC load and not the next stage's input.
 
 The table below gives every block figure at every corner. The target is the
 block's own from the Breqo architecture, section 6, or the locked limit where
-a row applies (marked "row"). Every figure is from the schematic view. The
-run folder of a figure is build/crossings/<run>_<corner>.
+a row applies (marked "row"). Every figure is from the schematic view, except
+the two lines of the extracted biquad 1. The run folder of a figure is
+build/crossings/<run>_<corner>.
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +296,24 @@ run folder of a figure is build/crossings/<run>_<corner>.
      - 6.463
      - 6.456
      - ringdown_b1
+   * - biquad 1 extracted, f0 (kHz)
+     - row f0_biquad1, 398 to 402
+     - 400.073
+     - 400.068
+     - 400.163
+     - 400.115
+     - 400.134
+     - not run
+     - ringdown_b1_extracted
+   * - biquad 1 extracted, Q
+     - row q_biquad1, 6.114 to 6.758
+     - 6.433
+     - 6.450
+     - 6.445
+     - 6.456
+     - 6.452
+     - not run
+     - ringdown_b1_extracted
    * - biquad 2, f0 (kHz)
      - row f0_biquad2, 398 to 402
      - 399.788
@@ -365,10 +388,52 @@ The windows at the other crossings are 0.512 to 0.685 V (fast_mos_slow_rc,
 VCMO 3.6 mV above the centre), 0.404 to 0.672 V (slow_mos_fast_rc, VCMO 5.3
 mV below) and 0.427 to 0.661 V (slow_cold, VCMO 10.0 mV below).
 
+4.3 Extracted biquad 1 loses more Q at slow_mos_fast_rc
+-------------------------------------------------------
+
+The extracted biquad 1 rings 0.05% to 0.07% higher in f0 and 0.19% to 0.38%
+lower in Q than its schematic at the same corner, as the table below gives.
+The Breqo architecture, section 5, allows 0.10% of f0 and 0.3% of Q for the
+parasitic spread, extracted layout against schematic included. At
+slow_mos_fast_rc the Q shift of -0.38% exceeds that share, although Q (6.445)
+stays well inside the row.
+
+The shift of each crossing is listed in the table below, from the
+ringdown_b1 and ringdown_b1_extracted runs of that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 shift
+     - Q shift
+   * - fast_hot_low
+     - +0.065%
+     - -0.27%
+   * - fast_mos_slow_rc
+     - +0.052%
+     - -0.18%
+   * - slow_mos_fast_rc
+     - +0.073%
+     - -0.38%
+   * - slow_cold
+     - +0.061%
+     - -0.23%
+   * - tt
+     - +0.063%
+     - -0.17%
+
+The Q shift grows with best-case capacitors and with slow transistors. The
+first points at wiring capacitance that does not shrink with the units. The smallest mend proposed is in the
+array: equal wiring capacitance per unit on E and D, so that their ratio
+stays exact when the unit's area term moves with the capacitor corner, and
+the extracted ring-down rerun at slow_mos_fast_rc. It was not made or run.
+
 5 Not run
 =========
 
 The following were not run at the crossings: the OTA settling bench
-(ota_settle.sp), the OTA DC bench, the reference rail recovery, the extracted
-biquad 1 and OTA, mismatch samples, and the whole-filter benches. seq is
-logic and has no corner.
+(ota_settle.sp), the OTA DC bench, the rail recovery, the extracted OTAs of
+biquad 2, mismatch samples and the
+whole-filter benches. The extracted biquad 1 was not run at fast_hot, where
+CI runs it. seq is logic and has no corner.
