@@ -357,9 +357,9 @@ stopped with "timestep too small", fast_hot_low included.
 At fast_hot_low the delayed phases fall 2.08 ns after the advanced ones,
 above the clock generator's own target of 1 to 2 ns (runs/clkgen). The gap
 between phases stays at 3.51 ns and the ADC window at 5.45 to 8.96 ns, so no
-row or other block target is affected. The lag stage is a starved inverter
-pair (L 0.5 um) into MOS gate loads, and its current falls faster than the
-supply from 1.26 to 1.14 V with fast, hot transistors. The smallest mend
+row or other block target is affected. The lag is 1.87 ns at fast_hot and
+grows by 0.21 ns when the supply falls to 1.14 V, because the lag stage is a
+starved inverter pair (L 0.5 um) into MOS gate loads. The smallest mend
 proposed is to shorten the lag loads from 2u x 0.55u to 2u x 0.5u. That
 removes about 9% of the load, which should bring fast_hot_low under 2 ns and
 leave slow_cold near 1.7 ns, inside the target. It was not made or run.
@@ -378,7 +378,8 @@ fast_hot_low misses it by 2.1 dB.
 The cause is headroom. The 60 dB window of the output common mode (gain at
 0.25 V a side read from the cmrow lines of ota_range, linear between 20 mV
 steps) is 0.479 to 0.578 V at fast_hot_low, 99 mV wide, against 0.458 to
-0.675 V at tt. Its upper end is the nearer, so the PMOS output stack limits
+0.675 V at tt. The upper end is 38 mV above the working output common mode
+and the lower end 60 mV below it, so the PMOS side of the output stack limits
 first, and VCMO sits 16.6 mV above the window's centre. The smallest mend
 proposed is to look first at the cascode bias of that stack (VBPC), so that
 its current sources keep their drain-source margin at 1.14 V with fast, hot
@@ -392,8 +393,7 @@ mV below) and 0.427 to 0.661 V (slow_cold, VCMO 10.0 mV below).
 -------------------------------------------------------
 
 The extracted biquad 1 rings 0.05% to 0.07% higher in f0 and 0.19% to 0.38%
-lower in Q than its schematic at the same corner, as the table below gives.
-The Breqo architecture, section 5, allows 0.10% of f0 and 0.3% of Q for the
+lower in Q than its schematic at the same corner. The Breqo architecture, section 5, allows 0.10% of f0 and 0.3% of Q for the
 parasitic spread, extracted layout against schematic included. At
 slow_mos_fast_rc the Q shift of -0.38% exceeds that share, although Q (6.445)
 stays well inside the row.
@@ -424,16 +424,17 @@ ringdown_b1 and ringdown_b1_extracted runs of that corner.
      - -0.17%
 
 The Q shift grows with best-case capacitors and with slow transistors. The
-first points at wiring capacitance that does not shrink with the units. The smallest mend proposed is in the
-array: equal wiring capacitance per unit on E and D, so that their ratio
-stays exact when the unit's area term moves with the capacitor corner, and
-the extracted ring-down rerun at slow_mos_fast_rc. It was not made or run.
+first points at wiring capacitance that does not shrink with the units. The
+smallest mend proposed is in the array: equal wiring capacitance per unit on
+E and D, so that their ratio stays exact when the unit's area term moves with
+the capacitor corner, and the extracted ring-down rerun at slow_mos_fast_rc.
+It was not made or run.
 
 5 Not run
 =========
 
 The following were not run at the crossings: the OTA settling bench
 (ota_settle.sp), the OTA DC bench, the rail recovery, the extracted OTAs of
-biquad 2, mismatch samples and the
-whole-filter benches. The extracted biquad 1 was not run at fast_hot, where
-CI runs it. seq is logic and has no corner.
+biquad 2, mismatch samples and the whole-filter benches. The extracted
+biquad 1 was not run at fast_hot, where CI runs it. seq is logic and has no
+corner.
