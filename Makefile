@@ -18,7 +18,7 @@ DRAWN     := ota biquad1
 LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 
 .PHONY: setup all netlists arrays cores rtl layout layout-rules layout-rules-test coupling loads tests signoff test \
-        filter correct block clean
+        filter correct block crossings clean
 
 all: netlists arrays cores rtl layout
 
@@ -143,3 +143,10 @@ clean:
 CORNER ?= tt
 block: all
 	tclsh scripts/block.tcl $(BENCH) $(CORNER)
+
+# Every block bench once at each corner crossing (not part of CI): runs/crossings
+crossings: netlists arrays $(BUILD)/extracted/biquad1.spice
+	tclsh scripts/crossings.tcl
+
+$(BUILD)/extracted/biquad1.spice: $(BUILD)/layout/biquad1.gds $(ARRAYS) $(CELL_NETS)
+	signoff extract signoff/biquad1.toml biquad1
