@@ -123,7 +123,7 @@ test: setup
 # Whole filter at the typical corner
 filter: setup
 	@echo "make filter: the response bench of the whole filter with seq (250 clock"
-	@echo "periods, six tones) at tt, one ngspice run of about 5 minutes"
+	@echo "periods, six tones) at tt, one ngspice run of about 15 minutes"
 	$(MAKE) all
 	signoff sim signoff/breqo.toml response --corner tt --samples 0
 

@@ -229,3 +229,35 @@ periods only. The response fit is ill-conditioned below 250 periods: at 176
 periods the gain moved by -0.15 dB and at 151 periods by +0.42 dB on the loose
 record. IM3 read -72 to -80 dBc at 176 to 201 periods against -84 dBc at 250
 on the record of the first cut. Both benches keep 250 periods.
+
+The supply-rejection record of sample 1 at tt from the first cut (150
+periods, default step control, build/me/psrr_s1_len) was also fitted from
+later periods, to see whether a slow start-up term set its floor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit window (periods)
+     - 400 kHz (dB)
+     - 1 MHz (dB)
+     - Floor (uV)
+   * - 24 to 149
+     - 57.12
+     - 39.90
+     - 10.4
+   * - 40 to 149
+     - 55.32
+     - 41.89
+     - 9.0
+   * - 60 to 149
+     - 60.12
+     - 40.44
+     - 7.0
+   * - 80 to 149
+     - 56.68
+     - 41.35
+     - 7.3
+
+A later window lowered the floor by a third at most, so the floor of that
+record was not a start-up term. The step control, above, lowered it by a
+factor of six.

@@ -124,6 +124,8 @@ Further targets:
 | `make layout-rules` | the project's own LU.b and wide-metal spacing check on every drawn cell |
 | `make layout-rules-test` | the test of that check on small planted layouts                  |
 | `make coupling` | extracts biquad 1 and lists the coupling of every pair of its switched nets against the E-like and output bounds |
+| `make loads`   | writes biquad 2's wire loads into spice/biquad2.spice from the extracted biquad 1 (scripts/loads.tcl) |
+| `make crossings` | every block's shortest bench at the corner crossings, outside CI (runs/crossings) |
 | `make doc/ota_layout.png`, `make doc/biquad1_layout.png` | the pictures of the two layouts |
 
 ## 5 Layout of the sources
