@@ -3,7 +3,7 @@
 * response.sp  --  gain, passband shape, 1 MHz rejection and power
 * ==============================================================================
 * Six small tones on a 25 kHz grid (350 to 450 kHz and 1 MHz, 10 mV peak
-* differential each) for 250 clock periods. The fit takes periods 24 to 248
+* differential each) for 201 clock periods. The fit takes periods 24 to 199
 * with the decaying pole terms, so it needs no settling time.
 
 .include spice/biquad_core.spice
@@ -54,16 +54,15 @@ RINN  SN6 INN  1k
 .save v(OUTP) v(OUTN) v(SUP) i(VSUP)
 .control
 * Any XSPICE device makes ngspice set trtol to xtrtol (default 1) for the whole
-* circuit. A looser step control than the defaults moved the gain by 0.008 dB
-* and the rejection by 0.015 dB at tt (runs/bench_lengths) and halved the run
-* time. Records shorter than 250 periods leave the six-tone fit ill-conditioned.
-option reltol=2e-3
+* circuit. xtrtol 20 in place of 7 roughly halves the run time. The Newton
+* tolerance stays at its default, because a looser reltol made the six-tone
+* fit of a record shorter than 250 periods move by 0.15 dB (runs/bench_lengths).
 set xtrtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
-tran 10n 41.67u 0 5n
-* power over the 150 whole periods after reset and start-up (16.67 to 41.67 us)
-meas tran isup avg i(VSUP) from=16.6667u to=41.6667u
+tran 10n 33.5u 0 5n
+* power over the 101 whole periods after reset and start-up (16.67 to 33.5 us)
+meas tran isup avg i(VSUP) from=16.6667u to=33.5u
 let power_mw = -isup * v(sup)[0] * 1000
 print power_mw
 wrdata response.txt v(OUTP)-v(OUTN)

@@ -261,3 +261,39 @@ later periods, to see whether a slow start-up term set its floor:
 A later window lowered the floor by a third at most, so the floor of that
 record was not a start-up term. The step control, above, lowered it by a
 factor of six.
+
+Response and IM3 at 201 periods
+-------------------------------
+
+The loose control made the response fit of a shortened record move (above),
+while the default control did not: fitting the default record's first 201
+periods gave 20.099 dB, 0.102 dB and 44.672 dB against 20.094, 0.103 and
+44.668 at 250. The response bench was therefore run again with xtrtol 20 and
+the default reltol (schematic view at tt, scratch copy, 518 s on a lightly
+loaded machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Gain (dB)
+     - Shape (dB)
+     - Rejection (dB)
+   * - default control, 250 periods
+     - 20.094
+     - 0.103
+     - 44.668
+   * - xtrtol 20, 250 periods
+     - 20.104
+     - 0.106
+     - 44.678
+   * - xtrtol 20, first 201 periods
+     - 20.117
+     - 0.117
+     - 44.691
+
+The IM3 record with xtrtol 20 gave -87.87 dBc at 201 periods against -89.04
+at 250, with 34 dB of margin to its row. Both benches now run 201 periods
+with xtrtol 20 and the default reltol. Power is taken over the 101 whole
+periods after start-up, 0.4013 mW against 0.4012 mW over 51 and 150 periods
+of the same record.
