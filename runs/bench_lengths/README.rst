@@ -294,6 +294,6 @@ loaded machine):
 
 The IM3 record with xtrtol 20 gave -87.87 dBc at 201 periods against -89.04
 at 250, with 34 dB of margin to its row. Both benches now run 201 periods
-with xtrtol 20 and the default reltol. Power is taken over the 101 whole
-periods after start-up, 0.4013 mW against 0.4012 mW over 51 and 150 periods
-of the same record.
+with xtrtol 20 and the default reltol. Power is now taken over the 101 whole
+periods after start-up. That window was not measured on its own, but the
+same record gave 0.4013 mW over 51 periods and 0.4012 mW over 150.
