@@ -210,7 +210,10 @@ covers each.
        doubled output stages drives both biquads, and the benches' ADC load
        takes ideal phases instead of a third clkgen. seq costs nothing once
        xtrtol is set back to 7 (ngspice lowers trtol to 1 for any XSPICE
-       device).
+       device). With biquad 1 and the OTAs extracted the cost rose again, so
+       the ring-down was cut to 43 periods with a looser step control, and
+       response and IM3 to 201 periods with xtrtol 20. CI still exceeds the
+       budget (pending, ci_budget).
      - runs/bench_lengths (tt before and after each change, time points);
        CI's wall and CPU time in the README.
    * - 15
@@ -234,8 +237,8 @@ covers each.
        the array columns and grounded Metal4 lines beside every riser.
      - scripts/coupling.tcl on the extracted biquad 1 (runs/biquad1): worst
        E-like coupling below 0.0001 fF, worst output to summing node
-       0.742 fF. That layout predates the present OTA and switch set, so it
-       is not yet in the filter's benches (pending).
+       0.567 fF. Every bench simulates that biquad 1 extracted, and biquad 2
+       carries its couplings (scripts/loads.tcl).
    * - 17
      - No bench ran at fast_hot: timestep too small at a rising clock edge.
      - serious
