@@ -307,8 +307,10 @@ After the move, Q of the extracted biquad 1 was 0.12% below the schematic at
 tt but 0.41% below it at slow_cold, on the layout of the earlier OTA and
 switch set (the records of that state were replaced when the layout followed
 the present circuit). Extracted capacitance to ground put on the schematic
-explained 0.06% of that, and the cause was not found. The present layout has
-not been compared at slow_cold yet.
+explained 0.06% of that, and the cause was not found. On the present layout
+the extracted Q is 0.17% below the schematic at tt, 0.23% below at slow_cold
+and 0.38% below at slow_mos_fast_rc, the last beyond the 0.3% share
+(runs/crossings, 60-period ring-down of biquad 1 alone).
 
 4 Corner crossings
 ==================
