@@ -75,9 +75,11 @@ XLD2  O2P O2N AP1D AP1DB AP2D AP2DB VMID VDD VSS adcload
 
 .save v(O1P) v(O1N) v(O2P) v(O2N)
 .control
-* A looser step control halves the Newton iterations and moved f0 and Q by
-* under 0.02 kHz and 0.005 at tt (runs/bench_lengths).
-option reltol=2e-3 trtol=20
+* trtol 20 cuts the Newton iterations by two fifths and moved f0 and Q by
+* under 0.03 kHz and 0.007 at tt (runs/bench_lengths). reltol stays at its
+* default, because with reltol 2e-3 one mismatch sample stopped with timestep
+* too small at a clock edge.
+option trtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
 tran 10n 7.1667u 0 5n
