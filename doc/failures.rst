@@ -264,6 +264,17 @@ The wide-finger layout was withdrawn. Its record is runs/biquad1/wide_fingers.tx
 A layout with fewer transistors must keep the unit finger of every mirrored
 device equal to its bias replica.
 
+2.13 A looser Newton tolerance stopped a mismatch sample
+--------------------------------------------------------
+
+The ring-down bench first took reltol 2e-3 together with trtol 20, which
+moved f0 and Q at tt by less than 0.02 kHz and 0.005. In the clean-clone CI
+of commit b8b427c, mismatch sample 8 at tt stopped with timestep too small
+(6.25e-21 s at node vdd, 2.513 us, a rising clock edge), the failure that the
+5 ns step limit had cured at fast_hot, so both sigma rows gave no value. The
+same deck ran through with trtol 20 and the default reltol, and with the
+default options. The ring-down benches now take trtol 20 alone.
+
 3 Layout
 ========
 

@@ -297,3 +297,15 @@ at 250, with 34 dB of margin to its row. Both benches now run 201 periods
 with xtrtol 20 and the default reltol. Power is now taken over the 101 whole
 periods after start-up. That window was not measured on its own, but the
 same record gave 0.4013 mW over 51 periods and 0.4012 mW over 150.
+
+Ring-down with the default reltol
+---------------------------------
+
+In the clean-clone CI of commit b8b427c, the ring-down with reltol 2e-3 and
+trtol 20 stopped on mismatch sample 8 at tt with timestep too small at a
+rising clock edge (2.513 us). signoff's deck of that run was run again by
+hand with trtol 20 alone: it ran through in 216 s and gave f0 400.211 and
+400.304 kHz and Q 6.4580 and 6.4487 for biquads 1 and 2. The ring-down
+benches now take trtol 20 with the default reltol, the variant of the table
+above with 27,799 iterations and shifts of +0.015 / +0.020 kHz and
++0.0025 / +0.0065 at tt.
