@@ -55,46 +55,59 @@ at the clock edge instead moved biquad 2's f0 by 1% in the ring-down
 
 Every bench of signoff/breqo.toml simulates biquad 1 extracted from its
 layout (layout/biquad1.py, 230.9 um x 275.3 um, capacitance only) and the
-OTAs of biquad 2 extracted from layout/ota.py (70.7 um x 97.0 um). Bias,
-clkgen, tgate, logbuf and biquad 2's switches and array are schematics with
-the kit's junction areas, so signoff reports every row as met on the
-schematic. The table below gives the figures that were measured on the state
-of this commit, each with its run:
-
-* CI: the clean-clone run of .ci/run on 24 December 2026 (build/signoff/breqo);
-* pre: `signoff sim signoff/breqo.toml ... --corner slow_cold,fast_hot
-  --samples 3` on the schematic view a few commits earlier, with the same
-  OTA, clkgen and benches (scratch folder build/me/pre2);
-* tt: single `signoff sim` runs at tt on the schematic view of the merged
-  OTA (build/me/merge1, loop_m1) or, where marked, before the OTA change
-  (build/me/response_new, im3_new; runs/bench_lengths).
+OTAs of biquad 2 extracted from layout/ota.py (70.7 um x 97.0 um). Biquad 2
+carries the wiring capacitance of the extracted biquad 1 between the same
+nets (scripts/loads.tcl). Bias, clkgen, tgate, logbuf and biquad 2's
+switches and array are schematics with the kit's junction areas, so signoff
+reports every row as met on the schematic. The figures below come from the
+clean-clone run of .ci/run on commit b8b427c on 24 December 2026
+(build/signoff/breqo of that clone), unless marked otherwise.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |-----|-------|----|-----------|----------|
-| f0 biquad 1 / 2 (kHz) | 398 to 402 | 400.129 / 399.862 (CI) | 400.094 / 399.877 (CI) | 400.095 / 399.782 (CI) |
-| Q biquad 1 / 2 | 6.114 to 6.758 | 6.451 / 6.464 (CI) | 6.442 / 6.466 (CI) | 6.439 / 6.452 (CI) |
-| f0 biquad 1 / 2, schematic (kHz) | 398 to 402 | 399.896 / 399.891 (tt) | 399.880 / 399.887 (pre) | 399.827 / 399.812 (pre) |
-| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.073 (before the OTA change) | see CI | 20.070 (build/me/fh1) |
-| passband shape (dB) | at most 0.5 | 0.098 (before the OTA change) | | |
-| rejection at 1 MHz (dB) | at least 40 | 44.65 (before the OTA change) | see CI | 44.65 (build/me/fh1) |
-| power (mW) | at most 1.0 | 0.396 (before the OTA change) | | |
-| supply rejection 400 kHz / 1 MHz (dB) | at least 40 | 57.1 / 39.9, sample 1, before the OTA change | 55.8 / 45.1 and 57.9 / 45.8, samples 1 and 2 (pre) | see CI |
-| OTA phase margin, differential / CM (deg) | at least 60 | 84.5 / 80.9 (tt); 84.3 / 83.8 with the extracted OTA (build/me/ext1) | | |
-| IM3 (dBc) | at most -55 | -84.4 (before the OTA change) | -63.7 (runs/range_reset, 600-period bench) | see CI |
-| start-up (us) | at most 20 | 12.34 (tt) | see CI | see CI |
+| f0 biquad 1 / 2 (kHz) | 398 to 402 | 400.12 / 400.08 | 400.01 / 400.28 | 400.10 / 400.07 |
+| Q biquad 1 / 2 | 6.114 to 6.758 | 6.465 / 6.458 | 6.501 / 6.488 | 6.447 / 6.440 |
+| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.082 | 20.086 | 20.058 |
+| passband shape (dB) | at most 0.5 | 0.096 | | |
+| rejection at 1 MHz (dB) | at least 40 | 44.62 | 44.62 | 44.59 |
+| power (mW) | at most 1.0 | 0.404 | 0.315 (no row) | 0.508 (no row) |
+| supply rejection 400 kHz (dB), 3 samples | at least 40 | 47.0 to 49.6 | 46.9 to 51.3 | 43.8 to 47.5 |
+| supply rejection 1 MHz (dB), 3 samples | at least 40 | 30.6 to 32.0 (unmet) | 32.3 to 33.5 (unmet) | 28.2 to 32.2 (unmet) |
+| IM3 (dBc) | at most -55 | -79.1 | -70.4 | -87.3 |
+| tone level (Vpp) | at least 0.4 | 0.447 | 0.448 | 0.446 |
+| start-up (us) | at most 20 | 12.51 | 14.18 | 11.84 |
+| OTA phase margin, differential / CM (deg) | at least 60 | 84.3 / 83.8 | 85.5 / 82.3 | 83.5 / 85.5 |
+| booster loops, phase margin (deg), schematic OTA | at least 60 | 71.2 | 71.5 | 70.8 |
 
-The extracted biquad 1 rings 0.06% higher in f0 and 0.18% lower in Q than
-its schematic at tt (runs/biquad1). The worst E-like coupling of the extracted
-biquad 1 is below 0.0001 fF (bound 0.1 fF) and the worst output to summing
-node coupling is 0.567 fF (X2P to V2P, bound 1 fF). Rows that the CI run
-leaves unmet, and every part not built yet, are listed in signoff/pending.
+The f0 sigma rows gave no value in that run: one of the 30 mismatch samples
+stopped with timestep too small (doc/failures.rst, section 2.13). The
+ring-down benches were changed after it, and the figures of the f0 and Q rows
+above are from the ring-down of commit b8b427c.
 
-Bench run times in the CI run on 8 cores: each 60-period ring-down took 555
-to 631 s under CI's own load, so the plan's bound of 10 minutes per run is
-exceeded at tt and slow_cold. The capacitor search was not run again: the changes moved the
-schematic f0 by less than 0.01% (runs/bench_lengths, runs/fast_hot). Its last
-run (`make correct`, runs/correct) took biquad 1 to zero objective after 106
-evaluations in 3,155 s and biquad 2 after 4 evaluations in 206 s.
+Supply rejection at 1 MHz is not met with biquad 1 extracted, against
+51.3 dB on sample 1 of the schematic view at tt (runs/bench_lengths). The
+drawn biquad 1 couples its outputs unequally to VDD, which is the likely
+cause; no run has confirmed it yet (signoff/pending).
+
+The extracted biquad 1 rings 0.06% higher in f0 and 0.17% lower in Q than
+its schematic at tt, and 0.23% lower in Q at slow_cold (runs/crossings). The
+worst E-like coupling of the extracted biquad 1 is below 0.0001 fF (bound
+0.1 fF) and the worst output to summing node coupling is 0.567 fF (X2P to
+V2P, bound 1 fF). Every block's shortest bench was run at the corner
+crossings (runs/crossings), and the booster loops of the OTA are broken by
+their own bench (runs/booster). Rows that CI leaves unmet, and every part
+not built yet, are listed in signoff/pending.
+
+CI of commit b8b427c took 1 h 7 min of wall time on 8 cores and 453 minutes
+of CPU (27,099 s user and 80 s system), against a budget of 200. Its runs
+took, under CI's own load: ring-down 33 runs of up to 335 s (8,112 s in
+all), response up to 1,289 s, IM3 up to 1,240 s, supply rejection about
+830 s each, start-up up to 651 s and the loop bench up to 250 s. The
+response, IM3, supply-rejection and start-up runs exceed the plan's 10
+minutes per run (signoff/pending, ci_budget). The capacitor search was not
+run again. Its last run (`make correct`, runs/correct) took biquad 1 to zero
+objective after 106 evaluations in 3,155 s and biquad 2 after 4 evaluations
+in 206 s.
 
 ## 4 Use
 
