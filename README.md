@@ -65,8 +65,9 @@ clean-clone run of .ci/run on commit b8b427c on 24 December 2026
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |-----|-------|----|-----------|----------|
-| f0 biquad 1 / 2 (kHz) | 398 to 402 | 400.12 / 400.08 | 400.01 / 400.28 | 400.10 / 400.07 |
-| Q biquad 1 / 2 | 6.114 to 6.758 | 6.465 / 6.458 | 6.501 / 6.488 | 6.447 / 6.440 |
+| f0 biquad 1 / 2 (kHz) | 398 to 402 | 400.13 / 400.10 (CI2) | 400.16 / 400.13 (CI2) | 400.10 / 400.07 (CI2) |
+| Q biquad 1 / 2 | 6.114 to 6.758 | 6.457 / 6.452 (CI2) | 6.462 / 6.459 (CI2) | 6.445 / 6.440 (CI2) |
+| f0 sigma biquad 1 / 2, 30 samples | at most 0.3% | 0.046% / 0.043% (CI2) | | |
 | gain at 400 kHz (dB) | 19.5 to 20.5 | 20.082 | 20.086 | 20.058 |
 | passband shape (dB) | at most 0.5 | 0.096 | | |
 | rejection at 1 MHz (dB) | at least 40 | 44.62 | 44.62 | 44.59 |
@@ -81,8 +82,9 @@ clean-clone run of .ci/run on commit b8b427c on 24 December 2026
 
 The f0 sigma rows gave no value in that run: one of the 30 mismatch samples
 stopped with timestep too small (doc/failures.rst, section 2.13). The
-ring-down benches were changed after it, and the figures of the f0 and Q rows
-above are from the ring-down of commit b8b427c.
+ring-down benches were changed after it, and the rows marked CI2 come from
+the clean-clone run of commit f633ef9, where every ring-down ran through
+(33 runs of 261 to 400 s, 10,225 s in all, under CI's load).
 
 Supply rejection at 1 MHz is not met with biquad 1 extracted, against
 51.3 dB on sample 1 of the schematic view at tt (runs/bench_lengths). The
