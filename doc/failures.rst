@@ -275,6 +275,19 @@ of commit b8b427c, mismatch sample 8 at tt stopped with timestep too small
 same deck ran through with trtol 20 and the default reltol, and with the
 default options. The ring-down benches now take trtol 20 alone.
 
+2.14 Biquad 1 alone left a second mode at slow_cold and fast_hot
+----------------------------------------------------------------
+
+In the clean-clone CI of commit f633ef9, the ring-down of biquad 1 alone
+(ringdown_b1.sp, 43 periods, trtol 20, biquad 1 started from its reset with
+no .ic) left a fit residual of 2.01e-3 and 2.48e-3 of the amplitude at
+slow_cold and fast_hot, above the fit's 2e-3 guard, so f0_biquad1 of the
+biquad 1 configuration gave no value. The same deck at slow_cold with the
+60-period timing (reset to period 16) still left 2.55e-3, a hand run of
+signoff's deck. The whole-filter ring-down, with both biquads, ran through
+at every corner and sample. The cause is not found and the bench is not
+mended yet.
+
 3 Layout
 ========
 
