@@ -58,9 +58,14 @@ XLD1  O1P O1N AP1D AP1DB AP2D AP2DB VCMI VDD VSS stageload
 * default, because with reltol 2e-3 one mismatch sample stopped with timestep
 * too small at a clock edge.
 option trtol=20
-* Without the 5 ns step limit ngspice stops at fast_hot with timestep too
-* small at a rising clock edge (runs/fast_hot).
-tran 10n 7.1667u 0 5n
+* Biquad 1 alone, with trtol 20 and a 5 ns step limit, rang from point to
+* point under the trapezoidal rule by about 1e-4 V at the sample instants at
+* slow_cold and fast_hot, above the fit's residual guard. A 2 ns step limit
+* holds the ringing down and costs fewer points than the default trtol
+* (runs/bench_lengths). A step limit is needed at fast_hot in any case, where
+* ngspice stops with timestep too small at a rising clock edge without one
+* (runs/fast_hot).
+tran 10n 7.1667u 0 2n
 wrdata ringdown.txt v(O1P)-v(O1N)
 .endc
 .end

@@ -309,3 +309,83 @@ hand with trtol 20 alone: it ran through in 216 s and gave f0 400.211 and
 benches now take trtol 20 with the default reltol, the variant of the table
 above with 27,799 iterations and shifts of +0.015 / +0.020 kHz and
 +0.0025 / +0.0065 at tt.
+
+Ring-down of biquad 1 alone: step limit
+---------------------------------------
+
+In the clean-clone CI of commit f633ef9, the ring-down of biquad 1 alone
+(ringdown_b1.sp, trtol 20, 5 ns step limit) left a fit residual above the
+2e-3 guard at slow_cold and fast_hot. Its residual at slow_cold had no
+shape of a second mode. The record rang from point to point by about 1e-4 V
+near the sample instants, the ringing of the trapezoidal rule when the step
+is set by the loose truncation tolerance. signoff's deck at slow_cold
+(``signoff sim signoff/biquad1.toml ringdown --corner slow_cold --samples 0``,
+extracted biquad 1) was copied to /work/exp/rb1 and run by hand with one
+setting changed in each copy. Four copies ran at once, so the times compare
+only within that group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting at slow_cold
+     - f0 (kHz)
+     - Q
+     - Spread
+     - Points
+   * - trtol 20, 5 ns (CI)
+     - 399.866
+     - 6.5454
+     - 2.01e-3
+     - 3,222
+   * - trtol 7, 5 ns
+     - 400.134
+     - 6.4622
+     - 1.83e-4
+     - 5,910
+   * - gear, trtol 20, 5 ns
+     - 400.090
+     - 6.4575
+     - 2.52e-4
+     - 5,097
+   * - trtol 20, 2 ns
+     - 400.092
+     - 6.4560
+     - 9.80e-5
+     - 4,569
+
+The same comparison at tt, with a reference of trtol 7 and a 1 ns step
+limit, each copy run alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting at tt
+     - f0 (kHz)
+     - Q
+     - Spread
+     - CPU (s)
+   * - trtol 20, 5 ns (CI)
+     - 399.961
+     - 6.4562
+     - 1.21e-4
+     - 92
+   * - trtol 20, 2 ns
+     - 400.116
+     - 6.4601
+     - 1.11e-4
+     - 112
+   * - trtol 7, 1 ns (reference)
+     - 400.118
+     - 6.4579
+     - 1.07e-4
+     - 213
+
+The 5 ns step limit put biquad 1 alone 0.039% low in f0 at tt, and the 2 ns
+limit comes within 0.002 kHz of the reference, so the move of +0.155 kHz is
+a correction, below a tenth of the row's 4 kHz window. The bench now takes
+the 2 ns limit with trtol 20. Through signoff
+(``signoff sim signoff/biquad1.toml ringdown --corner X --samples 0``) it
+gave 400.116 kHz (spread 1.11e-4) at tt and 400.087 kHz (5.0e-5) at
+fast_hot. The whole-filter ring-down keeps its 5 ns limit: in the CI of
+commit f633ef9 it gave 400.13 kHz for biquad 1 at tt, within 0.01 kHz of the
+reference above, because biquad 2 and its load hold the step down.
