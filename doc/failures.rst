@@ -285,8 +285,16 @@ slow_cold and fast_hot, above the fit's 2e-3 guard, so f0_biquad1 of the
 biquad 1 configuration gave no value. The same deck at slow_cold with the
 60-period timing (reset to period 16) still left 2.55e-3, a hand run of
 signoff's deck. The whole-filter ring-down, with both biquads, ran through
-at every corner and sample. The cause is not found and the bench is not
-mended yet.
+at every corner and sample.
+
+The residual had no shape of a second mode. With trtol 20 and a 5 ns step
+limit, the trapezoidal rule let biquad 1 alone ring from point to point by
+about 1e-4 V near the sample instants, and at tt it put f0 0.039% low against
+a run with trtol 7 and a 1 ns limit. In the whole filter, biquad 2 and its
+load hold the step down, so the ringing stayed below the guard there. The
+bench now takes a 2 ns step limit, which gave spreads of 0.5e-4 to 1.1e-4 at
+the three corners and came within 0.002 kHz of the reference at tt
+(runs/bench_lengths, section on the step limit).
 
 3 Layout
 ========

@@ -320,7 +320,7 @@ shape of a second mode. The record rang from point to point by about 1e-4 V
 near the sample instants, the ringing of the trapezoidal rule when the step
 is set by the loose truncation tolerance. signoff's deck at slow_cold
 (``signoff sim signoff/biquad1.toml ringdown --corner slow_cold --samples 0``,
-extracted biquad 1) was copied to /work/exp/rb1 and run by hand with one
+extracted biquad 1) was copied to scratch folders and run by hand with one
 setting changed in each copy. Four copies ran at once, so the times compare
 only within that group.
 
