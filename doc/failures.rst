@@ -275,8 +275,8 @@ of commit b8b427c, mismatch sample 8 at tt stopped with timestep too small
 same deck ran through with trtol 20 and the default reltol, and with the
 default options. The ring-down benches now take trtol 20 alone.
 
-2.14 Biquad 1 alone left a second mode at slow_cold and fast_hot
-----------------------------------------------------------------
+2.14 Biquad 1 alone rang under the trapezoidal rule
+---------------------------------------------------
 
 In the clean-clone CI of commit f633ef9, the ring-down of biquad 1 alone
 (ringdown_b1.sp, 43 periods, trtol 20, biquad 1 started from its reset with
