@@ -71,9 +71,9 @@ XADC  OUTP OUTN AP1D AP1DB AP2D AP2DB VMID VDDA VSS adcload
 + v(RB9) v(RB10) v(RB11) v(RB12) v(RB13) v(RB14) v(RB15) v(RB16)
 .control
 * Any XSPICE device makes ngspice set trtol to xtrtol (default 1) for the whole
-* circuit. A looser step control than the defaults left the settling time at
-* tt unchanged to 1 ns (runs/bench_lengths) and cut the run time by 43%.
-option reltol=2e-3
+* circuit, so xtrtol 20 gives the ring-down's step control. reltol stays at
+* its default: 2e-3 stopped the schematic view at slow_cold with timestep too
+* small and saved no time at tt (runs/bench_lengths).
 set xtrtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).

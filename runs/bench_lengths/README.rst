@@ -389,3 +389,44 @@ gave 400.116 kHz (spread 1.11e-4) at tt and 400.087 kHz (5.0e-5) at
 fast_hot. The whole-filter ring-down keeps its 5 ns limit: in the CI of
 commit f633ef9 it gave 400.13 kHz for biquad 1 at tt, within 0.01 kHz of the
 reference above, because biquad 2 and its load hold the step down.
+
+Start-up with the default reltol
+--------------------------------
+
+On the schematic view at slow_cold (``signoff sim signoff/breqo.toml
+startup --corner tt,slow_cold,fast_hot --schematic``, build/views/startup,
+runs/views) the start-up bench stopped with timestep too small at 5.49 us
+under its reltol 2e-3. Copies of signoff's decks were run by hand with one
+setting changed, each alone on a machine shared with one other job.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Settling (us)
+     - VCMO at the end (mV from working level)
+     - Run time (s)
+   * - tt, reltol 2e-3 and xtrtol 20 (as benched)
+     - 12.341
+     - +0.8
+     - 344
+   * - tt, default reltol and xtrtol 20
+     - 12.341
+     - +0.8
+     - 348
+   * - slow_cold, reltol 2e-3 and xtrtol 20 (as benched)
+     - stopped at 5.49 us
+     -
+     - 72
+   * - slow_cold, default reltol and xtrtol 20
+     - 13.008
+     - +1.1
+     - 361
+   * - slow_cold, reltol 2e-3, xtrtol 20, 2 ns step limit
+     - 13.841
+     - -2.0
+     - 410
+
+At tt the default reltol left the settling time and the common modes
+unchanged and cost 1% of run time, so the xtrtol of 20 alone gave the saving
+recorded above. The bench now takes the default reltol with xtrtol 20.
