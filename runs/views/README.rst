@@ -1,0 +1,112 @@
+.. ============================================================================
+.. README.rst  --  schematic view of every row at the three corners
+.. ============================================================================
+
+=====================================
+Breqo rows on the schematic view
+=====================================
+
+Every row of the sign-off configurations was run on the schematic view at
+tt, slow_cold and fast_hot, with ``signoff sim CONFIG BENCH --corner
+tt,slow_cold,fast_hot --schematic``. In this view every cell is simulated
+from its schematic. Biquad 1 is spice/biquad1.spice with no wire loads, and
+biquad 2 carries the couplings of the extracted biquad 1 (scripts/loads.tcl).
+The runs were made on commit ec1944a, with biquad 2's loads from the layout
+of that commit, on a machine shared with one other job of two to three
+simulations. The folders are under build/views (not committed). The
+extracted figures of the same rows come from the clean-clone CI and are
+given in the README, section 3.
+
+1 Ring-down
+===========
+
+The whole-filter ring-down (``signoff sim signoff/breqo.toml ringdown``,
+build/views/ringdown) gave the nominal figures below.
+
+=========  ============  ============  ======  ======
+Corner     f0 b1 (kHz)   f0 b2 (kHz)   Q b1    Q b2
+=========  ============  ============  ======  ======
+tt         399.883       400.062       6.4632  6.4517
+slow_cold  400.007       400.124       6.4718  6.4584
+fast_hot   399.822       400.021       6.4558  6.4398
+=========  ============  ============  ======  ======
+
+Because the corners were named on the command line, signoff ran the 30
+mismatch samples at every corner, not only at tt. The 30 samples at tt all
+ran through, with f0 from 399.540 to 400.222 kHz in biquad 1 and from
+399.794 to 400.325 kHz in biquad 2, and fit residuals up to 1.8e-4 of the
+amplitude. Three of the 60 samples at the other corners stopped with
+timestep too small at node vdd (slow_cold samples 4 and 9, fast_hot sample
+22), so signoff left both sigma rows unmeasured in this run. No row asks for
+mismatch at those corners, but the stop is the one of runs/fast_hot. It is
+set up by a rising clock edge, and the loose truncation tolerance (trtol 20)
+lets the step reach the 5 ns limit more often. A copy of slow_cold sample 4
+ran through with a 2 ns step limit (174 s, 6,641 points) and with trtol 7
+(213 s, 7,218 points), against about 125 s and 4,780 points for the samples
+that ran through at 5 ns. The bench keeps 5 ns and trtol 20 (signoff/pending,
+ringdown_mismatch_corners).
+
+Biquad 1 alone (``signoff sim signoff/biquad1.toml ringdown``, the deck of
+ringdown_b1.sp with its 2 ns step limit) gave the schematic and extracted
+figures below. The schematic runs are build/signoff/rb1_sch. The extracted
+runs are build/signoff/biquad1.sim.ringdown (tt), build/signoff/rb1_sc and
+build/signoff/rb1_fh, on the layout of commit ec1944a.
+
+=========  ===========  ===========  =======  =======  ========  ========
+Corner     f0 sch       f0 ext       Q sch    Q ext    f0 shift  Q shift
+=========  ===========  ===========  =======  =======  ========  ========
+tt         399.848      400.116      6.4620   6.4601   +0.067%   -0.03%
+slow_cold  399.964      400.092      6.4455   6.4560   +0.032%   +0.16%
+fast_hot   399.784      400.087      6.4574   6.4506   +0.076%   -0.11%
+=========  ===========  ===========  =======  =======  ========  ========
+
+The schematic at slow_cold left a fit residual of 1.03e-3 of the amplitude,
+against below 1e-6 at the other two corners. Its residual sits in the first
+ten samples of the record and alternates in sign from one period to the
+next, so a fast decaying mode near half the clock rate is taken in with the
+pair. The Breqo architecture, section 5, gives the parasitic spread as 0.10%
+of f0 and 0.3% of Q. The f0 shift at tt and fast_hot is more than half of
+that share.
+
+2 Response and IM3
+==================
+
+The response (build/views/response) and IM3 (build/views/im3) benches gave
+the figures below.
+
+===========================  ========  =========  ========
+Row                          tt        slow_cold  fast_hot
+===========================  ========  =========  ========
+gain at 400 kHz (dB)         20.099    20.078     20.065
+passband shape (dB)          0.099     0.089      0.071
+rejection at 1 MHz (dB)      44.665    44.641     44.634
+power (mW)                   0.401     0.312      0.505
+IM3 (dBc)                    -76.09    -69.04     -81.23
+tone level (Vpp)             0.4488    0.4492     0.4486
+===========================  ========  =========  ========
+
+3 Start-up
+==========
+
+The start-up bench (build/views/startup) settled in 12.34 us at tt and
+11.68 us at fast_hot. At slow_cold it stopped with timestep too small at
+5.49 us under its option reltol=2e-3. A copy of that deck ran through with
+the default reltol (13.01 us, 361 s) and with a 2 ns step limit at reltol
+2e-3 (13.84 us, 410 s). The bench has since taken the default reltol, which
+left tt unchanged (runs/bench_lengths).
+
+4 OTA loops
+===========
+
+The loop bench (``signoff sim signoff/ota.toml loop --schematic``,
+build/views/loop_sch) and the booster bench (build/views/booster_sch) gave
+the worst phase margins below, over both OTAs and both biquads in both
+switch states.
+
+=========  ===================  ===========  ===============
+Corner     differential (deg)   CM (deg)     booster (deg)
+=========  ===================  ===========  ===============
+tt         84.36                81.08        71.15
+slow_cold  85.74                80.01        71.47
+fast_hot   83.47                82.36        70.75
+=========  ===================  ===========  ===============
