@@ -155,10 +155,14 @@ SIGNAL = (6.0, 0.5, 12.0, 0.5)
 OTA_SIDE = (3.0, 0.13, 1.0, 0.13)
 
 SIDE = RING_X + 1.6
-EDGE = {"VCMO": -SIDE - 2.4, "OUTN": -SIDE - 3.4, "OUTP": -SIDE - 4.4, "VSS": -SIDE - 5.9,
-        "VDD": -SIDE - 7.4, "V2P": SIDE + 3.4, "V2N": SIDE + 4.4}
-LABEL_X = -SIDE - 8.9
+# Each pair of output risers runs between two grounded Metal5 shields, so
+# that both halves see the same neighbours and the supply riser beyond.
+EDGE = {"VCMO": -SIDE - 2.4, "OUTN": -SIDE - 4.4, "OUTP": -SIDE - 5.4, "VSS": -SIDE - 7.9,
+        "VDD": -SIDE - 9.4, "V2P": SIDE + 4.4, "V2N": SIDE + 5.4}
+EDGE_SHIELDS = [sign * (SIDE + offset) for sign in (-1, 1) for offset in (3.4, 6.4)]
+LABEL_X = -SIDE - 10.9
 BANK = 80.0
+T_BANK = 94.0
 REACH = RING_X - 5.0
 
 GAP = 50.0
@@ -172,8 +176,10 @@ def fill(net, side):
 # Transmission gates
 # ------------------------------------------------------------------------------
 
-def tgate(slot, y, sizes, en_y, enb_y):
-    """nmos below pmos with their strips joined; returns the two stub points."""
+def tgate(slot, y, sizes, en_y, enb_y, flip=False):
+    """nmos below pmos with their strips joined; returns the two stub points.
+
+    flip draws the stubs as the mirror image, for a switch of the N half."""
     wn, ln, wp, lp = sizes
     pitch = ln + 0.38
     x0 = slot - 0.15 - pitch / 2
@@ -191,12 +197,14 @@ def tgate(slot, y, sizes, en_y, enb_y):
         vline("Metal1", slot, min(pad_y, line_y) - 0.145, max(pad_y, line_y) + 0.145, 0.26)
         stack(slot, line_y, "Metal1", "Metal2")
 
-    a_y, b_y = y + wn + 0.35, y + wn + 0.85
-    stack(x0 + 0.15, a_y, "Metal1", "Metal2")
-    stack(x0 + 0.15 + pitch, b_y, "Metal1", "Metal2")
-    hline("Metal2", slot - 0.8, x0 + 0.15, a_y)
-    hline("Metal2", x0 + 0.15 + pitch, slot + 0.8, b_y)
-    return (slot - 0.8, a_y), (slot + 0.8, b_y)
+    a_y = b_y = y + wn + 0.35
+    side = -1 if flip else 1
+    strip_a, strip_b = slot - side * pitch / 2, slot + side * pitch / 2
+    stack(strip_a, a_y, "Metal1", "Metal2")
+    stack(strip_b, b_y, "Metal1", "Metal2")
+    hline("Metal2", slot - side * 0.8, strip_a, a_y)
+    hline("Metal2", strip_b, slot + side * 0.8, b_y)
+    return (slot - side * 0.8, a_y), (slot + side * 0.8, b_y)
 
 
 def bank(y, sizes, tracks_below, tracks_above, x1, x2):
@@ -237,7 +245,7 @@ for side, sign in (("P", 1), ("N", -1)):
     for slot, (plate, other, en, enb) in zip(SWITCH_SLOTS[::2], B_SWITCHES):
         other = other.format(OTHER[side]) if other in ("V2{}", "IN{}") else fill(other, side)
         tracks = b_bank["tracks"]
-        stub_a, stub_b = tgate(sign * slot, b_bank["y_n"], SIGNAL, tracks[en], tracks[enb])
+        stub_a, stub_b = tgate(sign * slot, b_bank["y_n"], SIGNAL, tracks[en], tracks[enb], sign < 0)
         b_stubs += [(stub_a, plate.format(side)), (stub_b, other)]
 split = {}
 for slot, capacitor, en, enb in SHORTS:
@@ -248,12 +256,14 @@ for slot, capacitor, en, enb in SHORTS:
 
 y = b_bank["top"] + 1.0
 b_line = {}
+vss_lines = []
 for i, entry in enumerate(B_LINES):
     level = y + i * LINE_PITCH
     if entry == "VSS":
         hline("Metal3", EDGE["VSS"], -EDGE["VSS"], level)
         for x in (EDGE["VSS"], -EDGE["VSS"]):
             stack(x, level, "Metal3", "Metal5")
+        vss_lines.append(level)
     elif "|" in entry:
         left_end, right_start = split[entry]
         hline("Metal3", -REACH, left_end, level)
@@ -399,6 +409,7 @@ for i, entry in enumerate(T_LINES):
         hline("Metal3", EDGE["VSS"], -EDGE["VSS"], level)
         for x in (EDGE["VSS"], -EDGE["VSS"]):
             stack(x, level, "Metal3", "Metal5")
+        vss_lines.append(level)
     elif "|" in entry:
         hline("Metal3", -REACH, -2.0, level)
         hline("Metal3", 2.0, REACH, level)
@@ -423,7 +434,9 @@ for x, riser_y, net in t_risers:
 # ------------------------------------------------------------------------------
 
 y = t_lines_top + 1.0
-t_bank = bank(y, OTA_SIDE, ["P1", "P2", "VCMO", "VBN"], ["P1B", "P2B"], -BANK, BANK)
+# The OTA-side bank reaches past the outer summing-node risers, so that every
+# riser crosses its well and taps.
+t_bank = bank(y, OTA_SIDE, ["P1", "P2", "VCMO", "VBN"], ["P1B", "P2B"], -T_BANK, T_BANK)
 tracks = t_bank["tracks"]
 for net in ("P1", "P2", "P1B", "P2B"):
     track(tracks[net], LABEL_X, 95.0)
@@ -442,7 +455,7 @@ for level, net in ((t_bank["vss"], "VSS"), (t_bank["vdd"], "VDD")):
 
 for side, sign in (("P", 1), ("N", -1)):
     for slot, (plate, other, en, enb) in zip(SWITCH_SLOTS, T_SWITCHES):
-        stub_a, stub_b = tgate(sign * slot, t_bank["y_n"], OTA_SIDE, tracks[en], tracks[enb])
+        stub_a, stub_b = tgate(sign * slot, t_bank["y_n"], OTA_SIDE, tracks[en], tracks[enb], sign < 0)
         for (x, stub_y), net in ((stub_a, plate.format(side)), (stub_b, fill(other, side))):
             stack(x, stub_y, "Metal2", "Metal4")
             vline("Metal4", x, t_line[net] - 0.19, stub_y)
@@ -600,6 +613,22 @@ for net in ("OUTP", "OUTN", "V2P", "V2N"):
     vline("Metal5", EDGE[net], b_line[net], level, 0.4)
 label("Metal5", EDGE["OUTP"], b_line["OUTP"] + 2.0, "OUTP")
 label("Metal5", EDGE["OUTN"], b_line["OUTN"] + 2.0, "OUTN")
+
+for x in EDGE_SHIELDS:
+    vline("Metal5", x, min(vss_lines) - 0.3, y_band + 1.2, 0.4)
+    for level in vss_lines:
+        stack(x, level, "Metal3", "Metal5")
+
+# The band lies between two grounded Metal4 lines, so the top of the OTAs
+# below and the supply rail above each face one shield.
+shield_low, shield_high = y_band - 0.8, y_band + 1.6
+outer = [min(EDGE_SHIELDS), max(EDGE_SHIELDS)]
+for level in (shield_low, shield_high):
+    hline("Metal4", outer[0] - 0.15, outer[1] + 0.15, level)
+for x in EDGE_SHIELDS:
+    stack(x, shield_low, "Metal4", "Metal5")
+for x in outer:
+    vline("Metal4", x, shield_low, shield_high)
 
 hline("Metal5", EDGE["VDD"] - 0.5, -EDGE["VDD"] + 0.5, y_band + 2.2, 1.0)
 for x in (EDGE["VDD"], -EDGE["VDD"]):

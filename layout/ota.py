@@ -82,10 +82,13 @@ def label(layer, x, y, text):
 # Metal4.
 HALF = 23.0
 PITCH = 0.7
-LEFT = ["VDD", "VSS", "BT1", "BM1", "VBN", "VCMO", "P1", "P2", "RC", "CMFB", "RP", "GP",
-        "OUTP", "FP", "SP", "INP", "VBP", "tail"]
-RIGHT = ["BM2", "BT2", "RSTB", "RST", "VBNC", "P2B", "P1B", "RN", "GN", "OUTN", "FN", "SN",
-         "INN", "VBPC"]
+# The two halves of every pair sit at mirrored places, with like neighbours.
+# The outputs take the outer places, far from the summing-node trunks, and
+# None leaves a place empty.
+LEFT = ["VDD", "VSS", "OUTP", "BT1", "BM1", "VBN", "VCMO", "P1", "P2", "RC", "CMFB", "RP",
+        "GP", "FP", "SP", "INP", "VBP", "tail"]
+RIGHT = ["OUTN", "BT2", "BM2", None, "RST", "P2B", "P1B", "RSTB", "VBNC", "RN",
+         "GN", "FN", "SN", "INN", "VBPC", None]
 WIDE = {"VDD": 1.0, "VSS": 1.0}
 
 trunk_x = {}
@@ -94,14 +97,26 @@ for index, net in enumerate(reversed(LEFT)):
 trunk_x["VSS"] -= 0.4
 trunk_x["VDD"] -= 1.4
 for index, net in enumerate(reversed(RIGHT)):
-    trunk_x[net] = HALF + 0.8 + index * PITCH
+    if net:
+        trunk_x[net] = HALF + 0.8 + index * PITCH
 
+# VDD and VSS have a second trunk each, the mirror of the first, and every
+# supply line runs across to both. Each trunk of a pair then crosses the same
+# supply lines and has the same neighbours, which keeps the supply coupling
+# of the two halves equal.
+SUPPLIES = ["VDD", "VSS"]
+for net in SUPPLIES:
+    trunk_x[net + " right"] = -trunk_x[net]
 trunk_y = {net: [] for net in trunk_x}
 
 
 def to_trunk(net, x, y):
     """Metal2 from x at height y to the net's trunk, with its via."""
     tx = trunk_x[net]
+    if net in SUPPLIES:
+        hline("Metal2", tx - 0.2, -tx + 0.2, y)
+        via2(-tx, y)
+        trunk_y[net + " right"].append(y)
     hline("Metal2", min(x, tx - 0.2), max(x, tx + 0.2), y)
     via2(tx, y)
     trunk_y[net].append(y)
@@ -181,19 +196,27 @@ def wire_row(units, nets):
     height = min(unit.height for unit in units)
     step = min(2.0, (height - 0.8) / max(len(nets) - 1, 1))
     assert step >= 0.6, "too many straps for the finger width"
-    levels = {net: 0.4 + i * step for i, net in enumerate(nets)}
-    for net, level in levels.items():
+
+    # A strap of a net in more than one unit spans the whole row, so both
+    # halves of a pair cross the same strips. A net may be listed twice, and
+    # VDD is, to fence a pair on both sides.
+    row_left = units[0].strips()[0][0]
+    row_right = units[-1].strips()[-1][0]
+    for i, net in enumerate(nets):
+        level = 0.4 + i * step
         xs = []
         for unit in units:
             for sx, strip_net in unit.strips():
                 if strip_net == net:
                     via1(sx, unit.y + level)
                     xs.append(sx)
-        if xs:
-            y = units[0].y + level
-            hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, y)
-            edge = min(xs) if trunk_x[net] < 0 else max(xs)
-            to_trunk(net, edge, y)
+        if not xs:
+            continue
+        if sum(net in (unit.source, unit.drain) for unit in units) > 1:
+            xs += [row_left, row_right]
+        y = units[0].y + level
+        hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, y)
+        to_trunk(net, min(xs) if trunk_x[net] < 0 else max(xs), y)
 
     lines = {}
     for unit in units:
@@ -245,15 +268,21 @@ def centred(gap, specs):
     return -row_width(gap, specs) / 2
 
 
-def bus_row(y, gap, specs):
+def bus_row(y, gap, specs, order=None, fence=None):
     """Small devices from y up: gate lines, the row, then source and drain buses."""
     gate_nets = list(dict.fromkeys(spec[6] for spec in specs))
     gate_y = {net: y + i * 0.7 for i, net in enumerate(gate_nets)}
     y_row = gate_y[gate_nets[-1]] + 1.3
     units = place_row(centred(gap, specs), y_row, gap, specs)
-    nets = list(dict.fromkeys(net for spec in specs for net in spec[4:6]))
+    nets = order or list(dict.fromkeys(net for spec in specs for net in spec[4:6]))
     y_bus = y_row + max(unit.height for unit in units) + 0.8
     bus_y = {net: y_bus + i * 0.7 for i, net in enumerate(nets)}
+    if fence:
+        # a supply line below the first bus, as far as the tap above the last
+        left = units[0].strips()[0][0] - 0.15
+        right = units[-1].strips()[-1][0] + 0.15
+        hline("Metal2", left, right, y_bus - 1.05)
+        to_trunk(fence, left if trunk_x[fence] < 0 else right, y_bus - 1.05)
 
     xs = {}
     for unit in units:
@@ -282,13 +311,15 @@ def bus_row(y, gap, specs):
 y = 0.0
 ptap(-HALF, HALF, y)
 
+# The output switches MS5 and MS7 face each other, so each output strip has
+# the same gate clocks beside it.
 SWITCH_N = [
+    ("nmos", 0.5, 0.5, 1, "VBN",  "RC",   "P1", "bot"),   # MS9
     ("nmos", 1.0, 0.5, 1, "VCMO", "RP",   "P1", "bot"),   # MS1
     ("nmos", 1.0, 0.5, 1, "RP",   "OUTP", "P2", "bot"),   # MS5
-    ("nmos", 0.5, 0.5, 1, "VBN",  "RC",   "P1", "bot"),   # MS9
-    ("nmos", 0.5, 0.5, 1, "RC",   "CMFB", "P2", "bot"),   # MS10
     ("nmos", 1.0, 0.5, 1, "OUTN", "RN",   "P2", "bot"),   # MS7
     ("nmos", 1.0, 0.5, 1, "RN",   "VCMO", "P1", "bot"),   # MS3
+    ("nmos", 0.5, 0.5, 1, "RC",   "CMFB", "P2", "bot"),   # MS10
 ]
 SWITCH_P = [
     ("pmos", 2.0, 0.5, 1, "VCMO", "RP",   "P1B", "bot"),  # MS2
@@ -297,10 +328,13 @@ SWITCH_P = [
     ("pmos", 2.0, 0.5, 1, "OUTN", "RN",   "P2B", "bot"),  # MS8
     ("pmos", 2.0, 0.5, 1, "RN",   "VCMO", "P1B", "bot"),  # MS4
 ]
-CLOCK_LEVEL = {"P1": 1.2, "P1B": 1.2, "P2": 1.9, "P2B": 1.9}
-SD_NETS = ["VCMO", "RP", "OUTP", "VBN", "RC", "CMFB", "OUTN", "RN"]
+CLOCK_LEVEL = {"P1": 0.85, "P1B": 1.4, "P2": 1.95, "P2B": 2.5}
 
-y_switch = y + 3.2
+# Both output buses lie lowest, far from the well tap above the buses, and
+# the quiet VCMO bus screens that tap from RN.
+SD_NETS = ["OUTP", "OUTN", "VBN", "RP", "RC", "CMFB", "RN", "VCMO"]
+
+y_switch = y + 3.5
 switches = place_row(-HALF + 1.0, y_switch, 1.2, SWITCH_N)
 switches += place_row(HALF - 1.0 - row_width(1.2, SWITCH_P), y_switch, 1.2, SWITCH_P)
 y_bus = y_switch + 2.0 + 0.8
@@ -318,7 +352,16 @@ for unit in switches:
     rect("Metal1", gx - 0.13, level - 0.145, gx + 0.13, unit.bar_y())
     via1(gx, level)
     bus_x.setdefault(unit.gate, []).append(gx)
+# Source and drain buses span the whole switch area, so that each half of a
+# pair runs over the same length of the PMOS well. Clock lines cross both
+# channels, so that each trunk of a pair passes all four clocks.
+span = [min(unit.strips()[0][0] for unit in switches), max(unit.strips()[-1][0] for unit in switches)]
+reach = max(abs(x) for net, x in trunk_x.items() if net.split()[0] not in SUPPLIES) + 0.3
 for net, xs in bus_x.items():
+    if net in bus_y:
+        xs += span
+    else:
+        xs += [-reach, reach]
     level = bus_y[net] if net in bus_y else y + CLOCK_LEVEL[net]
     hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, level)
     to_trunk(net, min(xs) if trunk_x[net] < 0 else max(xs), level)
@@ -401,12 +444,23 @@ for name in "ABBAABBA":
 specs.append(("pmos", w, l, ng, "tail", "tail", None, "top"))
 x0 = centred(0.6, specs)
 well_bottom = y
-ntap(x0, -x0, y + 0.6, "tail")
+ntap(-HALF + 1.0, HALF - 1.0, y + 0.6, "tail")
 y += 2.3
 units = place_row(x0, y, 0.6, specs)
-y += wire_row(units, ["tail", "FN", "FP"]) + 1.2
-rect("NWell", x0 - 0.6, well_bottom, -x0 + 0.6, y)
-y += 2.2
+y += wire_row(units, ["tail", "FN", "FP"])
+
+# A second tail tap above the row mirrors the one below, and both run the
+# width of the cell, so the INP gate line on top is screened from the VDD well
+# as the INN gate line is from the ground tap.
+ntap(-HALF + 1.0, HALF - 1.0, y + 1.2, "tail")
+y += 2.3
+rect("NWell", -HALF + 0.4, well_bottom, HALF - 0.4, y)
+
+# A substrate tie between the pair's well and the VDD well, as far from each
+# as the tie below the pair, so that the top gate line faces ground as the
+# bottom one does.
+ptap(-HALF, HALF, y + 1.9)
+y += 4.3
 
 # ------------------------------------------------------------------------------
 # VDD well: tail source MP0, PMOS cascodes MP5/MP6, sources MP3/MP4, boosters
@@ -433,7 +487,7 @@ for name in "ABBAABBA":
     specs.append(("pmos", w, l, ng, source, drain, "VBPC", "top"))    # MP5, MP6
 specs.append(("pmos", w, l, ng, "VDD", "VDD", None, "bot"))
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VDD", "SP", "OUTP", "OUTN", "SN"]) + 1.6
+y += wire_row(units, ["VDD", "SP", "OUTP", "OUTN", "SN", "VDD"]) + 1.6
 
 SOURCE = (8.0, 1.0, 2)         # MP3 and MP4 are four units each
 TAIL_B = (4.0, 1.0, 1)
@@ -447,7 +501,7 @@ for name in "ABABBABA":
 specs += [("pmos", lw, ll, lng, "VDD", "BT2", "VBP", "top"),   # MT2
           ("pmos", w, l, ng, "VDD", "VDD", None, "bot")]
 units = place_row(centred(0.6, specs), y, 0.6, specs)
-y += wire_row(units, ["VDD", "SP", "SN", "BT1", "BT2"]) + 1.2
+y += wire_row(units, ["VDD", "SP", "BT1", "BT2", "SN", "VDD"]) + 1.2
 
 BOOSTER = [
     ("pmos", 1.0, 1.0, 1, "BT1", "BM1", "VBNC", "bot"),  # MR1
@@ -455,7 +509,7 @@ BOOSTER = [
     ("pmos", 1.0, 1.0, 1, "BT2", "GN",  "FN",   "bot"),  # MB2
     ("pmos", 1.0, 1.0, 1, "BT2", "BM2", "VBNC", "bot"),  # MR2
 ]
-y = bus_row(y, 1.2, BOOSTER)
+y = bus_row(y, 1.2, BOOSTER, order=["BM1", "BT1", "GP", "GN", "BT2", "BM2"], fence="VDD")
 ntap(-HALF + 1.0, HALF - 1.0, y, "VDD")
 y += 1.1
 rect("NWell", -HALF + 0.4, well_bottom, HALF - 0.4, y)
@@ -509,7 +563,7 @@ cy = capacitor_pair(cy, CS, "OUTP", "OUTN", "CMFB")
 for net, ys in trunk_y.items():
     if not ys:
         ys.extend([y_top - 6.0, y_top - 3.0])
-    vline("Metal3", trunk_x[net], min(ys) - 0.25, max(ys) + 0.25, WIDE.get(net, 0.3))
+    vline("Metal3", trunk_x[net], min(ys) - 0.25, max(ys) + 0.25, WIDE.get(net.split()[0], 0.3))
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "VBP", "VBPC", "VBNC", "VBN",
          "VCMO", "P1", "P1B", "P2", "P2B", "RST", "RSTB"]
