@@ -328,13 +328,13 @@ SWITCH_P = [
     ("pmos", 2.0, 0.5, 1, "OUTN", "RN",   "P2B", "bot"),  # MS8
     ("pmos", 2.0, 0.5, 1, "RN",   "VCMO", "P1B", "bot"),  # MS4
 ]
-CLOCK_LEVEL = {"P1": 0.85, "P1B": 1.4, "P2": 1.95, "P2B": 2.5}
+CLOCK_LEVEL = {"P1": 1.2, "P1B": 1.2, "P2": 1.9, "P2B": 1.9}
 
 # Both output buses lie lowest, far from the well tap above the buses, and
 # the quiet VCMO bus screens that tap from RN.
 SD_NETS = ["OUTP", "OUTN", "VBN", "RP", "RC", "CMFB", "RN", "VCMO"]
 
-y_switch = y + 3.5
+y_switch = y + 3.2
 switches = place_row(-HALF + 1.0, y_switch, 1.2, SWITCH_N)
 switches += place_row(HALF - 1.0 - row_width(1.2, SWITCH_P), y_switch, 1.2, SWITCH_P)
 y_bus = y_switch + 2.0 + 0.8
@@ -353,15 +353,11 @@ for unit in switches:
     via1(gx, level)
     bus_x.setdefault(unit.gate, []).append(gx)
 # Source and drain buses span the whole switch area, so that each half of a
-# pair runs over the same length of the PMOS well. Clock lines cross both
-# channels, so that each trunk of a pair passes all four clocks.
+# pair runs over the same length of the PMOS well.
 span = [min(unit.strips()[0][0] for unit in switches), max(unit.strips()[-1][0] for unit in switches)]
-reach = max(abs(x) for net, x in trunk_x.items() if net.split()[0] not in SUPPLIES) + 0.3
 for net, xs in bus_x.items():
     if net in bus_y:
         xs += span
-    else:
-        xs += [-reach, reach]
     level = bus_y[net] if net in bus_y else y + CLOCK_LEVEL[net]
     hline("Metal2", min(xs) - 0.15, max(xs) + 0.15, level)
     to_trunk(net, min(xs) if trunk_x[net] < 0 else max(xs), level)
