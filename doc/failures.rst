@@ -288,6 +288,33 @@ signoff's deck. The whole-filter ring-down, with both biquads, ran through
 at every corner and sample. The cause is not found and the bench is not
 mended yet.
 
+2.15 Unequal supply coupling of the drawn halves
+------------------------------------------------
+
+With biquad 1 extracted, supply rejection at 1 MHz fell to 28.2 to 33.5 dB
+over the mismatch samples of the three corners, against 51.3 dB on the
+schematic view. The drawn cells coupled the two halves of each pair
+unequally to VDD, so the supply tone became a differential signal. The
+summing nodes carried most of it: the OTA's INP gate line ran along the top
+of the input pair, facing the VDD well, while INN faced the ground tie below,
+which gave INP 0.52 fF more to VDD than INN. Biquad 1 added 0.34 fF on X1P
+and 0.51 fF on X2P, and biquad 2 carried both through its loads. Equalising
+only the summing-node couplings in a copy of the extracted netlist raised the
+figure at tt from 31.5 to 48.2 dB (runs/psrr_balance).
+
+The OTA now has a second tail tap and a substrate tie between the input pair
+and the VDD well, VDD and VSS trunks on both sides with every supply line
+running across to both, the trunks of each pair at mirrored places with the
+outputs outermost, and the cascode straps fenced by VDD on both sides.
+Biquad 1 runs its output risers between grounded Metal5 shields and
+its output band between grounded Metal4 lines, mirrors the stubs of the N
+half's switches and extends the OTA-side bank past the outer summing-node
+risers. The largest remaining summing-node difference is 0.09 fF (X1N to
+VDD). The nominal circuit now gives 67.1, 58.4 and 48.6 dB at 1 MHz at tt,
+slow_cold and fast_hot, the first and last at the fit's floor. A first try
+that ran the OTA's clock lines across both channels coupled one clock
+0.57 fF more to OUTP than to OUTN and lost 2.5 dB at tt, and was undone.
+
 3 Layout
 ========
 

@@ -197,14 +197,16 @@ def tgate(slot, y, sizes, en_y, enb_y, flip=False):
         vline("Metal1", slot, min(pad_y, line_y) - 0.145, max(pad_y, line_y) + 0.145, 0.26)
         stack(slot, line_y, "Metal1", "Metal2")
 
-    a_y = b_y = y + wn + 0.35
+    # both stubs at one height, below the PMOS well, so neither half of a
+    # pair reaches further into it
+    stub_y = y + wn + 0.35
     side = -1 if flip else 1
     strip_a, strip_b = slot - side * pitch / 2, slot + side * pitch / 2
-    stack(strip_a, a_y, "Metal1", "Metal2")
-    stack(strip_b, b_y, "Metal1", "Metal2")
-    hline("Metal2", slot - side * 0.8, strip_a, a_y)
-    hline("Metal2", strip_b, slot + side * 0.8, b_y)
-    return (slot - side * 0.8, a_y), (slot + side * 0.8, b_y)
+    stack(strip_a, stub_y, "Metal1", "Metal2")
+    stack(strip_b, stub_y, "Metal1", "Metal2")
+    hline("Metal2", slot - side * 0.8, strip_a, stub_y)
+    hline("Metal2", strip_b, slot + side * 0.8, stub_y)
+    return (slot - side * 0.8, stub_y), (slot + side * 0.8, stub_y)
 
 
 def bank(y, sizes, tracks_below, tracks_above, x1, x2):
