@@ -227,6 +227,15 @@ tone (4.4 uV) lies just above a floor of 3.9 uV, so both figures are limited
 by the fit rather than by the circuit. The nominal figures meet the 44.4 dB
 target at every corner, by 4.2 dB at fast_hot.
 
+Mismatch sample 1 at fast_hot (`signoff sim signoff/breqo.toml psrr --corner
+fast_hot --samples 3 -j 1`, build/psrr_fast_hot_samples/spec/psrr/
+fast_hot_sample_1) gives 61.02 dB at 400 kHz and 53.53 dB at 1 MHz, with a fit
+floor of 0.26 uV, against 28.2 to 32.2 dB at 1 MHz over the CI's fast_hot
+samples. Sample 2 (fast_hot_sample_2) gives 49.84 dB and 45.04 dB, where the
+1 MHz tone lies at a fit floor of 6.6 uV, so the figure is limited by the fit
+and meets the 44.4 dB target by 0.6 dB. Sample 3 at fast_hot and the samples at tt and
+slow_cold were not run for want of time.
+
 6 Ring-down of biquad 1 alone
 =============================
 
