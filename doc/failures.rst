@@ -323,6 +323,24 @@ slow_cold and fast_hot, the first and last at the fit's floor. A first try
 that ran the OTA's clock lines across both channels coupled one clock
 0.57 fF more to OUTP than to OUTN and lost 2.5 dB at tt, and was undone.
 
+2.16 Start-up stopped on the schematic view at slow_cold
+--------------------------------------------------------
+
+Run on the schematic view at the three corners (runs/views), the start-up
+bench stopped at slow_cold with timestep too small at 5.49 us under its
+reltol of 2e-3. The extracted view had run through in CI. A copy with the
+default reltol ran through (13.01 us), and at tt the default reltol left the
+settling time unchanged to 1 ns and cost 1% of run time, so the looser
+reltol had bought nothing. The bench now takes the default reltol with
+xtrtol 20 (runs/bench_lengths).
+
+The same run of the whole-filter ring-down with 30 mismatch samples at
+every corner stopped on three of the 60 samples at slow_cold and fast_hot,
+at node vdd as in finding 17. No row asks for mismatch there and the
+samples at tt all ran through. A 2 ns step limit or trtol 7 ran the failing
+sample through at 40% to 70% more run time, which was not taken. The case
+stays on the pending list.
+
 3 Layout
 ========
 
