@@ -336,7 +336,7 @@ xtrtol 20 (runs/bench_lengths).
 
 The same run of the whole-filter ring-down with 30 mismatch samples at
 every corner stopped on three of the 60 samples at slow_cold and fast_hot,
-at node vdd as in finding 17. No row asks for mismatch there and the
+at node vdd as in runs/fast_hot. No row asks for mismatch there and the
 samples at tt all ran through. A 2 ns step limit or trtol 7 ran the failing
 sample through at 40% to 70% more run time, which was not taken. The case
 stays on the pending list.
