@@ -49,24 +49,33 @@ ringdown_mismatch_corners).
 Biquad 1 alone (``signoff sim signoff/biquad1.toml ringdown``, the deck of
 ringdown_b1.sp with its 2 ns step limit) gave the schematic and extracted
 figures below. The schematic runs are build/signoff/rb1_sch. The extracted
-runs are build/signoff/biquad1.sim.ringdown (tt), build/signoff/rb1_sc and
-build/signoff/rb1_fh, on the layout of commit ec1944a.
+runs of the earlier layout (commit ec1944a) are
+build/signoff/biquad1.sim.ringdown (tt), build/signoff/rb1_sc and
+build/signoff/rb1_fh. The extracted runs of the layout with balanced supply
+coupling (runs/psrr_balance, merged in commit 144b1c2) are
+build/views/rb1_ext.
 
-=========  ===========  ===========  =======  =======  ========  ========
-Corner     f0 sch       f0 ext       Q sch    Q ext    f0 shift  Q shift
-=========  ===========  ===========  =======  =======  ========  ========
-tt         399.848      400.116      6.4620   6.4601   +0.067%   -0.03%
-slow_cold  399.964      400.092      6.4455   6.4560   +0.032%   +0.16%
-fast_hot   399.784      400.087      6.4574   6.4506   +0.076%   -0.11%
-=========  ===========  ===========  =======  =======  ========  ========
+=========  =========  ===========  ===========  =======  =======  =======
+Corner     Layout     f0 sch       f0 ext       Q sch    Q ext    shift
+=========  =========  ===========  ===========  =======  =======  =======
+tt         earlier    399.848      400.116      6.4620   6.4601   +0.067% / -0.03%
+slow_cold  earlier    399.964      400.092      6.4455   6.4560   +0.032% / +0.16%
+fast_hot   earlier    399.784      400.087      6.4574   6.4506   +0.076% / -0.11%
+tt         balanced   399.848      399.887      6.4620   6.4609   +0.010% / -0.02%
+slow_cold  balanced   399.964      399.886      6.4455   6.4577   -0.020% / +0.19%
+fast_hot   balanced   399.784      399.830      6.4574   6.4509   +0.012% / -0.10%
+=========  =========  ===========  ===========  =======  =======  =======
 
-The schematic at slow_cold left a fit residual of 1.03e-3 of the amplitude,
-against below 1e-6 at the other two corners. Its residual sits in the first
-ten samples of the record and alternates in sign from one period to the
-next, so a fast decaying mode near half the clock rate is taken in with the
-pair. The Breqo architecture, section 5, gives the parasitic spread as 0.10%
-of f0 and 0.3% of Q. The f0 shift at tt and fast_hot is more than half of
-that share.
+The shift column gives f0 and then Q. The schematic at slow_cold left a fit
+residual of 1.03e-3 of the amplitude, against below 1e-6 at the other two
+corners. Its residual sits in the first ten samples of the record and
+alternates in sign from one period to the next, so a fast decaying mode near
+half the clock rate is taken in with the pair, and its Q of 6.4455 lies
+below those of tt and fast_hot while the whole-filter schematic gives 6.4718
+there. The Breqo architecture, section 5, gives the parasitic spread as
+0.10% of f0 and 0.3% of Q. On the balanced layout every f0 shift is within
+half of that share, and the Q shift at slow_cold, +0.19%, is more than half
+of its share against that schematic figure.
 
 2 Response and IM3
 ==================
