@@ -54,8 +54,8 @@ at the clock edge instead moved biquad 2's f0 by 1% in the ring-down
 ## 3 Results
 
 Every bench of signoff/breqo.toml simulates biquad 1 extracted from its
-layout (layout/biquad1.py, 230.9 um x 275.3 um, capacitance only) and the
-OTAs of biquad 2 extracted from layout/ota.py (70.7 um x 97.0 um). Biquad 2
+layout (layout/biquad1.py, 234.9 um x 278.4 um, capacitance only) and the
+OTAs of biquad 2 extracted from layout/ota.py (75.2 um x 100.2 um). Biquad 2
 carries the wiring capacitance of the extracted biquad 1 between the same
 nets (scripts/loads.tcl). Bias, clkgen, tgate, logbuf and biquad 2's
 switches and array are schematics with the kit's junction areas, so signoff
@@ -86,16 +86,19 @@ ring-down benches were changed after it, and the rows marked CI2 come from
 the clean-clone run of commit f633ef9, where every ring-down ran through
 (33 runs of 261 to 400 s, 10,225 s in all, under CI's load).
 
-Supply rejection at 1 MHz is not met with biquad 1 extracted, against
-51.3 dB on sample 1 of the schematic view at tt (runs/bench_lengths). The
-drawn biquad 1 couples its outputs unequally to VDD, which is the likely
-cause; no run has confirmed it yet (signoff/pending).
+The layout of biquad 1 and the OTA was mended so that the two halves of
+every pair couple equally to VDD and to the clocks. Before, the summing nodes
+and outputs of the two halves differed by up to 0.5 fF and 2 fF, and supply
+rejection at 1 MHz read 28.2 to 33.5 dB. Equalising the couplings in a copy
+of the extracted netlist raised it from 31.5 to 52.7 dB at tt, which
+confirmed the cause (runs/psrr_balance).
 
-The extracted biquad 1 rings 0.06% higher in f0 and 0.17% lower in Q than
-its schematic at tt, and 0.23% lower in Q at slow_cold (runs/crossings). The
-worst E-like coupling of the extracted biquad 1 is below 0.0001 fF (bound
-0.1 fF) and the worst output to summing node coupling is 0.567 fF (X2P to
-V2P, bound 1 fF). Every block's shortest bench was run at the corner
+Biquad 1 alone, extracted from the mended layout, rings within 0.02% of its
+schematic in f0 at the three corners, and within 0.10% in Q at tt and
+fast_hot but 0.19% above it at slow_cold (runs/views, where every row is
+also given on the schematic view). The worst E-like coupling of the
+extracted biquad 1 is below 0.0001 fF (bound 0.1 fF) and the worst output to
+summing node coupling is 0.165 fF (X2P to V2P, bound 1 fF). Every block's shortest bench was run at the corner
 crossings (runs/crossings), and the booster loops of the OTA are broken by
 their own bench (runs/booster). Rows that CI leaves unmet, and every part
 not built yet, are listed in signoff/pending.
