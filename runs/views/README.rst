@@ -119,3 +119,33 @@ tt         84.36                81.08        71.15
 slow_cold  85.74                80.01        71.47
 fast_hot   83.47                82.36        70.75
 =========  ===================  ===========  ===============
+
+5 Supply rejection
+==================
+
+The supply-rejection bench was run on the layout with balanced supply
+coupling (merged in commit 144b1c2, biquad 2's loads regenerated from
+it), on the schematic view (build/views/psrr) and on the extracted view
+(build/views/psrr_ext), with the three mismatch samples of each corner. The
+table gives 400 kHz and 1 MHz in dB, and the fit's floor.
+
+=========  ======  ==================  ==================  ============
+Corner     Sample  schematic           extracted           floor (uV)
+=========  ======  ==================  ==================  ============
+tt         1       61.99 / 46.42       63.03 / 51.08       5.62 / 1.08
+tt         2       71.75 / 46.38       54.64 / 53.71       5.65 / 0.83
+tt         3       61.87 / 60.15       60.35 / 48.62       0.51 / 1.83
+slow_cold  1       59.72 / 48.24       62.76 / 50.80       1.71 / 2.58
+slow_cold  2       76.71 / 51.30       55.37 / 51.11       0.73 / 3.28
+slow_cold  3       50.18 / 42.60       47.00 / 42.74       8.74 / 8.60
+fast_hot   1       49.42 / 40.26       61.02 / 53.53       11.44 / 0.26
+fast_hot   2       64.27 / 46.11       49.84 / 45.04       5.83 / 6.60
+fast_hot   3       58.57 / 50.90       66.18 / 39.79       3.00 / 12.08
+=========  ======  ==================  ==================  ============
+
+At 1 MHz the ideal gain is 0.0589, so a floor of 11.8 uV stands for 40 dB.
+Where the floor is within a few dB of the figure, as on slow_cold sample 3
+in both views, fast_hot sample 1 of the schematic and fast_hot sample 3 of
+the extracted view, the figure is set by the fit's floor and not by the
+circuit. The extracted fast_hot sample 3 reads 39.79 dB, below the row's
+40 dB, exactly at its floor, so psrr_1m stays open (signoff/pending).
