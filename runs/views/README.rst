@@ -127,10 +127,10 @@ The supply-rejection bench was run on the layout with balanced supply
 coupling (merged in commit 144b1c2, biquad 2's loads regenerated from
 it), on the schematic view (build/views/psrr) and on the extracted view
 (build/views/psrr_ext), with the three mismatch samples of each corner. The
-table gives 400 kHz and 1 MHz in dB, and the fit's floor.
+table gives 400 kHz and 1 MHz in dB, and the fit's floor in uV of output.
 
 =========  ======  ==================  ==================  ============
-Corner     Sample  schematic           extracted           floor (uV)
+Corner     Sample  schematic           extracted           floor sch / ext
 =========  ======  ==================  ==================  ============
 tt         1       61.99 / 46.42       63.03 / 51.08       5.62 / 1.08
 tt         2       71.75 / 46.38       54.64 / 53.71       5.65 / 0.83
