@@ -60,38 +60,36 @@ carries the wiring capacitance of the extracted biquad 1 between the same
 nets (scripts/loads.tcl). Bias, clkgen, tgate, logbuf and biquad 2's
 switches and array are schematics with the kit's junction areas, so signoff
 reports every row as met on the schematic. The figures below come from the
-clean-clone run of .ci/run on commit b8b427c on 24 December 2026
-(build/signoff/breqo of that clone), unless marked otherwise.
+clean-clone run of .ci/run on commit 2048fbc on 25 December 2026
+(build/signoff/breqo of that clone). The same rows on the schematic view are
+given in runs/views.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |-----|-------|----|-----------|----------|
-| f0 biquad 1 / 2 (kHz) | 398 to 402 | 400.13 / 400.10 (CI2) | 400.16 / 400.13 (CI2) | 400.10 / 400.07 (CI2) |
-| Q biquad 1 / 2 | 6.114 to 6.758 | 6.457 / 6.452 (CI2) | 6.462 / 6.459 (CI2) | 6.445 / 6.440 (CI2) |
-| f0 sigma biquad 1 / 2, 30 samples | at most 0.3% | 0.046% / 0.043% (CI2) | | |
-| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.082 | 20.086 | 20.058 |
-| passband shape (dB) | at most 0.5 | 0.096 | | |
-| rejection at 1 MHz (dB) | at least 40 | 44.62 | 44.62 | 44.59 |
-| power (mW) | at most 1.0 | 0.404 | 0.315 (no row) | 0.508 (no row) |
-| supply rejection 400 kHz (dB), 3 samples | at least 40 | 47.0 to 49.6 | 46.9 to 51.3 | 43.8 to 47.5 |
-| supply rejection 1 MHz (dB), 3 samples | at least 40 | 30.6 to 32.0 (unmet) | 32.3 to 33.5 (unmet) | 28.2 to 32.2 (unmet) |
-| IM3 (dBc) | at most -55 | -79.1 | -70.4 | -87.3 |
-| tone level (Vpp) | at least 0.4 | 0.447 | 0.448 | 0.446 |
-| start-up (us) | at most 20 | 12.51 | 14.18 | 11.84 |
-| OTA phase margin, differential / CM (deg) | at least 60 | 84.3 / 83.8 | 85.5 / 82.3 | 83.5 / 85.5 |
+| f0 biquad 1 / 2 (kHz) | 398 to 402 | 399.90 / 399.87 | 399.95 / 399.93 | 399.84 / 399.82 |
+| Q biquad 1 / 2 | 6.114 to 6.758 | 6.458 / 6.452 | 6.464 / 6.459 | 6.445 / 6.439 |
+| f0 sigma biquad 1 / 2, 30 samples | at most 0.3% | 0.031% / 0.044% | | |
+| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.083 | 20.091 | 20.063 |
+| passband shape (dB) | at most 0.5 | 0.095 | 0.091 (no row) | 0.102 (no row) |
+| rejection at 1 MHz (dB) | at least 40 | 44.63 | 44.64 | 44.62 |
+| power (mW) | at most 1.0 | 0.404 | | |
+| supply rejection 400 kHz (dB), 3 samples | at least 40 | 54.6 to 63.0 | 47.0 to 62.8 | 49.8 to 66.2 |
+| supply rejection 1 MHz (dB), 3 samples | at least 40 | 48.6 to 53.7 | 42.7 to 51.1 | 39.8 (at the fit's floor) to 53.5 |
+| IM3 (dBc) | at most -55 | -78.6 | -69.1 | -87.6 |
+| tone level (Vpp) | at least 0.4 | 0.450 | 0.450 | 0.450 |
+| start-up (us) | at most 20 | 12.68 | 13.34 | 11.84 |
+| OTA phase margin, differential / CM (deg) | at least 60 | 82.8 / 82.2 | 84.0 / 80.8 | 81.9 / 83.7 |
 | booster loops, phase margin (deg), schematic OTA | at least 60 | 71.2 | 71.5 | 70.8 |
-
-The f0 sigma rows gave no value in that run: one of the 30 mismatch samples
-stopped with timestep too small (doc/failures.rst, section 2.13). The
-ring-down benches were changed after it, and the rows marked CI2 come from
-the clean-clone run of commit f633ef9, where every ring-down ran through
-(33 runs of 261 to 400 s, 10,225 s in all, under CI's load).
 
 The layout of biquad 1 and the OTA was mended so that the two halves of
 every pair couple equally to VDD and to the clocks. Before, the summing nodes
 and outputs of the two halves differed by up to 0.5 fF and 2 fF, and supply
 rejection at 1 MHz read 28.2 to 33.5 dB. Equalising the couplings in a copy
 of the extracted netlist raised it from 31.5 to 52.7 dB at tt, which
-confirmed the cause (runs/psrr_balance).
+confirmed the cause (runs/psrr_balance). Eight of the nine samples now clear
+40 dB. Sample 3 at fast_hot reads 39.79 dB, exactly at the fit's floor of
+12.1 uV of output, so the bench cannot resolve it and the row stays open
+(signoff/pending).
 
 Biquad 1 alone, extracted from the mended layout, rings within 0.02% of its
 schematic in f0 at the three corners, and within 0.10% in Q at tt and
@@ -103,13 +101,13 @@ crossings (runs/crossings), and the booster loops of the OTA are broken by
 their own bench (runs/booster). Rows that CI leaves unmet, and every part
 not built yet, are listed in signoff/pending.
 
-CI of commit b8b427c took 1 h 7 min of wall time on 8 cores and 453 minutes
-of CPU (27,099 s user and 80 s system), against a budget of 200. Its runs
-took, under CI's own load: ring-down 33 runs of up to 335 s (8,112 s in
-all), response up to 1,289 s, IM3 up to 1,240 s, supply rejection about
-830 s each, start-up up to 651 s and the loop bench up to 250 s. The
-response, IM3, supply-rejection and start-up runs exceed the plan's 10
-minutes per run (signoff/pending, ci_budget). The capacitor search was not
+CI of commit 2048fbc took 1 h 15 min of wall time on 8 cores and 491
+minutes of CPU (29,387 s user and 90 s system), against a budget of 200.
+Its runs took, under CI's own load: ring-down 33 runs of 233 to 303 s
+(8,454 s in all), response 1,109 to 1,289 s, IM3 1,117 to 1,370 s, supply
+rejection 827 to 1,095 s, start-up 731 to 834 s and the loop bench 206 to
+281 s. The response, IM3, supply-rejection and start-up runs exceed the
+plan's 10 minutes per run (signoff/pending, ci_budget). The capacitor search was not
 run again. Its last run (`make correct`, runs/correct) took biquad 1 to zero
 objective after 106 evaluations in 3,155 s and biquad 2 after 4 evaluations
 in 206 s.
