@@ -16,6 +16,9 @@
 
 lassign $argv mode input output
 
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. tcl]
+package require breqo
+
 set pairs {
     INP INN  OUTP OUTN  X1P X1N  X2P X2N  V2P V2N
     APT ANT  APB ANB  CPT CNT  CPB CNB  EPT ENT  EPB ENB  GPT GNT  GPB GNB
@@ -38,16 +41,6 @@ foreach prefix {"" XCORE_XOTA1_ XCORE_XOTA2_} {
         dict set mirror $prefix$b $prefix$a
         lappend inner $prefix$a $prefix$b
     }
-}
-
-proc value {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 a 1e-18}
-    set text [string tolower $text]
-    set last [string index $text end]
-    if {[dict exists $scale $last]} {
-        return [expr {[string range $text 0 end-1] * [dict get $scale $last]}]
-    }
-    return [expr {$text}]
 }
 
 # ------------------------------------------------------------------------------
@@ -125,7 +118,7 @@ while {[gets $in line] >= 0} {
         set cell ""
     } elseif {$cell ne "" && [string match c* $first] && [llength $words] == 4} {
         set key [lsort [list [string toupper [lindex $words 1]] [string toupper [lindex $words 2]]]]
-        set farad [value [lindex $words 3]]
+        set farad [::breqo::coupling::value [lindex $words 3]]
         if {[dict exists $couplings $key]} {
             set farad [expr {$farad + [dict get $couplings $key]}]
         }

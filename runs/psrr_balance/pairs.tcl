@@ -9,6 +9,9 @@
 
 lassign $argv file cell
 
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. tcl]
+package require breqo
+
 set aggressors {VDD VBP VBPC VBP1 VBPC1 VBP2 VBPC2 P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB}
 set classes {
     summing {X1P X1N  X2P X2N}
@@ -28,16 +31,6 @@ if {$cell eq "ota"} {
 # Read the cell's couplings
 # ------------------------------------------------------------------------------
 
-proc farad {text} {
-    set text [string tolower $text]
-    foreach {suffix scale} {f 1e-15 a 1e-18 p 1e-12} {
-        if {[string index $text end] eq $suffix} {
-            return [expr {[string range $text 0 end-1] * $scale}]
-        }
-    }
-    return [expr {double($text)}]
-}
-
 set channel [open $file]
 set inside 0
 set coupling {}
@@ -55,7 +48,7 @@ while {[gets $channel line] >= 0} {
     set b [string toupper [lindex $words 2]]
     dict incr coupling "$a $b" 0
     dict incr coupling "$b $a" 0
-    dict set coupling "$a $b" [expr {[dict get $coupling "$a $b"] + [farad [lindex $words 3]]}]
+    dict set coupling "$a $b" [expr {[dict get $coupling "$a $b"] + [::breqo::coupling::value [lindex $words 3]]}]
     dict set coupling "$b $a" [dict get $coupling "$a $b"]
 }
 close $channel
