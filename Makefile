@@ -16,11 +16,12 @@ PYTHON    ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN     := ota biquad1
 LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
+MERGED    := $(addprefix $(BUILD)/merged/,$(addsuffix .spice,$(DRAWN)))
 
-.PHONY: setup all netlists arrays cores rtl layout layout-rules layout-rules-test coupling loads tests signoff test \
+.PHONY: setup all netlists arrays cores rtl layout merged layout-rules layout-rules-test coupling loads tests signoff test \
         filter correct block crossings clean
 
-all: netlists arrays cores rtl layout
+all: netlists arrays cores rtl layout merged
 
 setup:
 	bash scripts/setup.sh
@@ -78,6 +79,15 @@ $(BUILD)/layout/%.gds: layout/%.py
 
 # biquad 1 places the OTA as drawn
 $(BUILD)/layout/biquad1.gds: $(BUILD)/layout/ota.gds
+
+# Magic's netlist with the parallel fingers of each device as one m-fold
+# instance, which the whole-filter benches simulate (ngspice evaluates each
+# finger of Magic's netlist on its own)
+merged: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice scripts/merge.tcl tcl/breqo/merge.tcl
+	@mkdir -p $(BUILD)/merged
+	tclsh scripts/merge.tcl $< $@
 
 layout-rules: $(LAYOUTS)
 	@status=0; for cell in $(DRAWN); do \
@@ -150,3 +160,6 @@ crossings: netlists arrays $(BUILD)/extracted/biquad1.spice
 
 $(BUILD)/extracted/biquad1.spice: $(BUILD)/layout/biquad1.gds $(ARRAYS) $(CELL_NETS)
 	signoff extract signoff/biquad1.toml biquad1
+
+$(BUILD)/extracted/ota.spice: $(BUILD)/layout/ota.gds $(CELL_NETS)
+	signoff extract signoff/ota.toml ota
