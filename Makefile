@@ -102,7 +102,7 @@ doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
 
 # Extracted net-pair coupling of biquad 1 against its bounds
 coupling: $(BUILD)/layout/biquad1.gds arrays netlists
-	signoff extract signoff/biquad1.toml biquad1
+	signoff extract -D netlist= signoff/biquad1.toml biquad1
 	tclsh scripts/coupling.tcl $(BUILD)/extracted/biquad1.spice
 
 # Biquad 2's wire loads from the extracted biquad 1 (rewrites spice/biquad2.spice)
@@ -132,8 +132,8 @@ test: setup
 
 # Whole filter at the typical corner
 filter: setup
-	@echo "make filter: the response bench of the whole filter with seq (250 clock"
-	@echo "periods, six tones) at tt, one ngspice run of about 15 minutes"
+	@echo "make filter: the response bench of the whole filter with seq (176 clock"
+	@echo "periods, six tones) at tt, one ngspice run of about 7 minutes"
 	$(MAKE) all
 	signoff sim signoff/breqo.toml response --corner tt --samples 0
 
@@ -159,7 +159,7 @@ crossings: netlists arrays $(BUILD)/extracted/biquad1.spice
 	tclsh scripts/crossings.tcl
 
 $(BUILD)/extracted/biquad1.spice: $(BUILD)/layout/biquad1.gds $(ARRAYS) $(CELL_NETS)
-	signoff extract signoff/biquad1.toml biquad1
+	signoff extract -D netlist= signoff/biquad1.toml biquad1
 
 $(BUILD)/extracted/ota.spice: $(BUILD)/layout/ota.gds $(CELL_NETS)
-	signoff extract signoff/ota.toml ota
+	signoff extract -D netlist= signoff/ota.toml ota

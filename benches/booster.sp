@@ -56,7 +56,7 @@ foreach run 1 2 3 4
       end
     end
   end
-  ac dec 40 100 1e10
+  ac dec 20 100 1e10
 end
 
 * ------------------------------------------------------------------------------

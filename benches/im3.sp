@@ -3,8 +3,8 @@
 * im3.sp  --  IM3 for tones at 380 and 420 kHz
 * ==============================================================================
 * 32 mV peak differential per tone, fixed so that the weaker tone reaches
-* 0.4 Vpp at the output at the lowest-gain corner. 201 clock periods; the fit
-* takes periods 24 to 199 with the decaying pole terms.
+* 0.4 Vpp at the output at the lowest-gain corner. 176 clock periods; the fit
+* takes periods 24 to 174 with the decaying pole terms.
 
 .include spice/biquad_core.spice
 .include spice/biquad1.spice
@@ -53,7 +53,7 @@ RINN  SN2 INN  1k
 set xtrtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
-tran 10n 33.5u 0 5n
+tran 10n 29.3333u 0 5n
 wrdata im3.txt v(OUTP)-v(OUTN)
 .endc
 .end

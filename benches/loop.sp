@@ -45,7 +45,7 @@ foreach k 1 2
     alter @v.{$c}.xbrk{$k}.vinjn[acmag] = -0.5
   end
 end
-ac dec 40 100 1e10
+ac dec 20 100 1e10
 foreach k 1 2
   if $k = 1
     set cases = ( $first )
@@ -59,7 +59,7 @@ foreach k 1 2
     alter @i.{$c}.xbrk{$k}.iinjn[acmag] = -0.5
   end
 end
-ac dec 40 100 1e10
+ac dec 20 100 1e10
 foreach k 1 2
   if $k = 1
     set cases = ( $first )
@@ -73,7 +73,7 @@ foreach k 1 2
     alter @v.{$c}.xbrk{$k}.vcmt[acmag] = 1
   end
 end
-ac dec 40 100 1e10
+ac dec 20 100 1e10
 foreach k 1 2
   if $k = 1
     set cases = ( $first )
@@ -88,7 +88,7 @@ foreach k 1 2
     alter @v.{$c}.xbrk{$k}.vcmo[acmag] = 1
   end
 end
-ac dec 40 100 1e10
+ac dec 20 100 1e10
 
 * ------------------------------------------------------------------------------
 * Margins of each case

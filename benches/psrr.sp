@@ -3,8 +3,8 @@
 * psrr.sp  --  20 mV supply tones at 400 kHz and 1 MHz
 * ==============================================================================
 * Both tones ride on the supply from the start, with the inputs held at 0.6 V
-* through their source resistors. 150 clock periods; the fit takes periods 24
-* to 148 with the decaying pole terms.
+* through their source resistors. 125 clock periods; the fit takes periods 24
+* to 123 with the decaying pole terms.
 
 .include spice/biquad_core.spice
 .include spice/biquad1.spice
@@ -51,7 +51,7 @@ RINN  SN    INN   1k
 set xtrtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
-tran 10n 25u 0 5n
+tran 10n 20.8333u 0 5n
 wrdata psrr.txt v(OUTP)-v(OUTN)
 .endc
 .end

@@ -2,8 +2,8 @@
 * ==============================================================================
 * ringdown.sp  --  pole frequency and Q of each biquad from its free decay
 * ==============================================================================
-* 43 clock periods: reset to period 8, a 50 mV differential input pulse of
-* 7 periods from period 10, free decay from period 19 on. The outputs are
+* 27 clock periods: reset to period 5, a 50 mV differential input pulse of
+* 7 periods from period 6, free decay from period 15 on. The outputs are
 * written for the post-processing fit, one sample a period at the ADC instant.
 * One clock generator drives both biquads, as in the filter.
 
@@ -32,7 +32,7 @@ XBIAS IBIAS VDD VSS
 
 VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
 RCLK  CLKS  CLK   50
-VRST  RSTIN 0     pwl(0 {vdd} {8*period} {vdd} {8*period+1n} 0)
+VRST  RSTIN 0     pwl(0 {vdd} {5*period} {vdd} {5*period+1n} 0)
 
 XCLK  CLK RSTIN VDD VSS P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB clkgen
 
@@ -40,8 +40,8 @@ XCLK  CLK RSTIN VDD VSS P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB clkgen
 * Biquad 1 into the next stage's input
 * ------------------------------------------------------------------------------
 
-VIP1  SIP1  0     pulse(0.6 0.625 {10*period+60n} 1n 1n {7*period} 1)
-VIN1  SIN1  0     pulse(0.6 0.575 {10*period+60n} 1n 1n {7*period} 1)
+VIP1  SIP1  0     pulse(0.6 0.625 {6*period+60n} 1n 1n {7*period} 1)
+VIN1  SIN1  0     pulse(0.6 0.575 {6*period+60n} 1n 1n {7*period} 1)
 RIP1  SIP1  IP1   1k
 RIN1  SIN1  IN1   1k
 XBQ1  IP1 IN1 O1P O1N VDD VSS
@@ -54,8 +54,8 @@ XLD1  O1P O1N P1D P1DB P2D P2DB VCMI VDD VSS stageload
 * Biquad 2 into the ADC
 * ------------------------------------------------------------------------------
 
-VIP2  SIP2  0     pulse(0.6 0.625 {10*period+60n} 1n 1n {7*period} 1)
-VIN2  SIN2  0     pulse(0.6 0.575 {10*period+60n} 1n 1n {7*period} 1)
+VIP2  SIP2  0     pulse(0.6 0.625 {6*period+60n} 1n 1n {7*period} 1)
+VIN2  SIN2  0     pulse(0.6 0.575 {6*period+60n} 1n 1n {7*period} 1)
 RIP2  SIP2  IP2   1k
 RIN2  SIN2  IN2   1k
 XBQ2  IP2 IN2 O2P O2N VDD VSS
@@ -82,7 +82,7 @@ XLD2  O2P O2N AP1D AP1DB AP2D AP2DB VMID VDD VSS adcload
 option trtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
-tran 10n 7.1667u 0 5n
+tran 10n 4.5u 0 5n
 wrdata ringdown.txt v(O1P)-v(O1N) v(O2P)-v(O2N)
 .endc
 .end

@@ -28,7 +28,7 @@ XBIAS IBIAS VDD VSS
 
 VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
 RCLK  CLKS  CLK   50
-VRST  RSTIN 0     pwl(0 {vdd} {8*period} {vdd} {8*period+1n} 0)
+VRST  RSTIN 0     pwl(0 {vdd} {5*period} {vdd} {5*period+1n} 0)
 
 XCLK1 CLK RSTIN VDD VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkgen
 
@@ -36,8 +36,8 @@ XCLK1 CLK RSTIN VDD VSS AP1 AP1B AP2 AP2B AP1D AP1DB AP2D AP2DB ARST ARSTB clkge
 * Biquad 1 into the next stage's input
 * ------------------------------------------------------------------------------
 
-VIP1  SIP1  0     pulse(0.6 0.625 {10*period+60n} 1n 1n {7*period} 1)
-VIN1  SIN1  0     pulse(0.6 0.575 {10*period+60n} 1n 1n {7*period} 1)
+VIP1  SIP1  0     pulse(0.6 0.625 {6*period+60n} 1n 1n {7*period} 1)
+VIN1  SIN1  0     pulse(0.6 0.575 {6*period+60n} 1n 1n {7*period} 1)
 RIP1  SIP1  IP1   1k
 RIN1  SIN1  IN1   1k
 XBQ1  IP1 IN1 O1P O1N VDD VSS
@@ -65,7 +65,7 @@ option trtol=20
 * (runs/bench_lengths). A step limit is needed at fast_hot in any case, where
 * ngspice stops with timestep too small at a rising clock edge without one
 * (runs/fast_hot).
-tran 10n 7.1667u 0 2n
+tran 10n 4.5u 0 2n
 wrdata ringdown.txt v(O1P)-v(O1N)
 .endc
 .end

@@ -4,10 +4,10 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# periods 24 to 199 of 201, with the decaying terms of the two cascaded poles
+# periods 24 to 174 of 176, with the decaying terms of the two cascaded poles
 set tones {340e3 380e3 420e3 460e3}
 set first 24
-set count 176
+set count 151
 
 set samples [adc_samples im3.txt $first $count]
 set fit     [pole_fit $samples $tones]

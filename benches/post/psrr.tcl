@@ -4,12 +4,12 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# 20 mV supply tones; periods 24 to 148 of 150, with the decaying terms of
+# 20 mV supply tones; periods 24 to 123 of 125, with the decaying terms of
 # the two cascaded poles fitted along
 set tone   0.020
 set tones  {400e3 1e6}
 set first  24
-set count  125
+set count  100
 
 set samples [adc_samples psrr.txt $first $count]
 set fit     [pole_fit $samples $tones]

@@ -4,9 +4,9 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# free decay from period 19 to the end of the 43-period record
-set first 19
-set count 24
+# free decay from period 15 to the end of the 27-period record
+set first 15
+set count 12
 
 # The arguments name the biquads in the record's column order (default both).
 set biquads [expr {[llength $argv] ? $argv : {1 2}}]

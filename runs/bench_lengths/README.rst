@@ -430,3 +430,171 @@ setting changed, each alone on a machine shared with one other job.
 At tt the default reltol left the settling time and the common modes
 unchanged and cost 1% of run time, so the xtrtol of 20 alone gave the saving
 recorded above. The bench now takes the default reltol with xtrtol 20.
+
+Third cut: merged fingers
+-------------------------
+
+Magic writes every gate finger of the drawn OTA as an instance of its own,
+so the extracted OTA held 153 transistors against 32 in its schematic, and
+biquad 1 held 370. A profile of 30 periods of the whole-filter supply
+rejection deck at tt (``rusage all``, sample 1, extracted view) spent 124 s
+of its 144 s transient in device evaluation. scripts/merge.tcl (``make
+merged``) now writes Magic's netlist with every group of parallel fingers as
+one instance of ``m`` fingers: same model, gate, bulk, width and length, with
+drain and source on the same two nets in either order. The junction area and
+perimeter on each net are summed over the group and shared out per finger.
+Devices whose four terminals sit on one net, and unit capacitors with both
+plates on one net, are left out, because they carry no current. Every wiring
+capacitance stays as extracted. The OTA falls to 32 devices and biquad 1 to
+128. The configurations take the merged netlist through their ``extracted``
+key, and ``make`` extracts with that key set empty to get Magic's own.
+
+A single device was checked first (scratch deck, tt): three fingers of
+4 um by 1 um with unequal junctions, one of them with drain and source
+swapped, against one ``m=3`` instance with the shared-out junctions. Drain
+current and the AC gate and drain currents at 1 MHz and 1 GHz agree to ten
+digits. An ``ng=3`` instance of the same total width gave 3% less gate
+capacitance, so the merge uses ``m``. Mismatch is drawn once per instance
+with its sigma scaled by the total area, as in the schematic, so the
+mismatch samples of the merged netlist are new draws, not the old ones.
+
+Every bench was run at tt on both netlists. Magic's figures are from the
+clean-clone CI of commit 2048fbc (build/signoff, not committed), the merged
+ones from ``signoff sim ... --corner tt --samples 0`` on a lightly loaded
+machine (build/merge_*, not committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Magic's netlist
+     - Merged netlist
+   * - f0 biquad 1 / 2 (kHz), ring-down, 43 periods
+     - 399.8966 / 399.8669
+     - 399.8969 / 399.8672
+   * - Q biquad 1 / 2
+     - 6.45771 / 6.45228
+     - 6.45777 / 6.45238
+   * - gain at 400 kHz (dB), response, 201 periods
+     - 20.0834
+     - 20.0832
+   * - passband shape (dB)
+     - 0.0947
+     - 0.0945
+   * - rejection at 1 MHz (dB)
+     - 44.6315
+     - 44.6314
+   * - power (mW)
+     - 0.404227
+     - 0.404219
+   * - IM3 (dBc), 201 periods
+     - -78.623
+     - -78.450
+   * - tone level (Vpp)
+     - 0.45011
+     - 0.45013
+   * - phase margin, differential / CM (deg), whole-filter loop
+     - 82.7541 / 82.1785
+     - 82.7541 / 82.1785
+   * - f0 / Q of biquad 1 alone, 31 periods (signoff/biquad1.toml)
+     - 399.9203 / 6.44916
+     - 399.9204 / 6.44919
+
+The supply rejection deck was compared on its waveform, because its samples
+draw mismatch. With the nominal models, 30 periods of the differential
+output of both netlists differ by at most 1.4 uV against a swing of 485 uV,
+and the largest part of that is the interpolation between their different
+time points at the clock edges. The same 30 periods took 157 s with Magic's
+netlist and 78 s with the merged one, at the same 3,600 time points, each
+run alone.
+
+Third cut: shorter records
+--------------------------
+
+With the merged netlist, four records were cut further. Each was run at tt
+before and after on the merged netlist (ring-down also at slow_cold and
+fast_hot), through ``signoff sim`` or, for supply rejection, from a copy of
+signoff's deck of sample 1 at tt with only the stop time changed
+(build/merge_*, build/rd27, build/rdb1_27, build/len176_*, scratch copies
+for supply rejection, none committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Before
+     - After
+     - Tenth of tolerance
+   * - f0 biquad 1 / 2 (kHz), ring-down 43 to 27 periods
+     - 399.8969 / 399.8672
+     - 399.9387 / 399.8576
+     - 0.4
+   * - Q biquad 1 / 2
+     - 6.45777 / 6.45238
+     - 6.44490 / 6.45658
+     - 0.064
+   * - f0 / Q of biquad 1 alone, 43 to 27 periods
+     - 399.8874 / 6.46092
+     - 399.9407 / 6.45372
+     - 0.4 / 0.064
+   * - gain at 400 kHz (dB), response 201 to 176 periods
+     - 20.0832
+     - 20.0811
+     - 0.05
+   * - passband shape (dB)
+     - 0.0945
+     - 0.0927
+     - margin 0.41
+   * - rejection at 1 MHz (dB)
+     - 44.6314
+     - 44.6294
+     - margin 4.6
+   * - power (mW), 101 to 76 periods
+     - 0.404219
+     - 0.404217
+     - margin 0.60
+   * - IM3 (dBc), 201 to 176 periods
+     - -78.450
+     - -83.066
+     - margin 23.4
+   * - tone level (Vpp)
+     - 0.45013
+     - 0.45003
+     - margin 0.050
+   * - supply rejection 400 kHz / 1 MHz (dB), 150 to 125 periods, sample 1
+     - 59.550 / 51.172
+     - 59.648 / 50.942
+     - margin 19.6 / 11.2
+   * - fit floor (uV)
+     - 0.84
+     - 1.00
+     -
+   * - phase margin, differential / CM (deg), loop 40 to 20 points a decade
+     - 82.7541 / 82.1785
+     - 82.7517 / 82.1642
+     - margin 22.8 / 22.2
+   * - booster phase margin (deg), 40 to 20 points a decade
+     - 71.152
+     - 71.153
+     - margin 11.2
+
+The ring-down now resets to period 5, drives its 7-period pulse from period 6
+and fits periods 15 to 26. At the other corners the whole-filter ring-down
+moved by at most 0.03 kHz and 0.025 in Q, and biquad 1 alone by at most
+0.05 kHz and 0.016, with residuals below 5.1e-5 of the amplitude. The
+fit of the 30 mismatch samples of the CI of commit 2048fbc, refitted on
+their first 12 free periods (periods 19 to 30 of the old timing), gave a
+sigma of 0.031% and 0.044% for biquads 1 and 2, the same as the 24-period
+fit. A shorter variant, 24 periods with the reset to period 4 and a
+5-period pulse, moved Q of biquad 1 alone by +0.077 at tt, more than a tenth
+of its window, and was not kept.
+
+IM3 sits near the fit's floor, so its figure moves with the window by a few
+dB, as it did in the first cut. Power now averages the 76 whole periods
+after start-up. Supply rejection was also refitted on shorter windows of the
+nine records of the CI of commit 2048fbc: fitting periods 24 to 123 in place
+of 24 to 148 moved the figures by -0.8 to +0.8 dB at 400 kHz and -1.6 to
++2.3 dB at 1 MHz, except fast_hot sample 3. That sample went from its floor
+at 1 MHz (39.79 dB) to 42.09 dB, because the last 25 periods of its record
+raised the floor, and from 66.2 to 54.5 dB at 400 kHz, where its tone lies
+near the floor on both windows.
