@@ -29,7 +29,7 @@ XBIAS IBIAS VDD VSS
 
 VCLK  CLKS  0     pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
 RCLK  CLKS  CLK   50
-VRST  RSTIN 0     pwl(0 {vdd} {16*period} {vdd} {16*period+1n} 0)
+VRST  RSTIN 0     pwl(0 {vdd} {5*period} {vdd} {5*period+1n} 0)
 
 XCLK  CLK RSTIN VDD VSS P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB clkgen
 
@@ -37,8 +37,8 @@ XCLK  CLK RSTIN VDD VSS P1 P1B P2 P2B P1D P1DB P2D P2DB RST RSTB clkgen
 * Biquad 2 into the ADC
 * ------------------------------------------------------------------------------
 
-VIP2  SIP2  0     pulse(0.6 0.625 {20*period+60n} 1n 1n {7*period} 1)
-VIN2  SIN2  0     pulse(0.6 0.575 {20*period+60n} 1n 1n {7*period} 1)
+VIP2  SIP2  0     pulse(0.6 0.625 {6*period+60n} 1n 1n {7*period} 1)
+VIN2  SIN2  0     pulse(0.6 0.575 {6*period+60n} 1n 1n {7*period} 1)
 RIP2  SIP2  IP2   1k
 RIN2  SIN2  IN2   1k
 XBQ2  IP2 IN2 O2P O2N VDD VSS
@@ -55,9 +55,9 @@ XLD2  O2P O2N AP1D AP1DB AP2D AP2DB VMID VDD VSS adcload
 
 .save v(O2P) v(O2N)
 .control
-* 60 clock periods with the 5 ns step limit of ringdown.sp, which keeps
+* 27 clock periods with the 5 ns step limit of ringdown.sp, which keeps
 * ngspice from stopping at a rising clock edge at fast_hot.
-let tend = 60*166.6667n
+let tend = 27*166.6667n
 tran 10n $&tend 0 5n
 wrdata ringdown.txt v(O2P)-v(O2N)
 .endc
