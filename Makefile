@@ -105,9 +105,10 @@ coupling: $(BUILD)/layout/biquad1.gds arrays netlists
 	signoff extract signoff/biquad1.toml biquad1
 	tclsh scripts/coupling.tcl $(BUILD)/extracted/biquad1.spice
 
-# Biquad 2's wire loads from the extracted biquad 1 (rewrites spice/biquad2.spice)
-loads: coupling
-	tclsh scripts/loads.tcl $(BUILD)/extracted/biquad1.spice spice/biquad2.spice
+# Biquad 2's wire loads from the extracted biquad 1, less the wiring of the
+# extracted OTA that biquad 2 simulates (rewrites spice/biquad2.spice)
+loads: coupling $(BUILD)/extracted/ota.spice
+	tclsh scripts/loads.tcl $(BUILD)/extracted/biquad1.spice $(BUILD)/extracted/ota.spice spice/biquad2.spice
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
