@@ -341,6 +341,22 @@ samples at tt all ran through. A 2 ns step limit or trtol 7 ran the failing
 sample through at 40% to 70% more run time, which was not taken. The case
 stays on the pending list.
 
+2.17 Biquad 2 carried the OTA's own wiring twice
+------------------------------------------------
+
+Biquad 2's wire loads are taken from the extracted biquad 1, whose flat
+netlist also holds the wiring inside its two OTAs. Because every
+whole-filter bench simulates biquad 2's OTAs extracted, biquad 2 carried
+that wiring twice, 44.6 fF on OUTP, 48.0 fF on OUTN and 9.1 and 9.9 fF on
+the summing nodes, most of it to the OTA's inner nets. The loads script now
+reads the OTA extracted alone, places its couplings through both OTA
+instances of the core under Magic's names and subtracts them from biquad 1
+pair by pair. Pairs of an inner net come out up to 0.78 fF below zero,
+because biquad 1's wiring around the OTA takes over part of their coupling
+to the substrate. They are kept negative, so every net keeps its total in
+biquad 1. At tt biquad 2's f0 rose from 399.867 to 399.901 kHz and its Q
+went from 6.4524 to 6.4523 (runs/loads).
+
 3 Layout
 ========
 

@@ -57,12 +57,15 @@ Every bench of signoff/breqo.toml simulates biquad 1 extracted from its
 layout (layout/biquad1.py, 234.9 um x 278.4 um, capacitance only) and the
 OTAs of biquad 2 extracted from layout/ota.py (75.2 um x 100.2 um). Biquad 2
 carries the wiring capacitance of the extracted biquad 1 between the same
-nets (scripts/loads.tcl). Bias, clkgen, tgate, logbuf and biquad 2's
+nets, less the OTA's own wiring, which its extracted OTAs already hold
+(scripts/loads.tcl, runs/loads). Bias, clkgen, tgate, logbuf and biquad 2's
 switches and array are schematics with the kit's junction areas, so signoff
 reports every row as met on the schematic. The figures below come from the
 clean-clone run of .ci/run on commit 2048fbc on 25 December 2026
-(build/signoff/breqo of that clone). The same rows on the schematic view are
-given in runs/views.
+(build/signoff/breqo of that clone). The loads of that commit still held
+the OTA's wiring a second time, and taking it out moved biquad 2's ring-down
+at tt by 0.034 kHz in f0 and 0.0001 in Q (runs/loads). The same rows on the
+schematic view are given in runs/views.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |-----|-------|----|-----------|----------|
