@@ -238,7 +238,8 @@ covers each.
      - scripts/coupling.tcl on the extracted biquad 1 (runs/biquad1): worst
        E-like coupling below 0.0001 fF, worst output to summing node
        0.567 fF. Every bench simulates that biquad 1 extracted, and biquad 2
-       carries its couplings (scripts/loads.tcl).
+       carries its couplings less the OTA's own wiring (scripts/loads.tcl,
+       runs/loads).
    * - 17
      - No bench ran at fast_hot: timestep too small at a rising clock edge.
      - serious
