@@ -10,6 +10,15 @@ proc loads_write {folder name text} {
     return $file
 }
 
+proc loads_row {rows a b} {
+    foreach row $rows {
+        if {[lsort [lrange $row 0 1]] eq [lsort [list $a $b]]} {
+            return [expr {[lindex $row 2] * 1e15}]
+        }
+    }
+    return ""
+}
+
 proc loads_pair {pairs a b} {
     set key [lsort [list $a $b]]
     if {![dict exists $pairs $key]} {
@@ -128,8 +137,8 @@ case loads_subtract_largest_first_either_order {
 case loads_negative_grounded {
     set pairs [dict create {VSS X1P} 10e-15 {X1P XCORE_XOTA1_TAIL} -0.2e-15 {OUTN OUTP} 2e-15]
     set rows [::breqo::coupling::loads $pairs {VDD VSS}]
-    near [load_of $rows X1P VSS] 9.8 1e-9 "X1P to VSS less the shielded 0.2 fF"
-    near [load_of $rows OUTN OUTP] 2.0 1e-9 "OUTN-OUTP kept"
+    near [loads_row $rows X1P VSS] 9.8 1e-9 "X1P to VSS less the shielded 0.2 fF"
+    near [loads_row $rows OUTN OUTP] 2.0 1e-9 "OUTN-OUTP kept"
 }
 
 case loads_negative_kept_fails {
