@@ -354,8 +354,9 @@ instances of the core under Magic's names and subtracts them from biquad 1
 pair by pair. Pairs of an inner net come out up to 0.78 fF below zero,
 because biquad 1's wiring around the OTA takes over part of their coupling
 to the substrate. They are kept negative, so every net keeps its total in
-biquad 1. At tt biquad 2's f0 rose from 399.867 to 399.901 kHz and its Q
-went from 6.4524 to 6.4523 (runs/loads).
+biquad 1. Biquad 2's f0 rose by 0.028 to 0.035 kHz over the three corners
+(399.867 to 399.901 kHz at tt) and its Q moved by 0.0012 at most
+(runs/loads).
 
 3 Layout
 ========

@@ -87,30 +87,39 @@ on OUTN and V2N. The rest join no load. A negative pair of 0.1 fF or more
 between two nets of the schematic, or a negative load to VSS, stops the
 script, because no capacitor can carry it.
 
-3 Ring-down at tt
-=================
+3 Ring-down
+===========
 
-The whole-filter ring-down was run at tt on the nominal circuit before and
-after the change with ``signoff sim signoff/breqo.toml ringdown --corner tt
---samples 0 -j 1 --out build/loads_before_tt`` (and build/loads_after_tt),
-one ngspice run each (summary.txt). In both runs biquad 1 is extracted and
-biquad 2 is its schematic with extracted OTAs, while bias, clkgen, tgate,
-logbuf and caps_b2 are schematics, which is why signoff calls each row met
-on the schematic. The figures are given in the table below.
+The whole-filter ring-down was run on the nominal circuit before and after
+the change at each corner with ``signoff sim signoff/breqo.toml ringdown
+--corner tt --samples 0 -j 1 --out build/loads_before_tt`` (and the same for
+slow_cold and fast_hot, and for after), one ngspice run each (summary.txt).
+The runs before the change at slow_cold and fast_hot were made with
+spice/biquad2.spice of commit 020b3f6 put back in the worktree. In every run
+biquad 1 is extracted and biquad 2 is its schematic with extracted OTAs,
+while bias, clkgen, tgate, logbuf and caps_b2 are schematics, which is why
+signoff calls each row met on the schematic. The figures are given in the
+table below.
 
-==========  ============  ==========  ============  ==========
-Loads       f0 b1 (kHz)   Q b1        f0 b2 (kHz)   Q b2
-==========  ============  ==========  ============  ==========
-before      399.8969      6.45777     399.8672      6.45238
-after       399.8967      6.45770     399.9012      6.45229
-==========  ============  ==========  ============  ==========
+=========  =======  ============  ==========  ============  ==========
+Corner     Loads    f0 b1 (kHz)   Q b1        f0 b2 (kHz)   Q b2
+=========  =======  ============  ==========  ============  ==========
+tt         before   399.8969      6.45777     399.8672      6.45238
+tt         after    399.8967      6.45770     399.9012      6.45229
+slow_cold  before   399.9444      6.46362     399.9237      6.45945
+slow_cold  after    399.9446      6.46362     399.9521      6.45952
+fast_hot   before   399.8383      6.44500     399.8194      6.43887
+fast_hot   after    399.8382      6.44490     399.8547      6.43765
+=========  =======  ============  ==========  ============  ==========
 
-Biquad 2's f0 rose by 0.034 kHz (0.009%) and its Q fell by 0.0001, a tenth
-of the row's window being 0.4 kHz and 0.064. Biquad 1 moved by 0.0002 kHz.
-The runs took 4,722 and 4,710 time points (109 s and 146 s of CPU time on a
-machine shared with other jobs).
+Biquad 2's f0 rose by 0.034, 0.028 and 0.035 kHz at tt, slow_cold and
+fast_hot (under 0.01%), and its Q moved by -0.0001, +0.0001 and -0.0012,
+against a tenth of the row's window of 0.4 kHz and 0.064. Biquad 1 moved by
+at most 0.0002 kHz and 0.0001 in Q. Every run took 4,710 to 4,882 time
+points, the same before and after within 0.3%, and 109 to 146 s of CPU time
+on a machine shared with other jobs.
 
-Not run: the other corners, the mismatch samples and the other benches of
-signoff/breqo.toml. The schematic view (``--schematic``) simulates biquad 2's
-OTAs from their schematic, so there biquad 2 now carries no OTA wiring at
-all. Its figures in runs/views were made with the earlier loads.
+Not run: the mismatch samples and the other benches of signoff/breqo.toml.
+The schematic view (``--schematic``) simulates biquad 2's OTAs from their
+schematic, so there biquad 2 now carries no OTA wiring at all. Its figures
+in runs/views were made with the earlier loads.

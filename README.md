@@ -63,8 +63,9 @@ switches and array are schematics with the kit's junction areas, so signoff
 reports every row as met on the schematic. The figures below come from the
 clean-clone run of .ci/run on commit 2048fbc on 25 December 2026
 (build/signoff/breqo of that clone). The loads of that commit still held
-the OTA's wiring a second time, and taking it out moved biquad 2's ring-down
-at tt by 0.034 kHz in f0 and 0.0001 in Q (runs/loads). The same rows on the
+the OTA's wiring a second time, and taking it out raised biquad 2's f0 in
+the ring-down by 0.028 to 0.035 kHz and moved its Q by 0.0012 at most over
+the three corners (runs/loads). The same rows on the
 schematic view are given in runs/views.
 
 | Row | Limit | tt | slow_cold | fast_hot |
