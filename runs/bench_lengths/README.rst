@@ -585,9 +585,26 @@ moved by at most 0.03 kHz and 0.025 in Q, and biquad 1 alone by at most
 fit of the 30 mismatch samples of the CI of commit 2048fbc, refitted on
 their first 12 free periods (periods 19 to 30 of the old timing), gave a
 sigma of 0.031% and 0.044% for biquads 1 and 2, the same as the 24-period
-fit. A shorter variant, 24 periods with the reset to period 4 and a
-5-period pulse, moved Q of biquad 1 alone by +0.077 at tt, more than a tenth
-of its window, and was not kept.
+fit. The 30 mismatch samples at tt of the committed 27-period bench
+(``signoff sim signoff/breqo.toml ringdown --corner tt``, build/rd27_mm, with
+biquad 2's corrected loads of runs/loads) all ran through, with residuals of
+2.1e-6 to 1.2e-5 of the amplitude and a sigma of 0.037% and 0.039% for
+biquads 1 and 2. They took 41 CPU-minutes in all, six at a time. A shorter
+variant, 24 periods with the reset to period 4 and a 5-period pulse, moved Q
+of biquad 1 alone by +0.077 at tt, more than a tenth of its window, and was
+not kept.
+
+The 12-period window has a cost on the schematic view of biquad 1 alone.
+There, at slow_cold, a mode near half the clock rate decays over the first
+ten periods after the pulse (runs/views, section 1), and the short window
+takes it in: the schematic gave 400.450 kHz and Q 6.605 with a residual of
+9.6e-4 at slow_cold, and 399.992 kHz and Q 6.357 with 1.8e-3 at
+slow_mos_fast_rc (``tclsh scripts/crossings.tcl ringdown_b1
+ringdown_b1_extracted slow_mos_fast_rc``, build/crossings). The extracted
+view, which CI judges, shows no such mode: 399.933 kHz and Q 6.442 at
+slow_cold with 7.2e-6, and 399.955 kHz and Q 6.431 with 1.2e-5 at
+slow_mos_fast_rc. The schematic-to-extracted shifts of biquad 1 therefore
+stay recorded with the 43-period bench in runs/views.
 
 IM3 sits near the fit's floor, so its figure moves with the window by a few
 dB, as it did in the first cut. Power now averages the 76 whole periods
