@@ -16,7 +16,7 @@ proc merge_field {line key} {
     if {![regexp "\\m$key=(\\S+)" $line -> value]} {
         error "no $key in '$line'"
     }
-    return [::breqo::merge::number $value]
+    return [::breqo::spice::number $value]
 }
 
 proc merge_find {lines pattern} {
@@ -84,12 +84,12 @@ case merge_same_net_junctions {
 }
 
 case merge_numbers {
-    near [::breqo::merge::number 0.34p] 0.34e-12 1e-20 "0.34p"
-    near [::breqo::merge::number 2u] 2e-6 1e-15 "2u"
-    near [::breqo::merge::number 1e-3] 1e-3 1e-15 "1e-3"
-    near [::breqo::merge::number 3meg] 3e6 1e-6 "3meg"
-    fails {::breqo::merge::number 2q} "*unknown unit*"
-    fails {::breqo::merge::number u2} "*not a number*"
+    near [::breqo::spice::number 0.34p] 0.34e-12 1e-20 "0.34p"
+    near [::breqo::spice::number 2u] 2e-6 1e-15 "2u"
+    near [::breqo::spice::number 1e-3] 1e-3 1e-15 "1e-3"
+    near [::breqo::spice::number 3meg] 3e6 1e-6 "3meg"
+    fails {::breqo::spice::number 2q} "*unknown unit*"
+    fails {::breqo::spice::number u2} "*not a number*"
 }
 
 # ------------------------------------------------------------------------------

@@ -16,8 +16,6 @@ namespace eval ::breqo::coupling {
 
     # bounds in fF
     variable bound [dict create e_like 0.1 output_summing 1.0]
-
-    variable scale [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 a 1e-18]
 }
 
 # nets: every net of the list, in a fixed order
@@ -29,31 +27,32 @@ proc ::breqo::coupling::nets {} {
     return [concat $summing $outputs $top_plates $bottom_plates]
 }
 
-# value text: a SPICE number in farads
+# value text: a SPICE number in farads; meg is no scale for a capacitance
 proc ::breqo::coupling::value {text} {
-    variable scale
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $text -> number suffix]} {
-        error "capacitance '$text' is not a number"
-    }
-    set suffix [string tolower $suffix]
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    if {$suffix ni {a f p n u m af ff pf nf uf mf}} {
+    if {[regexp -nocase {meg[a-z]*$} $text]} {
         error "capacitance '$text' has an unknown unit"
     }
-    return [expr {double($number) * [dict get $scale [string index $suffix 0]]}]
+    if {[catch {::breqo::spice::number $text} farad]} {
+        error "capacitance $farad"
+    }
+    return $farad
+}
+
+# Slurp file what: the whole text of a file that must exist
+proc ::breqo::coupling::Slurp {file what} {
+    if {![file readable $file]} {
+        error "no $what $file"
+    }
+    set channel [open $file r]
+    set text [::read $channel]
+    close $channel
+    return $text
 }
 
 # scan file cell: ports, net pairs (sorted upper-case, summed F) and every net
 # of one subcircuit of an extracted netlist
 proc ::breqo::coupling::scan {file cell} {
-    if {![file readable $file]} {
-        error "no extracted netlist $file"
-    }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
+    set text [Slurp $file "extracted netlist"]
 
     set inside 0
     set ended 0
@@ -121,12 +120,7 @@ proc ::breqo::coupling::read {file cell} {
 # deck file cell: ports and instances {NAME {model nodes}} of one subcircuit
 # of a hand-written deck, upper case
 proc ::breqo::coupling::deck {file cell} {
-    if {![file readable $file]} {
-        error "no deck $file"
-    }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
+    set text [Slurp $file deck]
 
     # continuation lines
     set statements {}

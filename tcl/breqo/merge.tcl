@@ -4,27 +4,6 @@
 
 namespace eval ::breqo::merge {
     variable mos {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
-    variable scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-}
-
-# number text: a SPICE number, suffix included
-proc ::breqo::merge::number {text} {
-    variable scale
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $text -> value suffix]} {
-        error "'$text' is not a number"
-    }
-    set suffix [string tolower $suffix]
-    if {$suffix eq ""} {
-        return [expr {double($value)}]
-    }
-    if {[string range $suffix 0 2] eq "meg"} {
-        return [expr {double($value) * 1e6}]
-    }
-    set unit [string index $suffix 0]
-    if {![dict exists $scale $unit]} {
-        error "'$text' has an unknown unit"
-    }
-    return [expr {double($value) * [dict get $scale $unit]}]
 }
 
 # Lines joins continuation lines
@@ -127,10 +106,10 @@ proc ::breqo::merge::netlist {text} {
                 error "no $key in '$line'"
             }
         }
-        if {[dict exists $parameters m] && [number [dict get $parameters m]] != 1.0} {
+        if {[dict exists $parameters m] && [::breqo::spice::number [dict get $parameters m]] != 1.0} {
             error "m other than 1 in '$line'"
         }
-        if {[dict exists $parameters ng] && [number [dict get $parameters ng]] != 1.0} {
+        if {[dict exists $parameters ng] && [::breqo::spice::number [dict get $parameters ng]] != 1.0} {
             error "ng other than 1 in '$line'"
         }
         foreach key {ad as pd ps} {
@@ -145,17 +124,17 @@ proc ::breqo::merge::netlist {text} {
             continue
         }
 
-        set width [number [dict get $parameters w]]
-        set length [number [dict get $parameters l]]
+        set width [::breqo::spice::number [dict get $parameters w]]
+        set length [::breqo::spice::number [dict get $parameters l]]
         set pair [lsort [list $drain $source]]
         set key [list $model $gate $bulk {*}$pair $width $length]
         set junctions [dict create \
-            $drain  [list [number [dict get $parameters ad]] [number [dict get $parameters pd]]] \
-            $source [list [number [dict get $parameters as]] [number [dict get $parameters ps]]]]
+            $drain  [list [::breqo::spice::number [dict get $parameters ad]] [::breqo::spice::number [dict get $parameters pd]]] \
+            $source [list [::breqo::spice::number [dict get $parameters as]] [::breqo::spice::number [dict get $parameters ps]]]]
         if {$drain eq $source} {
             dict set junctions $drain [list \
-                [expr {[number [dict get $parameters ad]] + [number [dict get $parameters as]]}] \
-                [expr {[number [dict get $parameters pd]] + [number [dict get $parameters ps]]}]]
+                [expr {[::breqo::spice::number [dict get $parameters ad]] + [::breqo::spice::number [dict get $parameters as]]}] \
+                [expr {[::breqo::spice::number [dict get $parameters pd]] + [::breqo::spice::number [dict get $parameters ps]]}]]
         }
 
         if {![dict exists $groups $key]} {

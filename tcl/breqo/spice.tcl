@@ -22,6 +22,31 @@ namespace eval ::breqo::spice {
     }
 
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+}
+
+# ------------------------------------------------------------------------------
+# Numbers
+# ------------------------------------------------------------------------------
+
+# number text: a SPICE number, scale suffix included
+proc ::breqo::spice::number {text} {
+    variable scale
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $text -> value suffix]} {
+        error "'$text' is not a number"
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq ""} {
+        return [expr {double($value)}]
+    }
+    if {[string range $suffix 0 2] eq "meg"} {
+        return [expr {double($value) * 1e6}]
+    }
+    set unit [string index $suffix 0]
+    if {![dict exists $scale $unit]} {
+        error "'$text' has an unknown unit"
+    }
+    return [expr {double($value) * [dict get $scale $unit]}]
 }
 
 # ------------------------------------------------------------------------------
