@@ -133,8 +133,8 @@ test: setup
 
 # Whole filter at the typical corner
 filter: setup
-	@echo "make filter: the response bench of the whole filter with seq (176 clock"
-	@echo "periods, six tones) at tt, one ngspice run of about 7 minutes"
+	@echo "make filter: the response bench of the whole filter with seq (201 clock"
+	@echo "periods, six tones) at tt, one ngspice run of about 8 minutes"
 	$(MAKE) all
 	signoff sim signoff/breqo.toml response --corner tt --samples 0
 

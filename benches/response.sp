@@ -3,7 +3,7 @@
 * response.sp  --  gain, passband shape, 1 MHz rejection and power
 * ==============================================================================
 * Six small tones on a 25 kHz grid (350 to 450 kHz and 1 MHz, 10 mV peak
-* differential each) for 176 clock periods. The fit takes periods 24 to 174
+* differential each) for 201 clock periods. The fit takes periods 24 to 199
 * with the decaying pole terms, so it needs no settling time.
 
 .include spice/biquad_core.spice
@@ -60,9 +60,9 @@ RINN  SN6 INN  1k
 set xtrtol=20
 * Without the 5 ns step limit ngspice stops at fast_hot with timestep too
 * small at a rising clock edge (runs/fast_hot).
-tran 10n 29.3333u 0 5n
-* power over the 76 whole periods after reset and start-up (16.67 to 29.33 us)
-meas tran isup avg i(VSUP) from=16.6667u to=29.3333u
+tran 10n 33.5u 0 5n
+* power over the 101 whole periods after reset and start-up (16.67 to 33.5 us)
+meas tran isup avg i(VSUP) from=16.6667u to=33.5u
 let power_mw = -isup * v(sup)[0] * 1000
 print power_mw
 wrdata response.txt v(OUTP)-v(OUTN)

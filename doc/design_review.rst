@@ -154,8 +154,12 @@ the damping capacitor is switched around the first integrator instead, so
 the pole radius is r^2 = 1 - E/D. Pole Q 6.436 then needs E = 8 units and
 the 10 dB section gain an input capacitor of 25 units, which scripts/firstcut.tcl
 computes from the exact z-domain poles. A, C and D still set f0 and Q
-independently, so the search is unchanged. This change has not yet had an
-independent review, and it is listed as pending.
+independently, so the search is unchanged. The review of the first circuit
+and the revised plan (Design review of the architecture, part "Review of
+the first circuit and the revised plan") took this arrangement in with a
+reviewer new to the design and found that it holds: the ideal values give
+Q 6.491, f0 400.04 kHz and 10.09 dB per biquad, every switched capacitor
+samples a held output, and the 8-unit E adds 0.18% of sigma to Q.
 
 4 Findings on the first circuit
 ===============================

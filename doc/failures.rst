@@ -358,6 +358,20 @@ biquad 1. Biquad 2's f0 rose by 0.028 to 0.035 kHz over the three corners
 (399.867 to 399.901 kHz at tt) and its Q moved by 0.0012 at most
 (runs/loads).
 
+2.18 The damping fault stopped before it ran
+--------------------------------------------
+
+Once the benches took the merged netlist of biquad 1 through the
+configuration's extracted key, the planted fault damping_phase went
+uncaught in the clean-clone CI of commit 88fc973. Its patch switched E on
+the wrong phases in the core's schematic only, and signoff checks a given
+netlist against the schematic before each run, so all three ring-downs
+stopped with "not an extraction of this cell" and no row failed. The patch
+now makes the same slip in the core's schematic and in the switch tables of
+layout/biquad1.py, and the fault's build (make layout merged) redraws and
+extracts biquad 1 again. By hand at tt the slipped circuit rings with Q
+-6.52 in both biquads, a growing oscillation, so both Q rows fail.
+
 3 Layout
 ========
 

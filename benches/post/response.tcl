@@ -4,12 +4,12 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# source tones of 10 mV peak differential; periods 24 to 174 of 176, with the
+# source tones of 10 mV peak differential; periods 24 to 199 of 201, with the
 # decaying terms of the two cascaded poles fitted along
 set input  0.010
 set tones  {350e3 375e3 400e3 425e3 450e3 1e6}
 set first  24
-set count  151
+set count  176
 
 set samples [adc_samples response.txt $first $count]
 set fit     [pole_fit $samples $tones]

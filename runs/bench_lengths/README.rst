@@ -506,12 +506,15 @@ output of both netlists differ by at most 1.4 uV against a swing of 485 uV,
 and the largest part of that is the interpolation between their different
 time points at the clock edges. The same 30 periods took 157 s with Magic's
 netlist and 78 s with the merged one, at the same 3,600 time points, each
-run alone.
+run alone. Device evaluation still took 59 s of the merged run's 73 s
+transient. KLU in place of Sparse 1.3 (``.option klu``) failed the merged
+deck's operating point with timestep too small, so Sparse 1.3 stays.
 
 Third cut: shorter records
 --------------------------
 
-With the merged netlist, four records were cut further. Each was run at tt
+With the merged netlist, the records below were cut further, all but the
+response record for good. Each was run at tt
 before and after on the merged netlist (ring-down also at slow_cold and
 fast_hot), through ``signoff sim`` or, for supply rejection, from a copy of
 signoff's deck of sample 1 at tt with only the stop time changed
@@ -537,7 +540,7 @@ for supply rejection, none committed).
      - 399.8874 / 6.46092
      - 399.9407 / 6.45372
      - 0.4 / 0.064
-   * - gain at 400 kHz (dB), response 201 to 176 periods
+   * - gain at 400 kHz (dB), response 201 to 176 periods (not kept)
      - 20.0832
      - 20.0811
      - 0.05
@@ -549,10 +552,6 @@ for supply rejection, none committed).
      - 44.6314
      - 44.6294
      - margin 4.6
-   * - power (mW), 101 to 76 periods
-     - 0.404219
-     - 0.404217
-     - margin 0.60
    * - IM3 (dBc), 201 to 176 periods
      - -78.450
      - -83.066
@@ -606,9 +605,19 @@ slow_cold with 7.2e-6, and 399.955 kHz and Q 6.431 with 1.2e-5 at
 slow_mos_fast_rc. The schematic-to-extracted shifts of biquad 1 therefore
 stay recorded with the 43-period bench in runs/views.
 
-IM3 sits near the fit's floor, so its figure moves with the window by a few
-dB, as it did in the first cut. Power now averages the 76 whole periods
-after start-up. Supply rejection was also refitted on shorter windows of the
+The response record was not cut in the end. Refitting the 201-period
+records of the CI of commit 2048fbc on their first 176 periods moved the
+gain by -0.001 dB at tt but by +0.025 dB at slow_cold and +0.075 dB at
+fast_hot, more than a tenth of the window, and the CI of commit 88fc973,
+which ran the 176-period bench, gave 20.098, 20.187 and 20.165 dB at the
+three corners. Even at 201 periods, moving the start of the window from
+period 24 to 32 moves the gain by up to 0.03 dB, so the record is kept at
+201 periods and the figure carries that uncertainty. IM3 sits near the
+fit's floor, so its figure moves with the window by a few dB, as it did in
+the first cut: on the same records the first 176 periods moved it by -3.7,
+-1.5 and +7.4 dB at tt, slow_cold and fast_hot, against margins of 14 dB or
+more, and the tone level by at most 0.0005 Vpp. The IM3 bench keeps 176
+periods. Supply rejection was also refitted on shorter windows of the
 nine records of the CI of commit 2048fbc: fitting periods 24 to 123 in place
 of 24 to 148 moved the figures by -0.8 to +0.8 dB at 400 kHz and -1.6 to
 +2.3 dB at 1 MHz, except fast_hot sample 3. That sample went from its floor
