@@ -143,6 +143,7 @@ Further targets:
 | `make layout`  | the drawn cells (the OTA and biquad 1) from their KLayout scripts into build/layout |
 | `make layout-rules` | the project's own LU.b and wide-metal spacing check on every drawn cell |
 | `make layout-rules-test` | the test of that check on small planted layouts                  |
+| `make merged`  | extracts the OTA and biquad 1 with Magic and merges the parallel fingers of each device into one instance (build/merged), the netlists every bench simulates |
 | `make coupling` | extracts biquad 1 and lists the coupling of every pair of its switched nets against the E-like and output bounds |
 | `make loads`   | writes biquad 2's wire loads into spice/biquad2.spice from the extracted biquad 1 (scripts/loads.tcl) |
 | `make crossings` | every block's shortest bench at the corner crossings, outside CI (runs/crossings) |
@@ -156,8 +157,8 @@ Further targets:
 | spice/      | hand-written SPICE above the leaves: biquad_core, biquad1, biquad2, breqo, sequencer |
 | design/     | first-cut and corrected unit counts, design targets                       |
 | rtl/        | seq, the start-up sequencer                                              |
-| tcl/breqo/  | the correction library: fits, objective, differential evolution, simplex, ngspice runs, net-pair coupling |
-| scripts/    | first cut, array and schematic generators, the correction driver, the coupling list |
+| tcl/breqo/  | the correction library: fits, objective, differential evolution, simplex, ngspice runs, net-pair coupling, finger merge |
+| scripts/    | first cut, array and schematic generators, the correction driver, the coupling list, biquad 2's loads, the finger merge |
 | benches/    | sign-off benches (ngspice decks), their post-processing and block benches |
 | signoff/    | sign-off configuration, locked limits and the pending list                |
 | layout/     | KLayout scripts: the OTA and biquad 1 layouts, the own rule check, the layout picture |
