@@ -134,7 +134,7 @@ test: setup
 # Whole filter at the typical corner
 filter: setup
 	@echo "make filter: the response bench of the whole filter with seq (201 clock"
-	@echo "periods, six tones) at tt, one ngspice run of about 8 minutes"
+	@echo "periods, six tones) at tt, one ngspice run of 5 to 12 minutes by machine"
 	$(MAKE) all
 	signoff sim signoff/breqo.toml response --corner tt --samples 0
 

@@ -415,10 +415,30 @@ After the move, Q of the extracted biquad 1 was 0.12% below the schematic at
 tt but 0.41% below it at slow_cold, on the layout of the earlier OTA and
 switch set (the records of that state were replaced when the layout followed
 the present circuit). Extracted capacitance to ground put on the schematic
-explained 0.06% of that, and the cause was not found. On the present layout
-the extracted Q is 0.17% below the schematic at tt, 0.23% below at slow_cold
-and 0.38% below at slow_mos_fast_rc, the last beyond the 0.3% share
-(runs/crossings, 60-period ring-down of biquad 1 alone).
+explained 0.06% of that. The cause is in section 3.4.
+
+3.4 Top-plate island beside the bottom plate
+--------------------------------------------
+
+On the layout of commit 31959b3 the extracted biquad 1 alone rang with Q
+0.17% below its schematic at tt and 0.18% below at fast_hot, on a 43-period
+ring-down fitted over periods 30 to 42, where both views leave residuals
+below 4e-6 of the amplitude (runs/views, section 5). Taking the wiring
+capacitance out of a copy of the extracted netlist in groups showed the
+cause: with the couplings between signal nets removed, f0 and Q came back to
+the schematic's, while removing only the couplings to the clock nets changed
+nothing. Among the signal couplings, the parasitic between the two plates of
+each capacitor is 0.196 fF per unit plus 0.07 fF per column. E has one
+column of 8 units a side, so the constant adds 0.13% to E against 0.03 to
+0.04% to A, C and D. Lowering only E's plate coupling by 0.07 fF in the
+copy raised Q by 0.14%. The constant came from the Metal5 island under each
+column's top-plate via, which faced the end of the bottom plate across a
+0.3 um gap: moving the island 1 um further up took 0.069 fF off every
+column. The array ring now stands 1.5 um further out at each end, so that
+the 32-unit columns of B and D have room for the same island, and the cell
+grew from 278.4 um to 281.5 um in height. With the mend the Q shift is
+-0.08% at tt and fast_hot and f0 moves by under 0.01%, within half of the
+share of the Breqo architecture, section 5 (runs/views, section 5).
 
 4 Corner crossings
 ==================
@@ -452,6 +472,9 @@ At ss, -40 C and 1.14 V with best-case resistors and capacitors, the
 extracted biquad 1 rang down with Q 6.445 against 6.469 on the schematic
 (-0.38%), above the 0.3% that the Breqo architecture, section 5, gives the
 parasitic spread (build/crossings/ringdown_b1_extracted_slow_mos_fast_rc,
-runs/crossings). The shift is -0.23% at slow_cold on the present layout.
-Not mended: the proposed fix is equal wiring capacitance per unit on E and
-D, which has not been run.
+runs/crossings). The cause was the plate coupling of section 3.4. On the
+mended layout, a 43-period ring-down at slow_mos_fast_rc with trtol 7 and a
+1 ns step limit gave Q 6.4652 on the schematic (residual 2.6e-7) and 6.4547
+extracted (1.7e-5), -0.16%, within the share (scratch copies of signoff's
+slow_cold decks with the best-case resistor and capacitor sections, not
+kept; runs/views, section 5).

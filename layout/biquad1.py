@@ -166,6 +166,9 @@ T_BANK = 94.0
 REACH = RING_X - 5.0
 
 GAP = 50.0
+# top-plate island of each column, moved up from 0.3 um to 1.3 um above the
+# end of its bottom plate (see the capacitor array)
+ISLAND_LIFT = 1.0
 
 
 def fill(net, side):
@@ -301,10 +304,12 @@ for (x, stub_y), net in b_stubs:
 # Units are 2 um cmims on a 4 um by 3 um grid. Bottom plates of one column
 # are one Metal5 strip, top plates one TopMetal1 strip; a grounded Metal5
 # line runs between columns. Every slot not used by a unit holds a dummy
-# whose plates are both VSS, and a ring of dummies closes the array.
-y_center = b_lines_top + 1.0 + 51.7
-RING_BOTTOM = y_center - 51.1          # lower edge of the bottom ring units
-RING_TOP = y_center + 50.9             # lower edge of the top ring units
+# whose plates are both VSS, and a ring of dummies closes the array. The
+# ring stands 1.5 um further out at each end than the 32-unit columns need,
+# so that their top-plate islands have room for ISLAND_LIFT as well.
+y_center = b_lines_top + 1.0 + 53.2
+RING_BOTTOM = y_center - 52.6          # lower edge of the bottom ring units
+RING_TOP = y_center + 52.4             # lower edge of the top ring units
 
 
 def unit(x, y_bottom):
@@ -340,17 +345,22 @@ for x, capacitor, count, side in COLUMNS:
     stack(x, low - 0.3, "Metal4", "Metal5")
     b_risers.append((x, low - 0.3, bottom_net))
 
-    # top plate, down to an island above the plate, then up on Metal4
-    rect("TopMetal1", x - 0.82, low + 0.37, x + 0.82, high + 1.84)
-    square("TopVia1", x, high + 1.21, 0.42)
-    square("Metal5", x, high + 1.21, 0.62)
-    stack(x, high + 1.21, "Metal4", "Metal5")
-    t_risers.append((x, high + 1.21, top_net))
+    # top plate, down to an island above the plate, then up on Metal4. The
+    # island sits 1.3 um above the end of the bottom plate: at the 0.3 um gap
+    # of the first layout its edge coupled the two plates by 0.07 fF, a
+    # constant per column that weighed most on the 8 units of E (0.13% of E
+    # against 0.03% of D) and lowered Q by about 0.1% (runs/views).
+    island = high + 1.21 + ISLAND_LIFT
+    rect("TopMetal1", x - 0.82, low + 0.37, x + 0.82, island + 0.63)
+    square("TopVia1", x, island, 0.42)
+    square("Metal5", x, island, 0.62)
+    stack(x, island, "Metal4", "Metal5")
+    t_risers.append((x, island, top_net))
 
     # dummies above and below, joined to the ring
-    dummies(x, high + 3.2, RING_TOP - PITCH_Y)
-    rect("Metal5", x - 1.6, high + 2.6, x + 1.6, RING_TOP + 2.6)
-    rect("TopMetal1", x - 0.82, high + 3.57, x + 0.82, RING_TOP + 1.82)
+    dummies(x, high + 3.2 + ISLAND_LIFT, RING_TOP - PITCH_Y)
+    rect("Metal5", x - 1.6, high + 2.6 + ISLAND_LIFT, x + 1.6, RING_TOP + 2.6)
+    rect("TopMetal1", x - 0.82, high + 3.57 + ISLAND_LIFT, x + 0.82, RING_TOP + 1.82)
     dummies(x, RING_BOTTOM + PITCH_Y, low - 3.6)
     rect("Metal5", x - 1.6, RING_BOTTOM - 0.6, x + 1.6, low - 1.0)
     rect("TopMetal1", x - 0.82, RING_BOTTOM + 0.18, x + 0.82, low - 1.97)

@@ -54,67 +54,86 @@ at the clock edge instead moved biquad 2's f0 by 1% in the ring-down
 ## 3 Results
 
 Every bench of signoff/breqo.toml simulates biquad 1 extracted from its
-layout (layout/biquad1.py, 234.9 um x 278.4 um, capacitance only) and the
-OTAs of biquad 2 extracted from layout/ota.py (75.2 um x 100.2 um). Biquad 2
-carries the wiring capacitance of the extracted biquad 1 between the same
-nets, less the OTA's own wiring, which its extracted OTAs already hold
-(scripts/loads.tcl, runs/loads). Bias, clkgen, tgate, logbuf and biquad 2's
-switches and array are schematics with the kit's junction areas, so signoff
-reports every row as met on the schematic. The figures below come from the
-clean-clone run of .ci/run on commit 2048fbc on 25 December 2026
-(build/signoff/breqo of that clone). The loads of that commit still held
-the OTA's wiring a second time, and taking it out raised biquad 2's f0 in
-the ring-down by 0.028 to 0.035 kHz and moved its Q by 0.0012 at most over
-the three corners (runs/loads). The same rows on the
-schematic view are given in runs/views.
+layout (layout/biquad1.py, 234.9 um x 281.5 um, capacitance only) and the
+OTAs of biquad 2 extracted from layout/ota.py (75.2 um x 100.2 um), each as
+Magic's netlist with the parallel fingers of every device merged into one
+instance (scripts/merge.tcl, runs/bench_lengths). Biquad 2 carries the wiring
+capacitance of the extracted biquad 1 between the same nets, less the OTA's
+own wiring, which its extracted OTAs already hold (scripts/loads.tcl,
+runs/loads). Bias, clkgen, tgate, logbuf and biquad 2's switches and array
+are schematics with the kit's junction areas, so signoff reports every row
+as met on the schematic. The figures below come from the clean-clone run of
+.ci/run on commit 31959b3 on 25 December 2026 (build/signoff of that clone,
+not committed). The margin column gives the worst corner's distance to its
+limit, and for two-sided rows the share of the half window left. The same
+rows on the schematic view are given in runs/views.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|-----|-------|----|-----------|----------|
-| f0 biquad 1 / 2 (kHz) | 398 to 402 | 399.90 / 399.87 | 399.95 / 399.93 | 399.84 / 399.82 |
-| Q biquad 1 / 2 | 6.114 to 6.758 | 6.458 / 6.452 | 6.464 / 6.459 | 6.445 / 6.439 |
-| f0 sigma biquad 1 / 2, 30 samples | at most 0.3% | 0.031% / 0.044% | | |
-| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.083 | 20.091 | 20.063 |
-| passband shape (dB) | at most 0.5 | 0.095 | 0.091 (no row) | 0.102 (no row) |
-| rejection at 1 MHz (dB) | at least 40 | 44.63 | 44.64 | 44.62 |
-| power (mW) | at most 1.0 | 0.404 | | |
-| supply rejection 400 kHz (dB), 3 samples | at least 40 | 54.6 to 63.0 | 47.0 to 62.8 | 49.8 to 66.2 |
-| supply rejection 1 MHz (dB), 3 samples | at least 40 | 48.6 to 53.7 | 42.7 to 51.1 | 39.8 (at the fit's floor) to 53.5 |
-| IM3 (dBc) | at most -55 | -78.6 | -69.1 | -87.6 |
-| tone level (Vpp) | at least 0.4 | 0.450 | 0.450 | 0.450 |
-| start-up (us) | at most 20 | 12.68 | 13.34 | 11.84 |
-| OTA phase margin, differential / CM (deg) | at least 60 | 82.8 / 82.2 | 84.0 / 80.8 | 81.9 / 83.7 |
-| booster loops, phase margin (deg), schematic OTA | at least 60 | 71.2 | 71.5 | 70.8 |
+| Row | Limit | tt | slow_cold | fast_hot | Margin at the worst corner |
+|-----|-------|----|-----------|----------|----------------------------|
+| f0 biquad 1 / 2 (kHz) | 398 to 402 | 399.940 / 399.888 | 399.973 / 399.933 | 399.857 / 399.825 | 93% / 91% |
+| Q biquad 1 / 2 | 6.114 to 6.758 | 6.445 / 6.458 | 6.455 / 6.464 | 6.417 / 6.422 | 94% / 91% |
+| f0 sigma biquad 1 / 2, 30 samples | at most 0.3% | 0.037% / 0.039% | | | 88% / 87% |
+| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.090 | 20.112 | 20.075 | 78% |
+| passband shape (dB) | at most 0.5 | 0.093 | 0.112 (no row) | 0.089 (no row) | 0.41 dB |
+| rejection at 1 MHz (dB) | at least 40 | 44.64 | 44.66 | 44.64 | 4.6 dB |
+| power (mW) | at most 1.0 | 0.404 | | | 0.60 mW |
+| supply rejection 400 kHz (dB), 3 samples | at least 40 | 51.6 to 58.9 | 59.1 to 65.5 | 47.1 to 55.7 | 7.1 dB |
+| supply rejection 1 MHz (dB), 3 samples | at least 40 | 42.8 to 51.9 | 42.1 to 50.4 | 40.55 to 45.3 | 0.55 dB |
+| IM3 (dBc) | at most -55 | -82.4 | -71.4 | -79.3 | 16.4 dB |
+| tone level (Vpp) | at least 0.4 | 0.4498 | 0.4498 | 0.4497 | 0.050 Vpp |
+| start-up (us) | at most 20 | 12.68 | 13.34 | 11.84 | 6.7 us |
+| OTA phase margin, differential / CM (deg) | at least 60 | 82.8 / 82.2 | 84.0 / 80.8 | 81.9 / 83.7 | 21.9 / 20.8 deg |
+| booster loops, phase margin (deg), schematic OTA | at least 60 | 71.2 | 71.5 | 70.8 | 10.8 deg |
+| f0 biquad 1 alone (kHz), signoff/biquad1.toml | 398 to 402 | 399.941 | 399.933 | 399.846 | 92% |
+
+At 1 MHz the two weakest supply-rejection samples, 2 and 3 at fast_hot,
+read 40.551 and 40.553 dB. Sample 3 sits at the fit's floor (11.1 uV of
+output), so the bench cannot resolve it below that; sample 2 lies above its
+floor of 5.2 uV. The margin of that row is the thinnest of the filter.
 
 The layout of biquad 1 and the OTA was mended so that the two halves of
 every pair couple equally to VDD and to the clocks. Before, the summing nodes
 and outputs of the two halves differed by up to 0.5 fF and 2 fF, and supply
 rejection at 1 MHz read 28.2 to 33.5 dB. Equalising the couplings in a copy
 of the extracted netlist raised it from 31.5 to 52.7 dB at tt, which
-confirmed the cause (runs/psrr_balance). Eight of the nine samples now clear
-40 dB. Sample 3 at fast_hot reads 39.79 dB, exactly at the fit's floor of
-12.1 uV of output, so the bench cannot resolve it and the row stays open
-(signoff/pending).
+confirmed the cause (runs/psrr_balance).
 
 Biquad 1 alone, extracted from the mended layout, rings within 0.02% of its
-schematic in f0 at the three corners, and within 0.10% in Q at tt and
-fast_hot but 0.19% above it at slow_cold (runs/views, where every row is
-also given on the schematic view). The worst E-like coupling of the
-extracted biquad 1 is below 0.0001 fF (bound 0.1 fF) and the worst output to
-summing node coupling is 0.165 fF (X2P to V2P, bound 1 fF). Every block's shortest bench was run at the corner
-crossings (runs/crossings), and the booster loops of the OTA are broken by
-their own bench (runs/booster). Rows that CI leaves unmet, and every part
-not built yet, are listed in signoff/pending.
+schematic in f0 at the three corners (runs/views). The worst E-like coupling
+of the extracted biquad 1 is below 0.0001 fF (bound 0.1 fF) and the worst
+output to summing node coupling is 0.165 fF (X2P to V2P, bound 1 fF). Every
+block's shortest bench was run at the corner crossings (runs/crossings), and
+the booster loops of the OTA are broken by their own bench (runs/booster).
+Rows that CI leaves unmet, and every part not built yet, are listed in
+signoff/pending.
 
-CI of commit 2048fbc took 1 h 15 min of wall time on 8 cores and 491
-minutes of CPU (29,387 s user and 90 s system), against a budget of 200.
-Its runs took, under CI's own load: ring-down 33 runs of 233 to 303 s
-(8,454 s in all), response 1,109 to 1,289 s, IM3 1,117 to 1,370 s, supply
-rejection 827 to 1,095 s, start-up 731 to 834 s and the loop bench 206 to
-281 s. The response, IM3, supply-rejection and start-up runs exceed the
-plan's 10 minutes per run (signoff/pending, ci_budget). The capacitor search was not
-run again. Its last run (`make correct`, runs/correct) took biquad 1 to zero
-objective after 106 evaluations in 3,155 s and biquad 2 after 4 evaluations
-in 206 s.
+CI of commit 31959b3 took 21 min 42 s of wall time on 8 cores and 124
+minutes of CPU (7,405 s user and 48 s system), against a budget of 200. Its
+runs took, under CI's own load (each run's time from the start of its deck
+to the end of its post-processing, build/signoff of that clone):
+
+| Bench | Runs | Each (s) | All (s) |
+|-------|------|----------|---------|
+| ringdown, whole filter (3 corners and 30 samples at tt) | 33 | 41 to 57 | 1,589 |
+| response, 201 periods | 3 | 393 (tt), 437 (slow_cold), 580 (fast_hot) | 1,410 |
+| psrr, 125 periods (3 samples a corner) | 9 | 215 to 342 | 2,497 |
+| im3, 176 periods | 3 | 320 to 384 | 1,054 |
+| startup, 140 periods | 3 | 222 to 251 | 706 |
+| loop (whole-filter configuration) | 3 | 62 to 72 | 205 |
+| loop and booster (signoff/ota.toml) | 6 | 63 to 90 | 460 |
+| ringdown of biquad 1 alone (signoff/biquad1.toml) | 3 | 28 to 37 | 99 |
+| fault damping_phase, its build and three ring-downs | 1 | 70 | 70 |
+
+The longest run, the response at fast_hot, ends 20 s inside the plan's 10
+minutes. These times depend on the machine: the CI of commit 88fc973, with
+the same circuit and benches except a 176-period response and a fault that
+stopped before its runs, took 199 CPU-minutes and 29 min 44 s on the
+machine it ran on, with ring-downs of 74 to 119 s and the response at
+fast_hot at 703 s. The CI of commit 2048fbc, before the merge of parallel
+fingers and the shorter records of runs/bench_lengths, took 491
+CPU-minutes. The capacitor search was not run again.
+Its last run (`make correct`, runs/correct) took biquad 1 to zero objective
+after 106 evaluations in 3,155 s and biquad 2 after 4 evaluations in 206 s.
 
 ## 4 Use
 
