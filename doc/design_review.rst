@@ -241,9 +241,15 @@ covers each.
        the array columns and grounded Metal4 lines beside every riser.
      - scripts/coupling.tcl on the extracted biquad 1 (runs/biquad1): worst
        E-like coupling below 0.0001 fF, worst output to summing node
-       0.567 fF. Every bench simulates that biquad 1 extracted, and biquad 2
+       0.165 fF. Every bench simulates that biquad 1 extracted, and biquad 2
        carries its couplings less the OTA's own wiring (scripts/loads.tcl,
-       runs/loads).
+       runs/loads). The coupling between a capacitor's own plates held a
+       constant of 0.07 fF per column, which weighed most on the single
+       column of E and lowered Q by about 0.1%; each column's top-plate
+       island now sits 1 um further from its bottom plate, and the Q shift
+       from schematic to extracted is -0.04% to -0.08% at tt, by step
+       control, and -0.08% at fast_hot (runs/layout_shift, doc/failures.rst,
+       section 3.4).
    * - 17
      - No bench ran at fast_hot: timestep too small at a rising clock edge.
      - serious

@@ -326,13 +326,18 @@ that ran the OTA's clock lines across both channels coupled one clock
 2.16 Start-up stopped on the schematic view at slow_cold
 --------------------------------------------------------
 
-Run on the schematic view at the three corners (runs/views), the start-up
+Run on the schematic view at the three corners (build/views of commit
+ec1944a, a record since replaced in runs/views), the start-up
 bench stopped at slow_cold with timestep too small at 5.49 us under its
 reltol of 2e-3. The extracted view had run through in CI. A copy with the
 default reltol ran through (13.01 us), and at tt the default reltol left the
 settling time unchanged to 1 ns and cost 1% of run time, so the looser
 reltol had bought nothing. The bench now takes the default reltol with
-xtrtol 20 (runs/bench_lengths).
+xtrtol 20 (runs/bench_lengths). On commit 31959b3 the schematic view stopped
+again at slow_cold, at 5.45 us under the default reltol, and on commit
+80dfe63, with biquad 2's loads from the mended layout, it ran through
+(runs/views, section 3), so the stop depends on small changes of the
+circuit and is not mended.
 
 The same run of the whole-filter ring-down with 30 mismatch samples at
 every corner stopped on three of the 60 samples at slow_cold and fast_hot,
@@ -371,6 +376,28 @@ now makes the same slip in the core's schematic and in the switch tables of
 layout/biquad1.py, and the fault's build (make layout merged) redraws and
 extracts biquad 1 again. By hand at tt the slipped circuit rings with Q
 -6.52 in both biquads, a growing oscillation, so both Q rows fail.
+
+2.19 Numerical noise set the supply-rejection floor
+---------------------------------------------------
+
+After the mend of section 3.4, the clean-clone CI of commit 80dfe63 read
+supply rejection at 1 MHz of 36.957 dB on fast_hot sample 2 and 39.903 dB
+on tt sample 3, below the row's 40 dB, each at its fit's floor, and a gain
+at 400 kHz of 19.832 dB at fast_hot, 0.24 dB below the CI of commit
+31959b3. The layout change also changed the dummy count and so the
+mismatch draws. The fits' residuals on those records were 18 to 39 uV rms
+with jumps of up to 95 uV between neighbouring samples, while the sampled
+waveform is flat around each sample instant. Runs of the same decks with
+tighter step control (runs/bench_lengths, section "Numerical noise of the
+supply rejection and response records") put the gain at fast_hot at
+20.06 dB and sample 2's 1 MHz figure at 41.9 to 45.0 dB, so the shortfall is
+noise of the transient, not the circuit. No affordable setting lowered the
+noise on every record: xtrtol 7, reltol 3e-4 and xmu 0.45 each lowered it
+on some samples and raised it on others, and reltol 1e-4, which cleaned
+both records it ran, took 2.7 times the time points and stopped the
+operating point of tt sample 2. Not mended: the row psrr_1m is back on the
+pending list, after the balanced layout (section 2.15), the step control
+of the first cut (runs/bench_lengths) and these settings.
 
 3 Layout
 ========
@@ -423,7 +450,7 @@ explained 0.06% of that. The cause is in section 3.4.
 On the layout of commit 31959b3 the extracted biquad 1 alone rang with Q
 0.17% below its schematic at tt and 0.18% below at fast_hot, on a 43-period
 ring-down fitted over periods 30 to 42, where both views leave residuals
-below 4e-6 of the amplitude (runs/views, section 5). Taking the wiring
+below 4e-6 of the amplitude (runs/layout_shift). Taking the wiring
 capacitance out of a copy of the extracted netlist in groups showed the
 cause: with the couplings between signal nets removed, f0 and Q came back to
 the schematic's, while removing only the couplings to the clock nets changed
@@ -436,9 +463,10 @@ column's top-plate via, which faced the end of the bottom plate across a
 0.3 um gap: moving the island 1 um further up took 0.069 fF off every
 column. The array ring now stands 1.5 um further out at each end, so that
 the 32-unit columns of B and D have room for the same island, and the cell
-grew from 278.4 um to 281.5 um in height. With the mend the Q shift is
--0.08% at tt and fast_hot and f0 moves by under 0.01%, within half of the
-share of the Breqo architecture, section 5 (runs/views, section 5).
+grew from 278.4 um to 281.5 um in height. With the mend the f0 shift is
+under 0.02% and the Q shift -0.04% to -0.08% at tt, by step control, and
+-0.08% at fast_hot, within half of the share of the Breqo architecture,
+section 5 (runs/layout_shift).
 
 4 Corner crossings
 ==================
@@ -477,4 +505,4 @@ mended layout, a 43-period ring-down at slow_mos_fast_rc with trtol 7 and a
 1 ns step limit gave Q 6.4652 on the schematic (residual 2.6e-7) and 6.4547
 extracted (1.7e-5), -0.16%, within the share (scratch copies of signoff's
 slow_cold decks with the best-case resistor and capacitor sections, not
-kept; runs/views, section 5).
+kept; runs/layout_shift).

@@ -595,15 +595,15 @@ not kept.
 
 The 12-period window has a cost on the schematic view of biquad 1 alone.
 There, at slow_cold, a mode near half the clock rate decays over the first
-ten periods after the pulse (runs/views, section 1), and the short window
+ten periods after the pulse (runs/layout_shift, section 1), and the short window
 takes it in: the schematic gave 400.450 kHz and Q 6.605 with a residual of
 9.6e-4 at slow_cold, and 399.992 kHz and Q 6.357 with 1.8e-3 at
 slow_mos_fast_rc (``tclsh scripts/crossings.tcl ringdown_b1
 ringdown_b1_extracted slow_mos_fast_rc``, build/crossings). The extracted
 view, which CI judges, shows no such mode: 399.933 kHz and Q 6.442 at
 slow_cold with 7.2e-6, and 399.955 kHz and Q 6.431 with 1.2e-5 at
-slow_mos_fast_rc. The schematic-to-extracted shifts of biquad 1 therefore
-stay recorded with the 43-period bench in runs/views.
+slow_mos_fast_rc. The schematic-to-extracted shifts of biquad 1 are
+therefore measured on a 43-period record in runs/layout_shift.
 
 The response record was not cut in the end. Refitting the 201-period
 records of the CI of commit 2048fbc on their first 176 periods moved the
@@ -624,3 +624,137 @@ of 24 to 148 moved the figures by -0.8 to +0.8 dB at 400 kHz and -1.6 to
 at 1 MHz (39.79 dB) to 42.09 dB, because the last 25 periods of its record
 raised the floor, and from 66.2 to 54.5 dB at 400 kHz, where its tone lies
 near the floor on both windows.
+
+Numerical noise of the supply rejection and response records
+------------------------------------------------------------
+
+In the clean-clone CI of commit 80dfe63 (the mended layout of
+doc/failures.rst, section 3.4, whose changed dummy count also gives new
+mismatch draws), supply rejection at 1 MHz read 36.957 dB on fast_hot
+sample 2 and 39.903 dB on tt sample 3, each at its fit's floor (16.7 and
+11.9 uV of output), and the gain at 400 kHz read 19.832 dB at fast_hot
+against 20.075 dB in the CI of commit 31959b3. The fits' residuals there
+were 39 uV, 28 uV and 18.5 uV rms, against 1 to 3 uV on the clean records,
+and they hold jumps of up to 95 uV from one sample to the next. The sampled
+output is flat to 1 uV over several nanoseconds around each sample instant
+(fast_hot sample 2, periods 58 to 61), so the jumps lie in the simulated
+waveform, not in the sampling. signoff's decks of those runs were copied
+and run by hand with one setting changed in each (scratch folders, not
+kept; ten to twelve simulations at a time on the 8 cores, so the run times
+compare only roughly):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, fast_hot unless named
+     - Setting
+     - Figure
+     - Residual or floor
+     - Time points
+   * - response
+     - xtrtol 20 (CI)
+     - 19.832 dB
+     - 1.85e-5 V
+     - 22,718
+   * - response
+     - xtrtol 14
+     - 20.058 dB
+     - 3.6e-7 V
+     - 24,245
+   * - response
+     - xtrtol 10
+     - 19.936 dB
+     - 1.0e-5 V
+     - 29,387
+   * - response
+     - xtrtol 7
+     - 20.061 dB
+     - 1.65e-6 V
+     - 32,949
+   * - response
+     - xtrtol 20, reltol 3e-4
+     - 20.059 dB
+     - 2.4e-6 V
+     - 36,146
+   * - response
+     - xtrtol 20, reltol 1e-4
+     - 20.057 dB
+     - 5.4e-7 V
+     - 61,844
+   * - response
+     - xtrtol 20, xmu 0.45
+     - 20.079 dB
+     - 7.6e-6 V
+     - 22,481
+   * - supply rejection, sample 2
+     - xtrtol 20 (CI)
+     - 50.45 / 36.96 dB
+     - 16.7 uV
+     - 14,139
+   * - supply rejection, sample 2
+     - xtrtol 20, 2 ns step limit
+     - 46.59 / 43.85 dB
+     - 4.2 uV
+     - 19,275
+   * - supply rejection, sample 2
+     - xtrtol 10
+     - 44.01 / 38.82 dB
+     - 13.5 uV
+     - 17,799
+   * - supply rejection, sample 2
+     - xtrtol 7
+     - 51.15 / 45.00 dB
+     - 1.3 uV
+     - 20,705
+   * - supply rejection, sample 2
+     - xtrtol 20, reltol 3e-4
+     - 46.02 / 42.34 dB
+     - 9.0 uV
+     - 22,886
+   * - supply rejection, sample 2
+     - xtrtol 20, reltol 1e-4
+     - 51.23 / 44.20 dB
+     - 1.5 uV
+     - 38,309
+   * - supply rejection, sample 2
+     - xtrtol 20, xmu 0.45
+     - 47.65 / 41.89 dB
+     - 5.4 uV
+     - 14,253
+   * - supply rejection, tt sample 2
+     - xtrtol 20 (CI)
+     - 47.75 / 43.56 dB
+     - 7.8 uV
+     - 13,854
+   * - supply rejection, tt sample 2
+     - xtrtol 20, reltol 3e-4
+     - 61.24 / 37.63 dB
+     - 15.5 uV
+     - 22,216
+   * - supply rejection, tt sample 2
+     - xtrtol 20, reltol 1e-4
+     - operating point failed
+     -
+     -
+   * - supply rejection, tt sample 2
+     - xtrtol 20, xmu 0.45
+     - 53.42 / 48.84 dB
+     - 1.1 uV
+     - 13,832
+
+The gain at fast_hot converges on 20.06 dB as the record gets clean, so
+the CI's 19.832 dB is 0.23 dB low from the noise, and the 1 MHz figure of
+sample 2 lies between 41.9 and 45.0 dB once its floor falls. No setting lowers
+the noise on every record: the whole supply-rejection bench run with
+xtrtol 7 (five of its nine samples, then stopped) raised the floors of tt
+samples 2 and 3 and slow_cold samples 1 and 2 to 15 to 19 uV, and run with
+xmu 0.45 (all nine samples, ``signoff sim signoff/breqo.toml psrr --corner
+tt,slow_cold,fast_hot`` on a copy of the bench) it left fast_hot sample 3
+at 36.40 dB on a floor of 17.8 uV and slow_cold sample 2 at 39.49 dB on
+10.8 uV. Only reltol 1e-4 cleaned both records it ran, at 2.7 times the
+time points, and it stopped the operating point of tt sample 2. The cause
+of the noise was not found: it appears on the nominal response record at
+fast_hot as well as on the mismatch samples of supply rejection, and it
+changes without order with every setting of the step control tried. The
+benches were left as they are; supply rejection at 1 MHz is back on the
+pending list, and the gain at fast_hot carries this uncertainty.

@@ -121,5 +121,10 @@ on a machine shared with other jobs.
 
 Not run: the mismatch samples and the other benches of signoff/breqo.toml.
 The schematic view (``--schematic``) simulates biquad 2's OTAs from their
-schematic, so there biquad 2 now carries no OTA wiring at all. Its figures
-in runs/views were made with the earlier loads.
+schematic, so there biquad 2 now carries no OTA wiring at all.
+
+The loads were written again (``make loads``) from the layout of commit
+80dfe63, whose top-plate islands were moved (doc/failures.rst, section
+3.4): every plate-to-plate coupling of biquad 2 fell by 0.069 fF a column,
+and the whole-filter ring-down moved by -0.03 to -0.04 kHz and +0.005 to
++0.031 in Q together with biquad 1 (runs/layout_shift, section 4).

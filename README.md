@@ -63,77 +63,83 @@ own wiring, which its extracted OTAs already hold (scripts/loads.tcl,
 runs/loads). Bias, clkgen, tgate, logbuf and biquad 2's switches and array
 are schematics with the kit's junction areas, so signoff reports every row
 as met on the schematic. The figures below come from the clean-clone run of
-.ci/run on commit 31959b3 on 25 December 2026 (build/signoff of that clone,
-not committed). The margin column gives the worst corner's distance to its
-limit, and for two-sided rows the share of the half window left. The same
-rows on the schematic view are given in runs/views.
+.ci/run on commit 80dfe63 on 25 December 2026 (build/signoff of that clone,
+not committed); the commits after it change only records and the pending
+list. The margin column gives the worst corner's distance to its limit, and
+for two-sided rows the share of the half window left. The same rows on the
+schematic view are given in runs/views.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin at the worst corner |
 |-----|-------|----|-----------|----------|----------------------------|
-| f0 biquad 1 / 2 (kHz) | 398 to 402 | 399.940 / 399.888 | 399.973 / 399.933 | 399.857 / 399.825 | 93% / 91% |
-| Q biquad 1 / 2 | 6.114 to 6.758 | 6.445 / 6.458 | 6.455 / 6.464 | 6.417 / 6.422 | 94% / 91% |
-| f0 sigma biquad 1 / 2, 30 samples | at most 0.3% | 0.037% / 0.039% | | | 88% / 87% |
-| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.090 | 20.112 | 20.075 | 78% |
-| passband shape (dB) | at most 0.5 | 0.093 | 0.112 (no row) | 0.089 (no row) | 0.41 dB |
-| rejection at 1 MHz (dB) | at least 40 | 44.64 | 44.66 | 44.64 | 4.6 dB |
+| f0 biquad 1 / 2 (kHz) | 398 to 402 | 399.902 / 399.851 | 399.939 / 399.899 | 399.823 / 399.791 | 91% / 90% |
+| Q biquad 1 / 2 | 6.114 to 6.758 | 6.451 / 6.464 | 6.460 / 6.470 | 6.444 / 6.453 | 93% / 89% |
+| f0 sigma biquad 1 / 2, 30 samples | at most 0.3% | 0.042% / 0.039% | | | 86% / 87% |
+| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.089 | 20.120 | 19.832 | 66% |
+| passband shape (dB) | at most 0.5 | 0.104 | 0.120 (no row) | 0.168 (no row) | 0.40 dB |
+| rejection at 1 MHz (dB) | at least 40 | 44.65 | 44.68 | 44.43 | 4.4 dB |
 | power (mW) | at most 1.0 | 0.404 | | | 0.60 mW |
-| supply rejection 400 kHz (dB), 3 samples | at least 40 | 51.6 to 58.9 | 59.1 to 65.5 | 47.1 to 55.7 | 7.1 dB |
-| supply rejection 1 MHz (dB), 3 samples | at least 40 | 42.8 to 51.9 | 42.1 to 50.4 | 40.55 to 45.3 | 0.55 dB |
-| IM3 (dBc) | at most -55 | -82.4 | -71.4 | -79.3 | 16.4 dB |
-| tone level (Vpp) | at least 0.4 | 0.4498 | 0.4498 | 0.4497 | 0.050 Vpp |
+| supply rejection 400 kHz (dB), 3 samples | at least 40 | 47.7 to 56.1 | 55.8 to 56.7 | 48.9 to 56.6 | 7.7 dB |
+| supply rejection 1 MHz (dB), 3 samples | at least 40 | 39.9 to 55.0 | 42.5 to 50.6 | 37.0 to 48.0 | missed by 3.0 dB (pending) |
+| IM3 (dBc) | at most -55 | -82.5 | -71.3 | -79.6 | 16.3 dB |
+| tone level (Vpp) | at least 0.4 | 0.4505 | 0.4504 | 0.4504 | 0.050 Vpp |
 | start-up (us) | at most 20 | 12.68 | 13.34 | 11.84 | 6.7 us |
 | OTA phase margin, differential / CM (deg) | at least 60 | 82.8 / 82.2 | 84.0 / 80.8 | 81.9 / 83.7 | 21.9 / 20.8 deg |
 | booster loops, phase margin (deg), schematic OTA | at least 60 | 71.2 | 71.5 | 70.8 | 10.8 deg |
-| f0 biquad 1 alone (kHz), signoff/biquad1.toml | 398 to 402 | 399.941 | 399.933 | 399.846 | 92% |
+| f0 biquad 1 alone (kHz), signoff/biquad1.toml | 398 to 402 | 399.903 | 399.899 | 399.801 | 90% |
 
-At 1 MHz the two weakest supply-rejection samples, 2 and 3 at fast_hot,
-read 40.551 and 40.553 dB. Sample 3 sits at the fit's floor (11.1 uV of
-output), so the bench cannot resolve it below that; sample 2 lies above its
-floor of 5.2 uV. The margin of that row is the thinnest of the filter.
+Supply rejection at 1 MHz is not met. Its two low samples, fast_hot sample
+2 (36.96 dB) and tt sample 3 (39.90 dB), sit at their fit's floor, and the
+floor is numerical noise of the transient: rerun with tighter step control,
+sample 2 reads 41.9 to 45.0 dB, but no affordable setting lowered the noise on
+every sample (runs/bench_lengths, doc/failures.rst, section 2.19). The
+same noise puts the gain at fast_hot 0.23 dB low: the record run cleaner
+gives 20.06 dB. In the CI of commit 31959b3, before the mend of the array
+below, which also changed the mismatch draws, all nine samples read
+40.55 dB or more.
 
 The layout of biquad 1 and the OTA was mended so that the two halves of
-every pair couple equally to VDD and to the clocks. Before, the summing nodes
-and outputs of the two halves differed by up to 0.5 fF and 2 fF, and supply
-rejection at 1 MHz read 28.2 to 33.5 dB. Equalising the couplings in a copy
-of the extracted netlist raised it from 31.5 to 52.7 dB at tt, which
-confirmed the cause (runs/psrr_balance).
+every pair couple equally to VDD and to the clocks (runs/psrr_balance), and
+each column's top-plate island was moved 1 um away from its bottom plate,
+which took a constant 0.07 fF per column out of the plate-to-plate coupling
+that weighed most on the single column of E (doc/failures.rst, section 3.4).
+Biquad 1 alone, extracted, now rings within 0.02% of its schematic in f0
+and within 0.04% to 0.08% in Q at tt, by step control, and 0.08% at
+fast_hot (runs/layout_shift). The worst E-like coupling of the extracted
+biquad 1 is below 0.0001 fF (bound 0.1 fF) and the worst output to summing
+node coupling is 0.165 fF (X2P to V2P, bound 1 fF). Every block's shortest
+bench was run at the corner crossings (runs/crossings), and the booster
+loops of the OTA are broken by their own bench (runs/booster). Rows that CI
+leaves unmet, and every part not built yet, are listed in signoff/pending.
 
-Biquad 1 alone, extracted from the mended layout, rings within 0.02% of its
-schematic in f0 at the three corners (runs/views). The worst E-like coupling
-of the extracted biquad 1 is below 0.0001 fF (bound 0.1 fF) and the worst
-output to summing node coupling is 0.165 fF (X2P to V2P, bound 1 fF). Every
-block's shortest bench was run at the corner crossings (runs/crossings), and
-the booster loops of the OTA are broken by their own bench (runs/booster).
-Rows that CI leaves unmet, and every part not built yet, are listed in
-signoff/pending.
-
-CI of commit 31959b3 took 21 min 42 s of wall time on 8 cores and 124
-minutes of CPU (7,405 s user and 48 s system), against a budget of 200. Its
+CI of commit 80dfe63 took 19 min 6 s of wall time on 8 cores and 122
+minutes of CPU (7,245 s user and 43 s system), against a budget of 200. Its
 runs took, under CI's own load (each run's time from the start of its deck
 to the end of its post-processing, build/signoff of that clone):
 
 | Bench | Runs | Each (s) | All (s) |
 |-------|------|----------|---------|
-| ringdown, whole filter (3 corners and 30 samples at tt) | 33 | 41 to 57 | 1,589 |
-| response, 201 periods | 3 | 393 (tt), 437 (slow_cold), 580 (fast_hot) | 1,410 |
-| psrr, 125 periods (3 samples a corner) | 9 | 215 to 342 | 2,497 |
-| im3, 176 periods | 3 | 320 to 384 | 1,054 |
-| startup, 140 periods | 3 | 222 to 251 | 706 |
-| loop (whole-filter configuration) | 3 | 62 to 72 | 205 |
-| loop and booster (signoff/ota.toml) | 6 | 63 to 90 | 460 |
-| ringdown of biquad 1 alone (signoff/biquad1.toml) | 3 | 28 to 37 | 99 |
-| fault damping_phase, its build and three ring-downs | 1 | 70 | 70 |
+| ringdown, whole filter (3 corners and 30 samples at tt) | 33 | 40 to 54 | 1,445 |
+| response, 201 periods | 3 | 379 (tt), 313 (slow_cold), 429 (fast_hot) | 1,121 |
+| psrr, 125 periods (3 samples a corner) | 9 | 201 to 359 | 2,088 |
+| im3, 176 periods | 3 | 299 to 373 | 990 |
+| startup, 140 periods | 3 | 243 to 274 | 784 |
+| loop (whole-filter configuration) | 3 | 67 to 80 | 223 |
+| loop and booster (signoff/ota.toml) | 6 | 53 to 72 | 374 |
+| ringdown of biquad 1 alone (signoff/biquad1.toml) | 3 | 21 to 27 | 70 |
+| fault damping_phase, its build and three ring-downs | 1 | 57 | 57 |
 
-The longest run, the response at fast_hot, ends 20 s inside the plan's 10
-minutes. These times depend on the machine: the CI of commit 88fc973, with
-the same circuit and benches except a 176-period response and a fault that
-stopped before its runs, took 199 CPU-minutes and 29 min 44 s on the
-machine it ran on, with ring-downs of 74 to 119 s and the response at
-fast_hot at 703 s. The CI of commit 2048fbc, before the merge of parallel
-fingers and the shorter records of runs/bench_lengths, took 491
-CPU-minutes. The capacitor search was not run again.
-Its last run (`make correct`, runs/correct) took biquad 1 to zero objective
-after 106 evaluations in 3,155 s and biquad 2 after 4 evaluations in 206 s.
+The longest run, the response at fast_hot, took 429 s against the plan's
+10 minutes. These times depend on the machine and its load: in the CI of
+commit 31959b3 on the same machine the same run took 580 s, and the CI of
+commit 88fc973, with a 176-period response and a fault that stopped before
+its runs, took 199 CPU-minutes and 29 min 44 s on the machine it ran on,
+with ring-downs of 74 to 119 s and the response at fast_hot at 703 s. The
+CI of commit 2048fbc, before the merge of parallel fingers and the shorter
+records of runs/bench_lengths, took 491 CPU-minutes. The capacitor search
+was not run again: the shifts of the mended layout lie well below its
+one-unit resolution (runs/layout_shift). Its last run (`make correct`,
+runs/correct) took biquad 1 to zero objective after 106 evaluations in
+3,155 s and biquad 2 after 4 evaluations in 206 s.
 
 ## 4 Use
 
