@@ -216,10 +216,14 @@ covers each.
        xtrtol is set back to 7 (ngspice lowers trtol to 1 for any XSPICE
        device). With biquad 1 and the OTAs extracted the cost rose again, so
        the ring-down was cut to 43 periods with a looser step control, and
-       response and IM3 to 201 periods with xtrtol 20. CI still exceeds the
-       budget (pending, ci_budget).
+       response and IM3 to 201 periods with xtrtol 20. Magic's netlists
+       are then simulated with the parallel fingers of each device merged
+       (scripts/merge.tcl), which halved each run, and the ring-down went
+       to 27 periods, IM3 to 176 and supply rejection to 125. The
+       clean-clone CI of commit 80dfe63 took 122 CPU-minutes and 19 min of
+       wall time on 8 cores, and its longest run 429 s.
      - runs/bench_lengths (tt before and after each change, time points);
-       CI's wall and CPU time in the README.
+       CI's wall and CPU time and each bench's run times in the README.
    * - 15
      - The loop bench held OTA2's switches in states that never occur and
        used plain capacitors of the first-cut counts.
