@@ -129,7 +129,10 @@ to the end of its post-processing, build/signoff of that clone):
 | fault damping_phase, its build and three ring-downs | 1 | 57 | 57 |
 
 The longest run, the response at fast_hot, took 429 s against the plan's
-10 minutes. These times depend on the machine and its load: in the CI of
+10 minutes. The clean-clone CI of commit d8bc162, which adds only records
+to commit 80dfe63, gave the same figure for every row at every corner and
+sample, in 16 min 46 s of wall time and 107 CPU-minutes (6,393 s user and
+40 s system), with 348 s for its longest run. These times depend on the machine and its load: in the CI of
 commit 31959b3 on the same machine the same run took 580 s, and the CI of
 commit 88fc973, with a 176-period response and a fault that stopped before
 its runs, took 199 CPU-minutes and 29 min 44 s on the machine it ran on,
