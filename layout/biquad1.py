@@ -349,7 +349,7 @@ for x, capacitor, count, side in COLUMNS:
     # island sits 1.3 um above the end of the bottom plate: at the 0.3 um gap
     # of the first layout its edge coupled the two plates by 0.07 fF, a
     # constant per column that weighed most on the 8 units of E (0.13% of E
-    # against 0.03% of D) and lowered Q by about 0.1% (runs/views).
+    # against 0.03% of D) and lowered Q by about 0.1% (runs/layout_shift).
     island = high + 1.21 + ISLAND_LIFT
     rect("TopMetal1", x - 0.82, low + 0.37, x + 0.82, island + 0.63)
     square("TopVia1", x, island, 0.42)
