@@ -19,7 +19,7 @@ LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 MERGED    := $(addprefix $(BUILD)/merged/,$(addsuffix .spice,$(DRAWN)))
 
 .PHONY: setup all netlists arrays cores rtl layout merged layout-rules layout-rules-test coupling loads tests signoff test \
-        filter correct block crossings clean
+        filter correct block crossings clean plots im3-level spectrum budget
 
 all: netlists arrays cores rtl layout merged
 
@@ -30,19 +30,23 @@ setup:
 # Leaf cells from xschem
 # ------------------------------------------------------------------------------
 
-netlists: $(CELL_NETS)
+netlists: $(CELL_NETS) $(NETLISTS)/ota_break.spice
 
+# Each netlist keeps only its own subcircuit. xschem appends the cells that a
+# schematic places, and those come from their own netlists, so a second copy
+# in the combined netlist that every bench and LVS reads is cut off.
 $(NETLISTS)/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p $(NETLISTS) $$HOME/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o $(NETLISTS) -N $*.spice $< >$(NETLISTS)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for a cell placed in $*"; exit 1; }
+	sed -i '/^\.ends/q' $@
 
-# ota_break.sch is typed out again whenever the table changes, so it never
-# lags behind the OTA that is drawn and netlisted
-cells/ota_break.sch: cells/ota_table.tcl scripts/gen_sch.tcl
-	tclsh scripts/gen_sch.tcl cells/ota_table.tcl $@ ota_break
+# The booster-break OTA is the drawn OTA with its booster gates on ports
+$(NETLISTS)/ota_break.spice: $(NETLISTS)/ota.spice scripts/gen_ota_break.tcl
+	tclsh scripts/gen_ota_break.tcl $< $@
 
 # ------------------------------------------------------------------------------
 # Capacitor arrays, the booster-break core and the sequencer
@@ -99,6 +103,30 @@ layout-rules-test:
 
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/png.py
+
+doc/schematic_%.png: cells/%.sch scripts/schematic_png.tcl $(wildcard cells/*.sym)
+	tclsh scripts/schematic_png.tcl $< $@
+
+# Datasheet plots from the records in runs/plots (not part of CI)
+plots:
+	tclsh scripts/plots.tcl
+
+# Long records of the real-number model at every corner (not part of CI),
+# from the parameters in runs/model; each record is written, failures too
+MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_FILES   := $(foreach corner,$(MODEL_CORNERS),runs/model/parameters_$(corner).txt)
+RECORDS       := runs/model_records
+
+im3-level:
+	tclsh scripts/records.tcl im3 $(RECORDS)/im3_level.txt $(MODEL_FILES)
+
+spectrum:
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  tclsh scripts/records.tcl spectrum $(RECORDS)/spectrum_$$corner.txt runs/model/parameters_$$corner.txt || status=1; \
+	done; exit $$status
+
+budget:
+	tclsh scripts/records.tcl budget $(RECORDS)/budget.txt $(MODEL_FILES)
 
 # Extracted net-pair coupling of biquad 1 against its bounds
 coupling: $(BUILD)/layout/biquad1.gds arrays netlists

@@ -1,243 +1,331 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {============================================================
+C {ipin.sym} -1100 -680 0 0 {name=p3 lab=INP}
+C {ipin.sym} -1100 -560 0 0 {name=p4 lab=INN}
+C {opin.sym} 1500 -650 0 0 {name=p16 lab=OUTP}
+C {opin.sym} 1500 -610 0 0 {name=p17 lab=OUTN}
+C {iopin.sym} -1100 -900 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -1100 -200 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -1100 -530 0 0 {name=p5 lab=VBP}
+C {ipin.sym} -1100 -500 0 0 {name=p6 lab=VBPC}
+C {ipin.sym} -1100 -470 0 0 {name=p7 lab=VBNC}
+C {ipin.sym} -1100 -440 0 0 {name=p8 lab=VBN}
+C {ipin.sym} -1100 -410 0 0 {name=p9 lab=VCMO}
+C {ipin.sym} -1100 -380 0 0 {name=p10 lab=P1}
+C {ipin.sym} -1100 -350 0 0 {name=p11 lab=P1B}
+C {ipin.sym} -1100 -320 0 0 {name=p12 lab=P2}
+C {ipin.sym} -1100 -290 0 0 {name=p13 lab=P2B}
+C {ipin.sym} -1100 -260 0 0 {name=p14 lab=RST}
+C {ipin.sym} -1100 -230 0 0 {name=p15 lab=RSTB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -820 0 0 {name=MP0 w=64u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -640 -680 0 0 {name=MP1 w=48u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -680 0 0 {name=MP2 w=48u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -820 0 0 {name=MP3 w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -820 0 0 {name=MP4 w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -720 0 0 {name=MP5 w=48u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -720 0 0 {name=MP6 w=48u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -560 0 1 {name=MN5 w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -560 0 1 {name=MN6 w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1070 -820 0 0 {name=MT1 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 270 -820 0 0 {name=MT2 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -720 0 0 {name=MB1 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -720 0 0 {name=MB2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -720 0 1 {name=MR1 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -720 0 1 {name=MR2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -400 0 0 {name=ML1 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -400 0 0 {name=ML2 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 1 {name=MK1 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -400 0 1 {name=MK2 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=CB1 w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -400 0 0 {name=CB2 w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -400 0 0 {name=MN3 w=96u l=2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -400 0 0 {name=MN4 w=96u l=2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 10 0 0 {name=CS1 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 10 0 0 {name=CS2 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 130 0 0 {name=CR1 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 130 0 0 {name=CR2 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 150 0 0 {name=MS1 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 150 2 1 {name=MS2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 150 0 0 {name=MS3 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 150 2 1 {name=MS4 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 10 2 1 {name=MS5 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 10 0 0 {name=MS6 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 10 2 1 {name=MS7 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 10 0 0 {name=MS8 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 250 0 0 {name=MS9 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 250 0 0 {name=MS10 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 250 2 1 {name=MS11 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {==============================================================
 ota.sch  --  folded-cascode OTA with switched-capacitor CMFB
-============================================================} -400 -260 0 0 0.3 0.3 {}
-T {Generated by scripts/gen_sch.tcl from ota_table.tcl; edit the table.} -400 -140 0 0 0.2 0.2 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=INP}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=INN}
-C {opin.sym} -400 80 0 0 {name=p3 lab=OUTP}
-C {opin.sym} -400 120 0 0 {name=p4 lab=OUTN}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=VBP}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=VBPC}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=VBNC}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=VBN}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=VCMO}
-C {ipin.sym} -400 440 0 0 {name=p12 lab=P1}
-C {ipin.sym} -400 480 0 0 {name=p13 lab=P1B}
-C {ipin.sym} -400 520 0 0 {name=p14 lab=P2}
-C {ipin.sym} -400 560 0 0 {name=p15 lab=P2B}
-C {ipin.sym} -400 600 0 0 {name=p16 lab=RST}
-C {ipin.sym} -400 640 0 0 {name=p17 lab=RSTB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 w=64u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l_MP0_D lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l_MP0_G lab=VBP}
-C {lab_pin.sym} 20 -30 0 1 {name=l_MP0_S lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l_MP0_B lab=VDD}
-T {tail: 32 uA, 16 bias units of 4u/1u} 110 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 w=48u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 30 0 1 {name=l_MP1_D lab=FN}
-C {lab_pin.sym} 500 0 0 0 {name=l_MP1_G lab=INP}
-C {lab_pin.sym} 540 -30 0 1 {name=l_MP1_S lab=tail}
-C {lab_pin.sym} 540 0 0 1 {name=l_MP1_B lab=tail}
-T {input pair: weak inversion at 16 uA, body to source for headroom at VCMI 0.3 V} 630 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP2 w=48u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 1 {name=l_MP2_D lab=FP}
-C {lab_pin.sym} 1020 0 0 0 {name=l_MP2_G lab=INN}
-C {lab_pin.sym} 1060 -30 0 1 {name=l_MP2_S lab=tail}
-C {lab_pin.sym} 1060 0 0 1 {name=l_MP2_B lab=tail}
-T {input pair: matched to MP1} 1150 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MP3 w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 30 0 1 {name=l_MP3_D lab=SP}
-C {lab_pin.sym} 1540 0 0 0 {name=l_MP3_G lab=VBP}
-C {lab_pin.sym} 1580 -30 0 1 {name=l_MP3_S lab=VDD}
-C {lab_pin.sym} 1580 0 0 1 {name=l_MP3_B lab=VDD}
-T {output source: 16 uA, half the tail so both output edges slew alike} 1670 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MP4 w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 210 0 1 {name=l_MP4_D lab=SN}
-C {lab_pin.sym} -20 180 0 0 {name=l_MP4_G lab=VBP}
-C {lab_pin.sym} 20 150 0 1 {name=l_MP4_S lab=VDD}
-C {lab_pin.sym} 20 180 0 1 {name=l_MP4_B lab=VDD}
-T {output source: matched to MP3} 110 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=MP5 w=48u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 210 0 1 {name=l_MP5_D lab=OUTP}
-C {lab_pin.sym} 500 180 0 0 {name=l_MP5_G lab=VBPC}
-C {lab_pin.sym} 540 150 0 1 {name=l_MP5_S lab=SP}
-C {lab_pin.sym} 540 180 0 1 {name=l_MP5_B lab=VDD}
-T {PMOS cascode: 16 uA, L 1u for output resistance, wide for a low saturation voltage} 630 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 180 0 0 {name=MP6 w=48u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 210 0 1 {name=l_MP6_D lab=OUTN}
-C {lab_pin.sym} 1020 180 0 0 {name=l_MP6_G lab=VBPC}
-C {lab_pin.sym} 1060 150 0 1 {name=l_MP6_S lab=SN}
-C {lab_pin.sym} 1060 180 0 1 {name=l_MP6_B lab=VDD}
-T {PMOS cascode: matched to MP5} 1150 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 180 0 0 {name=MN5 w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 150 0 1 {name=l_MN5_D lab=OUTP}
-C {lab_pin.sym} 1540 180 0 0 {name=l_MN5_G lab=GP}
-C {lab_pin.sym} 1580 210 0 1 {name=l_MN5_S lab=FP}
-C {lab_pin.sym} 1580 180 0 1 {name=l_MN5_B lab=VSS}
-T {NMOS cascode: 16 uA in weak inversion, regulated by the booster} 1670 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MN6 w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l_MN6_D lab=OUTN}
-C {lab_pin.sym} -20 360 0 0 {name=l_MN6_G lab=GN}
-C {lab_pin.sym} 20 390 0 1 {name=l_MN6_S lab=FN}
-C {lab_pin.sym} 20 360 0 1 {name=l_MN6_B lab=VSS}
-T {NMOS cascode: matched to MN5} 110 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 360 0 0 {name=MT1 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 390 0 1 {name=l_MT1_D lab=BT1}
-C {lab_pin.sym} 500 360 0 0 {name=l_MT1_G lab=VBP}
-C {lab_pin.sym} 540 330 0 1 {name=l_MT1_S lab=VDD}
-C {lab_pin.sym} 540 360 0 1 {name=l_MT1_B lab=VDD}
-T {booster tail: one 2 uA bias unit} 630 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 360 0 0 {name=MT2 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 390 0 1 {name=l_MT2_D lab=BT2}
-C {lab_pin.sym} 1020 360 0 0 {name=l_MT2_G lab=VBP}
-C {lab_pin.sym} 1060 330 0 1 {name=l_MT2_S lab=VDD}
-C {lab_pin.sym} 1060 360 0 1 {name=l_MT2_B lab=VDD}
-T {booster tail: matched to MT1} 1150 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 360 0 0 {name=MB1 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 390 0 1 {name=l_MB1_D lab=GP}
-C {lab_pin.sym} 1540 360 0 0 {name=l_MB1_G lab=FP}
-C {lab_pin.sym} 1580 330 0 1 {name=l_MB1_S lab=BT1}
-C {lab_pin.sym} 1580 360 0 1 {name=l_MB1_B lab=VDD}
-T {booster input: PMOS, because FP sits near 0.16 V} 1670 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MB2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l_MB2_D lab=GN}
-C {lab_pin.sym} -20 540 0 0 {name=l_MB2_G lab=FN}
-C {lab_pin.sym} 20 510 0 1 {name=l_MB2_S lab=BT2}
-C {lab_pin.sym} 20 540 0 1 {name=l_MB2_B lab=VDD}
-T {booster input: matched to MB1} 110 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 540 0 0 {name=MR1 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 570 0 1 {name=l_MR1_D lab=BM1}
-C {lab_pin.sym} 500 540 0 0 {name=l_MR1_G lab=VBNC}
-C {lab_pin.sym} 540 510 0 1 {name=l_MR1_S lab=BT1}
-C {lab_pin.sym} 540 540 0 1 {name=l_MR1_B lab=VDD}
-T {booster reference: VBNC is the sink drain target} 630 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 540 0 0 {name=MR2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 1 {name=l_MR2_D lab=BM2}
-C {lab_pin.sym} 1020 540 0 0 {name=l_MR2_G lab=VBNC}
-C {lab_pin.sym} 1060 510 0 1 {name=l_MR2_S lab=BT2}
-C {lab_pin.sym} 1060 540 0 1 {name=l_MR2_B lab=VDD}
-T {booster reference: matched to MR1} 1150 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 540 0 0 {name=ML1 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 510 0 1 {name=l_ML1_D lab=BM1}
-C {lab_pin.sym} 1540 540 0 0 {name=l_ML1_G lab=BM1}
-C {lab_pin.sym} 1580 570 0 1 {name=l_ML1_S lab=VSS}
-C {lab_pin.sym} 1580 540 0 1 {name=l_ML1_B lab=VSS}
-T {booster mirror: L 4u for booster gain} 1670 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=ML2 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l_ML2_D lab=BM2}
-C {lab_pin.sym} -20 720 0 0 {name=l_ML2_G lab=BM2}
-C {lab_pin.sym} 20 750 0 1 {name=l_ML2_S lab=VSS}
-C {lab_pin.sym} 20 720 0 1 {name=l_ML2_B lab=VSS}
-T {booster mirror: matched to ML1} 110 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=MK1 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 690 0 1 {name=l_MK1_D lab=GP}
-C {lab_pin.sym} 500 720 0 0 {name=l_MK1_G lab=BM1}
-C {lab_pin.sym} 540 750 0 1 {name=l_MK1_S lab=VSS}
-C {lab_pin.sym} 540 720 0 1 {name=l_MK1_B lab=VSS}
-T {booster mirror output: drives the cascode gate} 630 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 720 0 0 {name=MK2 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 690 0 1 {name=l_MK2_D lab=GN}
-C {lab_pin.sym} 1020 720 0 0 {name=l_MK2_G lab=BM2}
-C {lab_pin.sym} 1060 750 0 1 {name=l_MK2_S lab=VSS}
-C {lab_pin.sym} 1060 720 0 1 {name=l_MK2_B lab=VSS}
-T {booster mirror output: matched to MK1} 1150 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 720 0 0 {name=CB1 w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1560 690 0 1 {name=l_CB1_c0 lab=GP}
-C {lab_pin.sym} 1560 750 0 1 {name=l_CB1_c1 lab=VSS}
-T {booster compensation: 25 fF at the cascode gate} 1670 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CB2 w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 870 0 1 {name=l_CB2_c0 lab=GN}
-C {lab_pin.sym} 0 930 0 1 {name=l_CB2_c1 lab=VSS}
-T {booster compensation: matched to CB1} 110 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MN3 w=96u l=2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 870 0 1 {name=l_MN3_D lab=FP}
-C {lab_pin.sym} 500 900 0 0 {name=l_MN3_G lab=CMFB}
-C {lab_pin.sym} 540 930 0 1 {name=l_MN3_S lab=VSS}
-C {lab_pin.sym} 540 900 0 1 {name=l_MN3_B lab=VSS}
-T {sink: 32 uA near weak inversion, so a current error moves the CMFB level little} 630 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 900 0 0 {name=MN4 w=96u l=2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 870 0 1 {name=l_MN4_D lab=FN}
-C {lab_pin.sym} 1020 900 0 0 {name=l_MN4_G lab=CMFB}
-C {lab_pin.sym} 1060 930 0 1 {name=l_MN4_S lab=VSS}
-C {lab_pin.sym} 1060 900 0 1 {name=l_MN4_B lab=VSS}
-T {sink: matched to MN3} 1150 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 900 0 0 {name=CS1 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1560 870 0 1 {name=l_CS1_c0 lab=OUTP}
-C {lab_pin.sym} 1560 930 0 1 {name=l_CS1_c1 lab=CMFB}
-T {CMFB sense: 151 fF, sets the CM loop gain against the sink gates} 1670 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1080 0 0 {name=CS2 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 1050 0 1 {name=l_CS2_c0 lab=OUTN}
-C {lab_pin.sym} 0 1110 0 1 {name=l_CS2_c1 lab=CMFB}
-T {CMFB sense: matched to CS1} 110 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1080 0 0 {name=CR1 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 520 1050 0 1 {name=l_CR1_c0 lab=RP}
-C {lab_pin.sym} 520 1110 0 1 {name=l_CR1_c1 lab=RC}
-T {CMFB refresh: equal to the sense cap, so a rail state is cleared within the 16 reset periods; the refresh runs through RST and nothing is forced} 630 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1080 0 0 {name=CR2 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1040 1050 0 1 {name=l_CR2_c0 lab=RN}
-C {lab_pin.sym} 1040 1110 0 1 {name=l_CR2_c1 lab=RC}
-T {CMFB refresh: matched to CR1} 1150 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1080 0 0 {name=MS1 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1050 0 1 {name=l_MS1_D lab=RP}
-C {lab_pin.sym} 1540 1080 0 0 {name=l_MS1_G lab=P1}
-C {lab_pin.sym} 1580 1110 0 1 {name=l_MS1_S lab=VCMO}
-C {lab_pin.sym} 1580 1080 0 1 {name=l_MS1_B lab=VSS}
-T {refresh to VCMO: tgate, L 0.5u for lower Vt at slow_cold} 1670 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1260 0 0 {name=MS2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=l_MS2_D lab=RP}
-C {lab_pin.sym} -20 1260 0 0 {name=l_MS2_G lab=P1B}
-C {lab_pin.sym} 20 1230 0 1 {name=l_MS2_S lab=VCMO}
-C {lab_pin.sym} 20 1260 0 1 {name=l_MS2_B lab=VDD}
-T {refresh to VCMO: PMOS half} 110 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1260 0 0 {name=MS3 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1230 0 1 {name=l_MS3_D lab=RN}
-C {lab_pin.sym} 500 1260 0 0 {name=l_MS3_G lab=P1}
-C {lab_pin.sym} 540 1290 0 1 {name=l_MS3_S lab=VCMO}
-C {lab_pin.sym} 540 1260 0 1 {name=l_MS3_B lab=VSS}
-T {refresh to VCMO: tgate} 630 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1260 0 0 {name=MS4 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1290 0 1 {name=l_MS4_D lab=RN}
-C {lab_pin.sym} 1020 1260 0 0 {name=l_MS4_G lab=P1B}
-C {lab_pin.sym} 1060 1230 0 1 {name=l_MS4_S lab=VCMO}
-C {lab_pin.sym} 1060 1260 0 1 {name=l_MS4_B lab=VDD}
-T {refresh to VCMO: PMOS half} 1150 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1260 0 0 {name=MS5 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1230 0 1 {name=l_MS5_D lab=RP}
-C {lab_pin.sym} 1540 1260 0 0 {name=l_MS5_G lab=P2}
-C {lab_pin.sym} 1580 1290 0 1 {name=l_MS5_S lab=OUTP}
-C {lab_pin.sym} 1580 1260 0 1 {name=l_MS5_B lab=VSS}
-T {refresh onto OUTP: tgate} 1670 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MS6 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l_MS6_D lab=RP}
-C {lab_pin.sym} -20 1440 0 0 {name=l_MS6_G lab=P2B}
-C {lab_pin.sym} 20 1410 0 1 {name=l_MS6_S lab=OUTP}
-C {lab_pin.sym} 20 1440 0 1 {name=l_MS6_B lab=VDD}
-T {refresh: PMOS half} 110 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1440 0 0 {name=MS7 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1410 0 1 {name=l_MS7_D lab=RN}
-C {lab_pin.sym} 500 1440 0 0 {name=l_MS7_G lab=P2}
-C {lab_pin.sym} 540 1470 0 1 {name=l_MS7_S lab=OUTN}
-C {lab_pin.sym} 540 1440 0 1 {name=l_MS7_B lab=VSS}
-T {refresh onto OUTN: tgate} 630 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1440 0 0 {name=MS8 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1470 0 1 {name=l_MS8_D lab=RN}
-C {lab_pin.sym} 1020 1440 0 0 {name=l_MS8_G lab=P2B}
-C {lab_pin.sym} 1060 1410 0 1 {name=l_MS8_S lab=OUTN}
-C {lab_pin.sym} 1060 1440 0 1 {name=l_MS8_B lab=VDD}
-T {refresh: PMOS half} 1150 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1440 0 0 {name=MS9 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1410 0 1 {name=l_MS9_D lab=RC}
-C {lab_pin.sym} 1540 1440 0 0 {name=l_MS9_G lab=P1}
-C {lab_pin.sym} 1580 1470 0 1 {name=l_MS9_S lab=VBN}
-C {lab_pin.sym} 1580 1440 0 1 {name=l_MS9_B lab=VSS}
-T {refresh inner plate to VBN: NMOS only, VBN near 0.25 V} 1670 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1620 0 0 {name=MS10 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 1 {name=l_MS10_D lab=RC}
-C {lab_pin.sym} -20 1620 0 0 {name=l_MS10_G lab=P2}
-C {lab_pin.sym} 20 1650 0 1 {name=l_MS10_S lab=CMFB}
-C {lab_pin.sym} 20 1620 0 1 {name=l_MS10_B lab=VSS}
-T {refresh inner plate onto CMFB: tgate, so a CMFB node held high is still refreshed} 110 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1620 0 0 {name=MS11 w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1650 0 1 {name=l_MS11_D lab=RC}
-C {lab_pin.sym} 500 1620 0 0 {name=l_MS11_G lab=P2B}
-C {lab_pin.sym} 540 1590 0 1 {name=l_MS11_S lab=CMFB}
-C {lab_pin.sym} 540 1620 0 1 {name=l_MS11_B lab=VDD}
-T {refresh inner plate onto CMFB: PMOS half} 630 1600 0 0 0.2 0.2 {}
+==============================================================} -1100 -1120 0 0 0.3 0.3 {}
+T {Input pair} -720 -1010 0 0 0.24 0.24 {layer=4}
+T {tail: 32 uA
+16 units of 4u/1u} -410 -828 0 0 0.16 0.16 {}
+C {lab_pin.sym} -540 -820 0 0 {name=l1 sig_type=std_logic lab=VBP}
+N -500 -820 -500 -850 {}
+N -500 -850 -500 -900 {}
+N -500 -790 -500 -740 {}
+N -620 -740 -500 -740 {}
+N -500 -740 -380 -740 {}
+C {lab_wire.sym} -500 -740 0 0 {name=l2 sig_type=std_logic lab=tail}
+T {weak inversion at 16 uA
+body to source for headroom} -760 -630 0 0 0.16 0.16 {}
+T {matched to MP1} -290 -688 0 0 0.16 0.16 {}
+N -620 -680 -620 -710 {}
+N -620 -710 -620 -740 {}
+N -380 -680 -380 -710 {}
+N -380 -710 -380 -740 {}
+N -1100 -680 -660 -680 {}
+N -420 -680 -460 -680 {}
+N -460 -680 -460 -560 {}
+N -460 -560 -1100 -560 {}
+N -620 -650 -620 -480 {}
+N -620 -480 0 -480 {}
+N -380 -650 -380 -460 {}
+N -380 -460 800 -460 {}
+T {output source: 16 uA
+half the tail} 90 -828 0 0 0.16 0.16 {}
+T {PMOS cascode: L 1u for
+Rout, wide for low Vdsat} -90 -710 0 1 0.16 0.16 {}
+T {NMOS cascode: weak
+inversion, boosted} -60 -545 0 1 0.16 0.16 {}
+T {sink: 32 uA, near weak
+inversion for the CMFB} 30 -360 0 0 0.16 0.16 {}
+C {lab_pin.sym} -40 -820 0 0 {name=l3 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -40 -720 0 0 {name=l4 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} -40 -400 0 0 {name=l5 sig_type=std_logic lab=CMFB}
+C {lab_pin.sym} 0 -720 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 -560 0 0 {name=l7 sig_type=std_logic lab=VSS}
+N 0 -820 0 -850 {}
+N 0 -850 0 -900 {}
+N 0 -790 0 -750 {}
+C {lab_wire.sym} 0 -790 0 0 {name=l8 sig_type=std_logic lab=SN}
+N 0 -690 0 -610 {}
+N 0 -610 0 -590 {}
+C {lab_wire.sym} 0 -610 0 0 {name=l9 sig_type=std_logic lab=OUTN}
+N 0 -530 0 -480 {}
+N 0 -480 0 -430 {}
+C {lab_wire.sym} 0 -480 0 0 {name=l10 sig_type=std_logic lab=FN}
+N 0 -400 0 -370 {}
+N 0 -370 0 -200 {}
+T {matched to MP4} 890 -828 0 0 0.16 0.16 {}
+T {matched to MP6} 710 -710 0 1 0.16 0.16 {}
+T {matched to MN6} 740 -545 0 1 0.16 0.16 {}
+T {matched to MN4} 830 -360 0 0 0.16 0.16 {}
+C {lab_pin.sym} 760 -820 0 0 {name=l11 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 760 -720 0 0 {name=l12 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 760 -400 0 0 {name=l13 sig_type=std_logic lab=CMFB}
+C {lab_pin.sym} 800 -720 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 -560 0 0 {name=l15 sig_type=std_logic lab=VSS}
+N 800 -820 800 -850 {}
+N 800 -850 800 -900 {}
+N 800 -790 800 -750 {}
+C {lab_wire.sym} 800 -790 0 0 {name=l16 sig_type=std_logic lab=SP}
+N 800 -690 800 -650 {}
+N 800 -650 800 -590 {}
+C {lab_wire.sym} 800 -650 0 0 {name=l17 sig_type=std_logic lab=OUTP}
+N 800 -530 800 -460 {}
+N 800 -460 800 -430 {}
+C {lab_wire.sym} 800 -460 0 0 {name=l18 sig_type=std_logic lab=FP}
+N 800 -400 800 -370 {}
+N 800 -370 800 -200 {}
+N 0 -610 1500 -610 {}
+N 800 -650 1500 -650 {}
+N 1400 -650 1400 -80 {}
+N 1440 -610 1440 -40 {}
+T {booster tail: one 2 uA unit} 380 -828 0 0 0.16 0.16 {}
+T {booster input: PMOS
+for the low fold node} 50 -770 0 0 0.16 0.16 {}
+T {reference: VBNC, the
+sink drain target} 450 -700 0 1 0.16 0.16 {}
+T {mirror: L 4u
+for booster gain} 290 -340 0 1 0.16 0.16 {}
+T {matched to MK2} 410 -360 0 0 0.16 0.16 {}
+T {25 fF
+compensation} 110 -380 0 0 0.16 0.16 {}
+C {lab_pin.sym} 250 -820 0 0 {name=l19 sig_type=std_logic lab=VBP}
+N 290 -820 290 -850 {}
+N 290 -850 290 -900 {}
+N 290 -790 290 -770 {}
+N 220 -770 290 -770 {}
+N 290 -770 360 -770 {}
+C {lab_wire.sym} 290 -770 0 0 {name=l20 sig_type=std_logic lab=BT2}
+N 220 -770 220 -750 {}
+N 360 -770 360 -750 {}
+C {lab_pin.sym} 220 -720 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 -720 0 0 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 -720 0 1 {name=l23 sig_type=std_logic lab=VBNC}
+N 0 -480 140 -480 {}
+N 140 -480 140 -720 {}
+N 140 -720 180 -720 {}
+N 220 -690 220 -560 {}
+N 220 -560 220 -450 {}
+N 220 -450 220 -430 {}
+C {lab_wire.sym} 220 -560 0 0 {name=l24 sig_type=std_logic lab=GN}
+N 40 -560 220 -560 {}
+N 100 -430 100 -450 {}
+N 100 -450 220 -450 {}
+N 100 -370 100 -200 {}
+N 360 -690 360 -450 {}
+N 360 -450 360 -430 {}
+C {lab_wire.sym} 360 -450 0 0 {name=l25 sig_type=std_logic lab=BM2}
+N 360 -450 300 -450 {}
+N 300 -450 300 -400 {}
+N 260 -400 300 -400 {}
+N 300 -400 320 -400 {}
+N 220 -400 220 -370 {}
+N 220 -370 220 -200 {}
+N 360 -400 360 -370 {}
+N 360 -370 360 -200 {}
+T {matched to MT2} 1180 -828 0 0 0.16 0.16 {}
+T {matched to MB2} 850 -770 0 0 0.16 0.16 {}
+T {matched to MR2} 1250 -700 0 1 0.16 0.16 {}
+T {matched to MK2} 1090 -340 0 1 0.16 0.16 {}
+T {matched to ML2} 1210 -360 0 0 0.16 0.16 {}
+T {matched
+to CB2} 910 -380 0 0 0.16 0.16 {}
+C {lab_pin.sym} 1050 -820 0 0 {name=l26 sig_type=std_logic lab=VBP}
+N 1090 -820 1090 -850 {}
+N 1090 -850 1090 -900 {}
+N 1090 -790 1090 -770 {}
+N 1020 -770 1090 -770 {}
+N 1090 -770 1160 -770 {}
+C {lab_wire.sym} 1090 -770 0 0 {name=l27 sig_type=std_logic lab=BT1}
+N 1020 -770 1020 -750 {}
+N 1160 -770 1160 -750 {}
+C {lab_pin.sym} 1020 -720 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1160 -720 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -720 0 1 {name=l30 sig_type=std_logic lab=VBNC}
+N 800 -460 940 -460 {}
+N 940 -460 940 -720 {}
+N 940 -720 980 -720 {}
+N 1020 -690 1020 -560 {}
+N 1020 -560 1020 -450 {}
+N 1020 -450 1020 -430 {}
+C {lab_wire.sym} 1020 -560 0 0 {name=l31 sig_type=std_logic lab=GP}
+N 840 -560 1020 -560 {}
+N 900 -430 900 -450 {}
+N 900 -450 1020 -450 {}
+N 900 -370 900 -200 {}
+N 1160 -690 1160 -450 {}
+N 1160 -450 1160 -430 {}
+C {lab_wire.sym} 1160 -450 0 0 {name=l32 sig_type=std_logic lab=BM1}
+N 1160 -450 1100 -450 {}
+N 1100 -450 1100 -400 {}
+N 1060 -400 1100 -400 {}
+N 1100 -400 1120 -400 {}
+N 1020 -400 1020 -370 {}
+N 1020 -370 1020 -200 {}
+N 1160 -400 1160 -370 {}
+N 1160 -370 1160 -200 {}
+N -1100 -900 -500 -900 {}
+N -500 -900 0 -900 {}
+N 0 -900 290 -900 {}
+N 290 -900 800 -900 {}
+N 800 -900 1090 -900 {}
+N 1090 -900 1300 -900 {}
+N -1100 -200 0 -200 {}
+N 0 -200 100 -200 {}
+N 100 -200 220 -200 {}
+N 220 -200 380 -200 {}
+N 380 -200 800 -200 {}
+N 800 -200 900 -200 {}
+N 900 -200 1020 -200 {}
+N 1020 -200 1160 -200 {}
+N 1160 -200 1300 -200 {}
+T {Common-mode feedback} -200 -160 0 0 0.24 0.24 {layer=4}
+N -200 -80 1400 -80 {}
+N -100 -40 1440 -40 {}
+T {sense: 151 fF
+sets the CM loop gain} -370 10 0 0 0.16 0.16 {}
+T {matched
+to CS1} -90 25 0 0 0.16 0.16 {}
+N -200 -20 -200 -80 {}
+N -100 -20 -100 -40 {}
+N -200 40 -200 70 {}
+N -100 40 -100 70 {}
+N -200 70 -100 70 {}
+C {lab_wire.sym} -200 70 0 0 {name=l33 sig_type=std_logic lab=CMFB}
+C {lab_pin.sym} -100 70 0 1 {name=l34 sig_type=std_logic lab=CMFB}
+T {onto the output on P2
+L 0.5u for slow_cold} -50 -40 0 0 0.16 0.16 {}
+T {to VCMO on P1} -50 170 0 0 0.16 0.16 {}
+C {lab_pin.sym} 100 10 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 150 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 10 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 260 150 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 10 0 0 {name=l39 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 220 10 0 0 {name=l40 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 60 150 0 0 {name=l41 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 220 150 0 0 {name=l42 sig_type=std_logic lab=P1B}
+N 100 -20 100 -80 {}
+N 260 -20 260 -80 {}
+N 100 40 100 70 {}
+N 260 40 260 70 {}
+N 100 120 100 70 {}
+N 260 120 260 70 {}
+N 100 180 100 210 {}
+N 260 180 260 210 {}
+C {lab_pin.sym} 440 10 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 150 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 10 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 150 0 1 {name=l46 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 10 0 0 {name=l47 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 560 10 0 0 {name=l48 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 400 150 0 0 {name=l49 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 560 150 0 0 {name=l50 sig_type=std_logic lab=P1B}
+N 440 -20 440 -40 {}
+N 600 -20 600 -40 {}
+N 440 40 440 90 {}
+N 600 40 600 90 {}
+N 440 120 440 90 {}
+N 600 120 600 90 {}
+N 440 180 440 210 {}
+N 600 180 600 210 {}
+N 100 70 260 70 {}
+N 260 70 700 70 {}
+C {lab_wire.sym} 260 70 0 0 {name=l51 sig_type=std_logic lab=RP}
+N 440 90 600 90 {}
+N 600 90 800 90 {}
+C {lab_wire.sym} 600 90 0 0 {name=l52 sig_type=std_logic lab=RN}
+N 100 210 260 210 {}
+N 260 210 440 210 {}
+N 440 210 600 210 {}
+C {lab_pin.sym} 100 210 0 0 {name=l53 sig_type=std_logic lab=VCMO}
+T {refresh: equal to the sense
+cap, clears a rail state
+within the reset periods} 720 270 0 0 0.16 0.16 {}
+N 700 100 700 70 {}
+N 800 100 800 90 {}
+N 700 160 700 190 {}
+N 800 160 800 190 {}
+N 700 190 800 190 {}
+N 800 190 900 190 {}
+N 900 190 1000 190 {}
+N 1000 190 1160 190 {}
+C {lab_wire.sym} 800 190 0 0 {name=l54 sig_type=std_logic lab=RC}
+T {MS9: inner plate to VBN on P1, NMOS only
+MS10, MS11: onto CMFB on P2, a tgate so a
+CMFB node held high is still refreshed} 860 340 0 0 0.16 0.16 {}
+N 900 220 900 190 {}
+N 1000 220 1000 190 {}
+N 1160 220 1160 190 {}
+C {lab_pin.sym} 860 250 0 0 {name=l55 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 960 250 0 0 {name=l56 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1120 250 0 0 {name=l57 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 900 250 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 250 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 250 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 280 0 0 {name=l61 sig_type=std_logic lab=VBN}
+N 1000 280 1000 310 {}
+N 1000 310 1160 310 {}
+N 1160 310 1160 280 {}
+C {lab_pin.sym} 1000 310 0 0 {name=l62 sig_type=std_logic lab=CMFB}
+L 4 -1200 -1160 1600 -1160 {}
+L 4 1600 -1160 1600 420 {}
+L 4 1600 420 -1200 420 {}
+L 4 -1200 420 -1200 -1160 {}

@@ -1,26 +1,19 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# all.tcl  --  runs every breqo library test
+# all.tcl  --  runs every breqo test file through tcltest
 # ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set root [file dirname $tests]
-lappend auto_path [file join $root tcl]
-package require breqo
-
-namespace eval ::harness {
-    variable passed 0
-    variable failed 0
-    variable missed 0
-    variable unlisted 0
-    variable misses [dict create]
-    variable scratch
-}
 
 # ------------------------------------------------------------------------------
 # Known misses
 # ------------------------------------------------------------------------------
 
+set misses [dict create]
 set missFile [file join $tests misses.txt]
 if {[file exists $missFile]} {
     set channel [open $missFile r]
@@ -30,113 +23,120 @@ if {[file exists $missFile]} {
             continue
         }
         regexp {^(\S+)\s*(.*)$} $line -> name reason
-        dict set ::harness::misses $name $reason
+        dict set misses $name $reason
     }
     close $channel
 }
 
-set ::harness::scratch [file join $root build tests]
-file delete -force $::harness::scratch
-file mkdir $::harness::scratch
-
 # ------------------------------------------------------------------------------
-# Checks
+# Output copied to stdout and kept for the summary
 # ------------------------------------------------------------------------------
 
-# case name body: run one test case
-proc case {name body} {
-    set status [catch {apply [list {} $body ::]} message]
-    if {$status == 1} {
-        ::harness::Record $name 0 $message
-    } else {
-        ::harness::Record $name 1 {}
-    }
-}
+namespace eval ::tee {
+    variable text ""
 
-# Record name good message: count and print one outcome
-proc ::harness::Record {name good message} {
-    variable passed
-    variable failed
-    variable missed
-    variable unlisted
-    variable misses
-    set listed [dict exists $misses $name]
-    if {$good} {
-        incr passed
-        if {$listed} {
-            puts "ok    $name (listed as a miss, now passes)"
-        } else {
-            puts "ok    $name"
-        }
-        return
+    proc initialize {channel mode} {
+        return {initialize finalize watch write}
     }
-    incr failed
-    set message [string map {\n " | "} $message]
-    if {$listed} {
-        incr missed
-        puts "miss  $name: $message (known: [dict get $misses $name])"
-    } else {
-        incr unlisted
-        puts "FAIL  $name: $message"
-    }
-}
 
-# check condition message: fail unless the expression holds in the caller
-proc check {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error "check failed: $message"
-    }
-}
+    proc finalize {channel} {}
 
-# near actual expected tolerance what: absolute closeness
-proc near {actual expected tolerance what} {
-    if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
-        error "$what is $actual, expected $expected within $tolerance"
-    }
-}
+    proc watch {channel events} {}
 
-# within actual expected relative what: relative closeness
-proc within {actual expected relative what} {
-    if {![string is double -strict $actual] || abs($actual - $expected) > $relative * abs($expected)} {
-        error "$what is $actual, expected $expected within [expr {$relative * 100.0}] %"
+    proc write {channel data} {
+        variable text
+        set chunk [encoding convertfrom utf-8 $data]
+        append text $chunk
+        puts -nonewline stdout $chunk
+        flush stdout
+        return [string length $data]
     }
-}
 
-# fails script pattern: the script must raise an error matching the glob pattern
-proc fails {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error from: [string trim $script]"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "error '$message' does not match '$pattern'"
-    }
-    return $message
-}
-
-# case_file name: path of a stored test input
-proc case_file {name} {
-    file join $::tests cases $name
-}
-
-# scratch name: a fresh folder for one case
-proc scratch {name} {
-    set folder [file join $::harness::scratch $name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
+    namespace export *
+    namespace ensemble create
 }
 
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
-foreach file [lsort [glob -directory $tests *.test]] {
-    puts "# [file tail $file]"
-    source $file
+set scratchRoot [file join $root build tests]
+file delete -force $scratchRoot
+file mkdir $scratchRoot
+
+configure -testdir $tests -tmpdir [file join $scratchRoot tcltest] -verbose {body error} {*}$argv
+
+# Passed names are needed to report a listed miss that now passes.
+configure -verbose [lsort -unique [concat [configure -verbose] pass]]
+
+# outputChannel opens any name other than stdout or stderr as a file, so
+# the tee channel is set through tcltest's own variable.
+set output [chan create write ::tee]
+chan configure $output -encoding utf-8 -buffering none
+set ::tcltest::outputChannel $output
+runAllTests
+set ::tcltest::outputChannel stdout
+close $output
+
+# ------------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------------
+
+set passedNames {}
+set failedNames {}
+set fileErrors 0
+set total ""
+foreach line [split $::tee::text \n] {
+    if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
+        lappend passedNames $name
+    } elseif {[regexp {^==== (\S+) FAILED$} $line -> name]} {
+        lappend failedNames $name
+    } elseif {[string match "Test file error:*" $line]} {
+        incr fileErrors
+    } else {
+        regexp {^all\.tcl:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)} $line \
+            -> total counted(passed) counted(failed)
+    }
 }
 
-if {$::harness::missed > 0} {
-    puts "$::harness::missed of the failures are listed in misses.txt"
+set passed [llength $passedNames]
+set failed [llength $failedNames]
+set problems {}
+if {$total eq ""} {
+    lappend problems "tcltest printed no total"
+} elseif {$passed != $counted(passed) || $failed != $counted(failed)} {
+    # A file that never reaches cleanupTests prints no count of its own.
+    lappend problems "the file counts give $counted(passed) passed and $counted(failed) failed\
+        (a test file without cleanupTests?)"
 }
-puts "$::harness::passed passed, $::harness::failed failed"
-exit [expr {$::harness::unlisted > 0 ? 1 : 0}]
+if {$fileErrors > 0} {
+    lappend problems "test files exiting with errors: $fileErrors"
+}
+if {$passed + $failed == 0} {
+    lappend problems "no test ran"
+}
+
+puts ""
+set unlisted 0
+set known 0
+foreach name $failedNames {
+    if {[dict exists $misses $name]} {
+        incr known
+        puts "known miss: $name ([dict get $misses $name])"
+    } else {
+        incr unlisted
+    }
+}
+foreach name $passedNames {
+    if {[dict exists $misses $name]} {
+        puts "listed in misses.txt, now passes: $name"
+    }
+}
+if {$known > 0} {
+    puts "$known of the failures are listed in misses.txt"
+}
+foreach problem $problems {
+    puts "error: $problem"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$unlisted > 0 || [llength $problems] > 0 ? 1 : 0}]

@@ -2,6 +2,10 @@
 # coupling.test  --  net-pair coupling of an extracted biquad
 # ==============================================================================
 
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
 proc coupling_row {rows a b} {
     foreach row $rows {
         if {[lsort [lrange $row 0 1]] eq [lsort [list $a $b]]} {
@@ -23,7 +27,7 @@ proc coupling_case {name text} {
 # Known couplings
 # ------------------------------------------------------------------------------
 
-case coupling_sums_and_classes {
+test coupling_sums_and_classes {pair sums and classes of a known netlist} -body {
     set rows [::breqo::coupling::table [::breqo::coupling::read [case_file coupling_good.spice] biquad1]]
     check {[llength $rows] == 276} "24 nets give 276 pairs, not [llength $rows]"
 
@@ -48,9 +52,9 @@ case coupling_sums_and_classes {
     check {$class eq "other"} "OUTP-OUTN has no bound"
     lassign [coupling_row $rows APB CPT] - - class femto
     check {$class eq "e_like" && $femto == 0.0} "APB-CPT is E-like and absent, so zero"
-}
+} -result {}
 
-case coupling_worst_either_order {
+test coupling_worst_either_order {worst E-like pair in either order} -body {
     set low  [list A B e_like 0.05 0.1 met]
     set high [list C D e_like 0.07 0.1 met]
     check {[lindex [::breqo::coupling::worst [list $low $high] e_like] 0] eq "C"} "worst of low, high"
@@ -58,46 +62,46 @@ case coupling_worst_either_order {
     set rows [::breqo::coupling::table [::breqo::coupling::read [case_file coupling_good.spice] biquad1]]
     lassign [::breqo::coupling::worst $rows e_like] a b - femto
     check {[lsort [list $a $b]] eq {GPB X1N}} "worst E-like pair is X1N-GPB, not $a-$b"
-}
+} -result {}
 
-case coupling_bound_is_strict {
+test coupling_bound_is_strict {bounds of an E-like and an output pair} -body {
     lassign [::breqo::coupling::classify EPB X1P] class limit
     check {$class eq "e_like" && $limit == 0.1} "EPB-X1P is E-like at 0.1 fF"
     lassign [::breqo::coupling::classify V2N X1P] class limit
     check {$class eq "output_summing" && $limit == 1.0} "V2N-X1P is output to summing node at 1 fF"
-}
+} -result {}
 
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 
-case coupling_missing_file {
-    fails {::breqo::coupling::read [case_file none.spice] biquad1} "*no extracted netlist*"
-}
+test coupling_missing_file {a missing netlist is refused} -body {
+    ::breqo::coupling::read [case_file none.spice] biquad1
+} -returnCodes error -match glob -result "*no extracted netlist*"
 
-case coupling_missing_cell {
-    fails {::breqo::coupling::read [case_file coupling_good.spice] biquad2} "*no subcircuit biquad2*"
-}
+test coupling_missing_cell {a missing subcircuit is refused} -body {
+    ::breqo::coupling::read [case_file coupling_good.spice] biquad2
+} -returnCodes error -match glob -result "*no subcircuit biquad2*"
 
-case coupling_missing_net {
+test coupling_missing_net {a missing listed net is refused} -body {
     set text [string map {"X11 gnt gnb" "X11 gnt vss" "Cw2 ept gnb 0.08f" ""} [read [open [case_file coupling_good.spice]]]]
     fails {::breqo::coupling::read [coupling_case missing_net $text] biquad1} "*net GNB is not in*"
-}
+} -match glob -result "*net GNB is not in*"
 
-case coupling_garbled_line {
+test coupling_garbled_line {a garbled capacitor line is refused} -body {
     set text [string map {"Cw2 ept gnb 0.08f" "Cw2 ept gnb"} [read [open [case_file coupling_good.spice]]]]
     fails {::breqo::coupling::read [coupling_case garbled $text] biquad1} "*not 'name net net value'*"
-}
+} -match glob -result "*not 'name net net value'*"
 
-case coupling_unknown_unit {
+test coupling_unknown_unit {an unknown unit is refused} -body {
     set text [string map {"Cw2 ept gnb 0.08f" "Cw2 ept gnb 0.08meg"} [read [open [case_file coupling_good.spice]]]]
     fails {::breqo::coupling::read [coupling_case unit $text] biquad1} "*unknown unit*"
-}
+} -match glob -result "*unknown unit*"
 
-case coupling_truncated {
+test coupling_truncated {a netlist without .ends is refused} -body {
     set text [string map {".ends" ""} [read [open [case_file coupling_good.spice]]]]
     fails {::breqo::coupling::read [coupling_case truncated $text] biquad1} "*has no .ends*"
-}
+} -match glob -result "*has no .ends*"
 
 # ------------------------------------------------------------------------------
 # Biquad 2 loads
@@ -112,7 +116,7 @@ proc load_of {rows a b} {
     return ""
 }
 
-case coupling_loads_kept_and_grounded {
+test coupling_loads_kept_and_grounded {loads kept between nets or put to ground} -body {
     set channel [open [case_file coupling_good.spice] r]
     set text [read $channel]
     close $channel
@@ -130,8 +134,10 @@ case coupling_loads_kept_and_grounded {
     check {[load_of $rows APT CPB] eq ""} "APT-CPB is not kept"
     check {[load_of $rows X1P XCORE_INNER] eq ""} "an inner net is never named"
     check {[llength [lsearch -all -index 1 $rows VSS]] == 24} "one ground load a listed net"
-}
+} -result {}
 
-case coupling_loads_missing_netlist {
-    fails {::breqo::coupling::read [file join [scratch loads_missing] none.spice] biquad1} "*no extracted netlist*"
-}
+test coupling_loads_missing_netlist {loads of a missing netlist are refused} -body {
+    ::breqo::coupling::read [file join [scratch loads_missing] none.spice] biquad1
+} -returnCodes error -match glob -result "*no extracted netlist*"
+
+cleanupTests

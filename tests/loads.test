@@ -2,6 +2,10 @@
 # loads.test  --  OTA wiring taken out of biquad 2's loads
 # ==============================================================================
 
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
 proc loads_write {folder name text} {
     set file [file join $folder $name]
     set channel [open $file w]
@@ -80,7 +84,7 @@ proc loads_run {folder biquad ota} {
 # Names through the instances
 # ------------------------------------------------------------------------------
 
-case loads_flat_names {
+test loads_flat_names {net names through the instance path} -body {
     set path [list \
         [list XCORE {I1P OUTP VDD} {X1P OUTP VDD}] \
         [list XOTA1 {INP OUTP VDD CMFB} {I1P OUTP VDD MID}]]
@@ -88,9 +92,9 @@ case loads_flat_names {
     check {[::breqo::coupling::flat VDD $path] eq "VDD"} "VDD stays VDD"
     check {[::breqo::coupling::flat fn $path] eq "XCORE_XOTA1_FN"} "an inner net of the OTA"
     check {[::breqo::coupling::flat CMFB $path] eq "XCORE_MID"} "an inner net of the core"
-}
+} -result {}
 
-case loads_place_sums_and_ties {
+test loads_place_sums_and_ties {placed pairs add up and tied pairs go} -body {
     set path [list [list XOTA2 {A B C D} {N1 N2 N2 N3}]]
     set pairs [dict create {A B} 1e-15 {B C} 4e-15 {A C} 2e-15 {D E} 5e-16]
     set placed [::breqo::coupling::place $pairs $path]
@@ -98,17 +102,17 @@ case loads_place_sums_and_ties {
     check {[loads_pair $placed N2 N2] eq ""} "B-C are tied, so their coupling goes"
     near [loads_pair $placed N3 XOTA2_E] 0.5 1e-9 "D-E"
     check {[dict size $placed] == 2} "two placed pairs, not [dict size $placed]"
-}
+} -result {}
 
-case loads_place_wrong_node_count {
-    fails {::breqo::coupling::place {{A B} 1e-15} [list [list XOTA1 {A B C} {N1 N2}]]} "*2 nodes for 3 ports*"
-}
+test loads_place_wrong_node_count {an instance with the wrong node count is refused} -body {
+    ::breqo::coupling::place {{A B} 1e-15} [list [list XOTA1 {A B C} {N1 N2}]]
+} -returnCodes error -match glob -result "*2 nodes for 3 ports*"
 
 # ------------------------------------------------------------------------------
 # Subtraction
 # ------------------------------------------------------------------------------
 
-case loads_subtract_known {
+test loads_subtract_known {subtraction of known pairs} -body {
     set whole [dict create {A B} 5e-15 {A C} 1e-15]
     set part [dict create {A B} 2e-15 {B C} 3e-16]
     lassign [::breqo::coupling::subtract $whole $part] rest negatives
@@ -118,9 +122,9 @@ case loads_subtract_known {
     check {[llength $negatives] == 1} "one negative"
     lassign [lindex $negatives 0] a b whole_farad part_farad
     check {"$a $b" eq "B C" && $whole_farad == 0.0} "B-C listed with a whole of zero"
-}
+} -result {}
 
-case loads_subtract_largest_first_either_order {
+test loads_subtract_largest_first_either_order {largest negative first in either order} -body {
     set whole [dict create {A B} 1e-15 {C D} 1e-15]
     foreach part [list \
             [dict create {A B} 1.1e-15 {C D} 1.4e-15] \
@@ -128,34 +132,34 @@ case loads_subtract_largest_first_either_order {
         lassign [::breqo::coupling::subtract $whole $part] - negatives
         check {[lrange [lindex $negatives 0] 0 1] eq {C D}} "C-D, 0.4 fF below, comes first: $negatives"
     }
-}
+} -result {}
 
 # ------------------------------------------------------------------------------
 # Negative couplings in the loads
 # ------------------------------------------------------------------------------
 
-case loads_negative_grounded {
+test loads_negative_grounded {a negative inner coupling comes off the ground load} -body {
     set pairs [dict create {VSS X1P} 10e-15 {X1P XCORE_XOTA1_TAIL} -0.2e-15 {OUTN OUTP} 2e-15]
     set rows [::breqo::coupling::loads $pairs {VDD VSS}]
     near [loads_row $rows X1P VSS] 9.8 1e-9 "X1P to VSS less the shielded 0.2 fF"
     near [loads_row $rows OUTN OUTP] 2.0 1e-9 "OUTN-OUTP kept"
-}
+} -result {}
 
-case loads_negative_kept_fails {
+test loads_negative_kept_fails {a negative kept coupling is refused} -body {
     set pairs [dict create {VSS X1P} 10e-15 {OUTP X1P} -0.5e-15]
     fails {::breqo::coupling::loads $pairs {VDD VSS}} "*OUTP-X1P is negative*"
-}
+} -match glob -result "*OUTP-X1P is negative*"
 
-case loads_negative_ground_fails {
+test loads_negative_ground_fails {a negative ground load is refused} -body {
     set pairs [dict create {VSS X1P} 0.1e-15 {X1P XCORE_XOTA1_TAIL} -0.3e-15]
     fails {::breqo::coupling::loads $pairs {VDD VSS}} "*X1P to VSS is negative*"
-}
+} -match glob -result "*X1P to VSS is negative*"
 
 # ------------------------------------------------------------------------------
 # Hand-written decks
 # ------------------------------------------------------------------------------
 
-case loads_deck_continuations {
+test loads_deck_continuations {deck lines with continuations} -body {
     set file [loads_write [scratch deck] deck.spice [join {
         "* test deck"
         ".subckt top A B"
@@ -170,21 +174,21 @@ case loads_deck_continuations {
     check {[dict get $deck ports] eq {A B C}} "ports over two lines: [dict get $deck ports]"
     check {[dict get $deck instances XONE] eq {CELL {A B C}}} "XONE: [dict get $deck instances XONE]"
     check {[dict size [dict get $deck instances]] == 1} "only X lines are instances"
-}
+} -result {}
 
-case loads_deck_missing {
+test loads_deck_missing {missing decks and subcircuits are refused} -body {
     set folder [scratch deck_missing]
     fails {::breqo::coupling::deck [file join $folder none.spice] top} "*no deck*"
     set file [loads_write $folder open.spice ".subckt top A B\nX1 A B cell\n"]
     fails {::breqo::coupling::deck $file top} "*has no .ends*"
     fails {::breqo::coupling::deck $file other} "*no subcircuit other*"
-}
+} -match glob -result "*no subcircuit other*"
 
 # ------------------------------------------------------------------------------
 # The script on the project's own decks
 # ------------------------------------------------------------------------------
 
-case loads_script_known {
+test loads_script_known {loads script on known decks} -body {
     set folder [scratch loads_script]
     set biquad [loads_write $folder biquad1.spice [loads_biquad]]
     set ota [loads_write $folder ota.spice $::loads_ota]
@@ -195,31 +199,33 @@ case loads_script_known {
     near [dict get $rows {VDD X1P}] 0.3 1e-9 "X1P-VDD, 0.8 fF less 0.5 fF"
     check {![dict exists $rows {VDD X2P}]} "X2P-VDD is all OTA, so no capacitor"
     near [dict get $rows {VSS X2P}] 0.0 1e-9 "X2P to VSS, all OTA"
-}
+} -result {}
 
-case loads_script_negative_between_nets {
+test loads_script_negative_between_nets {loads script refuses a negative pair} -body {
     set folder [scratch loads_negative]
     set biquad [loads_write $folder biquad1.spice [string map {"Cw10 v2p v2n 1.5e-15" ""} [loads_biquad]]]
     set ota [loads_write $folder ota.spice $::loads_ota]
     fails {loads_run $folder $biquad $ota} "*V2N-V2P is negative*"
-}
+} -match glob -result "*V2N-V2P is negative*"
 
-case loads_script_unknown_inner_net {
+test loads_script_unknown_inner_net {loads script refuses an unknown inner net} -body {
     set folder [scratch loads_unknown]
     set biquad [loads_write $folder biquad1.spice [loads_biquad]]
     set ota [loads_write $folder ota.spice [string map {"INP tail" "INP bias"} $::loads_ota]]
     fails {loads_run $folder $biquad $ota} "*XCORE_XOTA1_BIAS, which is not in the extracted biquad 1*"
-}
+} -match glob -result "*XCORE_XOTA1_BIAS, which is not in the extracted biquad 1*"
 
-case loads_script_garbled_ota {
+test loads_script_garbled_ota {loads script refuses a garbled OTA netlist} -body {
     set folder [scratch loads_garbled]
     set biquad [loads_write $folder biquad1.spice [loads_biquad]]
     set ota [loads_write $folder ota.spice [string map {"Cw1 OUTP OUTN 1e-15" "Cw1 OUTP OUTN"} $::loads_ota]]
     fails {loads_run $folder $biquad $ota} "*not 'name net net value'*"
-}
+} -match glob -result "*not 'name net net value'*"
 
-case loads_script_missing_ota {
+test loads_script_missing_ota {loads script refuses a missing OTA netlist} -body {
     set folder [scratch loads_missing_ota]
     set biquad [loads_write $folder biquad1.spice [loads_biquad]]
     fails {loads_run $folder $biquad [file join $folder none.spice]} "*no extracted netlist*"
-}
+} -match glob -result "*no extracted netlist*"
+
+cleanupTests

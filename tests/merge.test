@@ -2,6 +2,10 @@
 # merge.test  --  parallel fingers of an extracted netlist
 # ==============================================================================
 
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
 proc merge_lines {result} {
     set lines {}
     foreach line [split [dict get $result text] \n] {
@@ -31,7 +35,7 @@ proc merge_find {lines pattern} {
 # Known groups
 # ------------------------------------------------------------------------------
 
-case merge_swapped_fingers {
+test merge_swapped_fingers {fingers with swapped terminals merge into one device} -body {
     set text [join {
         "* test"
         ".subckt cell a b d g s VSS"
@@ -66,9 +70,9 @@ case merge_swapped_fingers {
     check {[lsearch -regexp $lines {^X7 a b cap_cmim}] >= 0} "an active unit capacitor stays"
     check {[lsearch -regexp $lines {^X8 }] < 0} "a shorted unit capacitor is left out"
     check {[string match "*\nC1 a b 1.5f\n*" [dict get $result text]]} "wiring capacitance stays"
-}
+} -result {}
 
-case merge_same_net_junctions {
+test merge_same_net_junctions {junctions of fingers on one net} -body {
     set text [join {
         ".subckt cell t g VDD"
         "X1 t g t VDD sg13_lv_pmos ad=1p pd=4u as=2p ps=6u w=4u l=1u"
@@ -81,26 +85,28 @@ case merge_same_net_junctions {
     near [merge_field $line as] 2e-12 1e-18 "as"
     near [merge_field $line ps] 6e-6 1e-12 "ps"
     check {[merge_field $line m] == 2} "two fingers"
-}
+} -result {}
 
-case merge_numbers {
+test merge_numbers {SPICE numbers with unit suffixes} -body {
     near [::breqo::spice::number 0.34p] 0.34e-12 1e-20 "0.34p"
     near [::breqo::spice::number 2u] 2e-6 1e-15 "2u"
     near [::breqo::spice::number 1e-3] 1e-3 1e-15 "1e-3"
     near [::breqo::spice::number 3meg] 3e6 1e-6 "3meg"
     fails {::breqo::spice::number 2q} "*unknown unit*"
     fails {::breqo::spice::number u2} "*not a number*"
-}
+} -match glob -result "*not a number*"
 
 # ------------------------------------------------------------------------------
 # Garbled input
 # ------------------------------------------------------------------------------
 
-case merge_garbled {
+test merge_garbled {garbled netlists are refused} -body {
     fails {::breqo::merge::netlist ".subckt c a b\nX1 a b a b sg13_lv_nmos w=1u l=1u junk\n.ends c\n"} "*unparsed word*"
     fails {::breqo::merge::netlist ".subckt c a b\nX1 a b a b sg13_lv_nmos l=1u\n.ends c\n"} "*no w*"
     fails {::breqo::merge::netlist ".subckt c a b\nX1 a b a b sg13_lv_nmos w=1u l=1u m=2\n.ends c\n"} "*m other than 1*"
     fails {::breqo::merge::netlist ".subckt c a b\nX1 a b a b sg13_lv_nmos w=1u l=1u\n"} "*ends inside*"
     fails {::breqo::merge::netlist ".subckt c a b\nC1 a b 1f\n.ends c\n"} "*no kit MOS*"
     fails {::breqo::merge::netlist ""} "*no kit MOS*"
-}
+} -match glob -result "*no kit MOS*"
+
+cleanupTests

@@ -2,20 +2,24 @@
 # objective.test  --  bound violation, relative bounds and worst cases
 # ==============================================================================
 
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
 # ------------------------------------------------------------------------------
 # Violation
 # ------------------------------------------------------------------------------
 
-case objective_lower_violation {
+test objective_lower_violation {violation below the lower bound} -body {
     near [::breqo::objective::violation {0.9} {1.0} {1.2}] 0.1 1e-15 "below the lower bound"
     near [::breqo::objective::violation {0.5} {2.0} {3.0}] 0.75 1e-15 "far below the lower bound"
-}
+} -result {}
 
-case objective_upper_violation {
+test objective_upper_violation {violation above the upper bound} -body {
     near [::breqo::objective::violation {1.5} {1.0} {1.2}] 0.25 1e-15 "above the upper bound"
-}
+} -result {}
 
-case objective_summed_violation {
+test objective_summed_violation {violations of several magnitudes add up} -body {
     set measured {1.0 2.0 3.0 2.2}
     set lower    {1.1 1.5 2.0 2.0}
     set upper    {1.2 2.5 2.7 2.5}
@@ -23,20 +27,20 @@ case objective_summed_violation {
     near [::breqo::objective::violation $measured $lower $upper] $expected 1e-15 "summed violation"
     near [::breqo::objective::violation {1.1 1.2} {1.1 1.0} {1.2 1.2}] 0.0 0.0 "on the bounds"
     near [::breqo::objective::violation {5.0 0.1} {{} 1.0} {{} {}}] 0.9 1e-15 "unbounded sides"
-}
+} -result {}
 
-case objective_violation_bad_inputs {
+test objective_violation_bad_inputs {violation refuses bad inputs} -body {
     fails {::breqo::objective::violation {1.0 2.0} {1.0} {1.0}} "*2 magnitudes against 1 lower*"
     fails {::breqo::objective::violation {nan} {1.0} {2.0}} "*not a finite number*"
     fails {::breqo::objective::violation {abc} {1.0} {2.0}} "*not a finite number*"
     fails {::breqo::objective::violation {1.0} {0.0} {2.0}} "*lower bound 0.0 is not positive*"
-}
+} -match glob -result "*lower bound 0.0 is not positive*"
 
 # ------------------------------------------------------------------------------
 # Bounds relative to the measured reference
 # ------------------------------------------------------------------------------
 
-case objective_relative_bounds {
+test objective_relative_bounds {bounds relative to the measured reference} -body {
     set ideal {2.0 4.0 3.0 1.0}
     set bounds [::breqo::objective::bounds $ideal 0.05 1 5.0]
     set factor [expr {pow(10.0, 0.05 / 20.0)}]
@@ -52,30 +56,30 @@ case objective_relative_bounds {
     set measured [list [expr {2.5 * pow(10.0, 0.06 / 20.0)}] 5.0 [expr {3.75 * pow(10.0, -0.04 / 20.0)}] 1.25]
     set value [::breqo::objective::violation $measured $lower $upper]
     near $value [expr {pow(10.0, 0.01 / 20.0) - 1.0}] 1e-12 "violation of 0.01 dB"
-}
+} -result {}
 
-case objective_bounds_bad_inputs {
+test objective_bounds_bad_inputs {bounds refuse bad inputs} -body {
     fails {::breqo::objective::bounds {1.0 2.0} 0.05 2 1.0} "*reference index 2 is outside*"
     fails {::breqo::objective::bounds {1.0 2.0} 0.05 0 0.0} "*measured reference 0.0 is not positive*"
-}
+} -match glob -result "*measured reference 0.0 is not positive*"
 
 # ------------------------------------------------------------------------------
 # Worst cases, each in both orders
 # ------------------------------------------------------------------------------
 
-case objective_worst_abs_both_orders {
+test objective_worst_abs_both_orders {largest magnitude in both orders} -body {
     set found [::breqo::objective::worst {0.2 -0.4} {375e3 425e3}]
     check {[dict get $found label] eq "425e3" && [dict get $found value] == -0.4} "worst last: $found"
     set found [::breqo::objective::worst {-0.4 0.2} {425e3 375e3}]
     check {[dict get $found label] eq "425e3" && [dict get $found index] == 0} "worst first: $found"
-}
+} -result {}
 
-case objective_worst_tie_takes_first {
+test objective_worst_tie_takes_first {a tie takes the first value} -body {
     set found [::breqo::objective::worst {0.4 -0.4} {375e3 425e3}]
     check {[dict get $found label] eq "375e3"} "tie: $found"
-}
+} -result {}
 
-case objective_worst_max_min_both_orders {
+test objective_worst_max_min_both_orders {largest and smallest value in every order} -body {
     foreach values {{1.0 3.0 2.0} {2.0 3.0 1.0} {3.0 1.0 2.0} {2.0 1.0 3.0}} {
         set labels [lmap v $values {format v%g $v}]
         set found [::breqo::objective::worst $values $labels -by max]
@@ -85,9 +89,9 @@ case objective_worst_max_min_both_orders {
     }
     fails {::breqo::objective::worst {} {}} "*no values*"
     fails {::breqo::objective::worst {1.0 nan} {a b}} "*not a finite number*"
-}
+} -match glob -result "*not a finite number*"
 
-case objective_worst_deviation_both_orders {
+test objective_worst_deviation_both_orders {worst deviation from the ideal in both orders} -body {
     set freqs {375e3 400e3 425e3}
     set ideal {2.0 3.16 2.0}
     set up [expr {pow(10.0, 0.03 / 20.0)}]
@@ -109,4 +113,6 @@ case objective_worst_deviation_both_orders {
     set measured [list [expr {4.0 * $up}] 6.32 [expr {4.0 * $down}]]
     set found [::breqo::objective::worst_deviation $measured $ideal $freqs 1]
     near [dict get $found deviation] -0.08 1e-9 "worst deviation at twice the gain"
-}
+} -result {}
+
+cleanupTests

@@ -2,6 +2,10 @@
 # search.test  --  generator, evolution and simplex on known minima
 # ==============================================================================
 
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
 # Minimum of the grid problem, inside +-15 % of the first cut
 set centre {55 120 49}
 set first {52 128 52}
@@ -44,7 +48,7 @@ proc grid_evaluator {args} {
 # Generator
 # ------------------------------------------------------------------------------
 
-case random_reference_stream {
+test random_reference_stream {SplitMix64 reference stream and uniform draws} -body {
     # SplitMix64 from seed 0 starts with these two outputs
     set random [::breqo::random::new 0]
     check {[::breqo::random::next $random] == 0xE220A8397B1DCDAF} "first output"
@@ -58,9 +62,9 @@ case random_reference_stream {
         check {$u == [::breqo::random::uniform $b 0.1 1.4]} "same seed, same stream"
         check {$u >= 0.1 && $u < 1.4} "uniform within its interval"
     }
-}
+} -result {}
 
-case de_regeneration_half_intervals {
+test de_regeneration_half_intervals {out-of-range points regenerate into half intervals} -body {
     set random [::breqo::random::new 3]
     for {set k 0} {$k < 200} {incr k} {
         set low [::breqo::de::Regenerate $random 40.0 44.2 59.8]
@@ -70,13 +74,13 @@ case de_regeneration_half_intervals {
     }
     check {[::breqo::de::Regenerate $random 50.0 44.2 59.8] == 50.0} "inside the range"
     ::breqo::random::free $random
-}
+} -result {}
 
 # ------------------------------------------------------------------------------
 # Evolution on the grid
 # ------------------------------------------------------------------------------
 
-case de_grid_known_minimum {
+test de_grid_known_minimum {evolution finds the grid minimum} -body {
     set evaluator [grid_evaluator]
     set result [::breqo::de::minimize $evaluator $::first -seed 2]
     check {[dict get $result point] eq $::centre} "minimum [dict get $result point]"
@@ -98,9 +102,9 @@ case de_grid_known_minimum {
         }
     }
     ::breqo::search::free $evaluator
-}
+} -result {}
 
-case de_repeatable {
+test de_repeatable {same seed gives the same evaluations} -body {
     set evaluator [grid_evaluator]
     ::breqo::de::minimize $evaluator $::first -seed 5
     set firstLog $::logged
@@ -109,17 +113,17 @@ case de_repeatable {
     ::breqo::de::minimize $evaluator $::first -seed 5
     check {$::logged eq $firstLog} "the same seed must give the same evaluations"
     ::breqo::search::free $evaluator
-}
+} -result {}
 
-case de_budget {
+test de_budget {evolution stops at its budget} -body {
     set evaluator [grid_evaluator -maxeval 20]
     set result [::breqo::de::minimize $evaluator $::first -seed 2]
     check {[dict get $result stop] eq "budget"} "stopped by the budget"
     check {[dict get $result evaluations] == 20 && $::calls == 20} "exactly 20 evaluations"
     ::breqo::search::free $evaluator
-}
+} -result {}
 
-case de_objective_error_aborts {
+test de_objective_error_aborts {a failing objective aborts the evolution} -body {
     proc broken {point} {
         if {[lindex $point 0] > 53} {
             error "ngspice run failed"
@@ -133,25 +137,25 @@ case de_objective_error_aborts {
     set evaluator [::breqo::search::new {apply {{point} {return ""}}} -lower $::lower -upper $::upper]
     fails {::breqo::de::minimize $evaluator $::first} "objective returned ''*not a number*"
     ::breqo::search::free $evaluator
-}
+} -result {}
 
-case de_continuous_known_minimum {
-    set centre {1.545 1.92 2.625}
-    set first {1.5 2.0 2.5}
-    set evaluator [::breqo::search::new [list ellipsoid $centre] -integer 0 -maxeval 1500 \
-                       -lower [lmap x $first {expr {0.85 * $x}}] -upper [lmap x $first {expr {1.15 * $x}}]]
-    set result [::breqo::de::minimize $evaluator $first -seed 1]
-    foreach x [dict get $result point] c $centre {
+test de_continuous_known_minimum {evolution finds a continuous minimum} -body {
+    set target {1.545 1.92 2.625}
+    set start {1.5 2.0 2.5}
+    set evaluator [::breqo::search::new [list ellipsoid $target] -integer 0 -maxeval 1500 \
+                       -lower [lmap x $start {expr {0.85 * $x}}] -upper [lmap x $start {expr {1.15 * $x}}]]
+    set result [::breqo::de::minimize $evaluator $start -seed 1]
+    foreach x [dict get $result point] c $target {
         near $x $c 1e-6 "coordinate"
     }
     ::breqo::search::free $evaluator
-}
+} -result {}
 
 # ------------------------------------------------------------------------------
 # Simplex
 # ------------------------------------------------------------------------------
 
-case simplex_grid_known_minimum {
+test simplex_grid_known_minimum {simplex finds the grid minimum} -body {
     set evaluator [grid_evaluator]
     set result [::breqo::simplex::refine $evaluator {52 126 52}]
     check {[dict get $result point] eq $::centre} "minimum [dict get $result point]"
@@ -160,9 +164,9 @@ case simplex_grid_known_minimum {
     check {$::calls == [dict get $result evaluations]} "calls equal evaluations"
     check {[llength [lsort -unique $points]] == $::calls} "no grid point evaluated twice"
     ::breqo::search::free $evaluator
-}
+} -result {}
 
-case simplex_after_de_shares_cache {
+test simplex_after_de_shares_cache {simplex after evolution shares its cache} -body {
     # seed 1 leaves the evolution one unit short, and the simplex finishes
     set evaluator [grid_evaluator]
     set evolved [::breqo::de::minimize $evaluator $::first -seed 1]
@@ -174,9 +178,9 @@ case simplex_after_de_shares_cache {
     check {[llength [lsort -unique $points]] == [llength $points]} "no point repeats across both stages"
     check {$::calls == [dict get $refined evaluations]} "calls equal evaluations"
     ::breqo::search::free $evaluator
-}
+} -result {}
 
-case simplex_grid_local_minimum {
+test simplex_grid_local_minimum {simplex converges on a non-zero minimum} -body {
     # a grid minimum that is not zero ends as converged, at the true minimum
     proc offset_sphere {point} {
         expr {[sphere $::centre $point] + 0.5}
@@ -186,16 +190,18 @@ case simplex_grid_local_minimum {
     check {[dict get $result point] eq $::centre} "minimum [dict get $result point]"
     check {[dict get $result stop] eq "converged"} "stop [dict get $result stop]"
     ::breqo::search::free $evaluator
-}
+} -result {}
 
-case simplex_continuous_known_minimum {
-    set centre {1.545 1.92 2.625}
-    set evaluator [::breqo::search::new [list ellipsoid $centre] -integer 0 -maxeval 2000 \
+test simplex_continuous_known_minimum {simplex finds a continuous minimum} -body {
+    set target {1.545 1.92 2.625}
+    set evaluator [::breqo::search::new [list ellipsoid $target] -integer 0 -maxeval 2000 \
                        -lower {1.0 1.0 1.0} -upper {3.0 3.0 3.0}]
     set result [::breqo::simplex::refine $evaluator {1.5 2.0 2.5}]
-    foreach x [dict get $result point] c $centre {
+    foreach x [dict get $result point] c $target {
         near $x $c 1e-4 "coordinate"
     }
     check {[dict get $result stop] eq "converged"} "stop [dict get $result stop]"
     ::breqo::search::free $evaluator
-}
+} -result {}
+
+cleanupTests

@@ -2,61 +2,65 @@
 # spice.test  --  ngspice logs, runs and wrdata records
 # ==============================================================================
 
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
 # ------------------------------------------------------------------------------
 # Logs
 # ------------------------------------------------------------------------------
 
-case spice_log_figures {
+test spice_log_figures {figures of a good log} -body {
     set figures [::breqo::spice::check_log [case_file good.log] -require {f0 q}]
     near [dict get $figures f0] 4.0012e5 1e-6 "f0"
     near [dict get $figures q] 6.4211 1e-12 "q"
     near [dict get $figures gain_error] -1.5e-3 1e-15 "gain_error"
     check {![dict exists $figures breqo_done]} "the end line is not a figure"
-}
+} -result {}
 
-case spice_log_without_end_line {
-    fails {::breqo::spice::check_log [case_file no_marker.log]} "*lacks the end line*did not finish*"
-}
+test spice_log_without_end_line {a log without the end line is refused} -body {
+    ::breqo::spice::check_log [case_file no_marker.log]
+} -returnCodes error -match glob -result "*lacks the end line*did not finish*"
 
-case spice_log_timestep_too_small {
-    fails {::breqo::spice::check_log [case_file timestep.log]} "*reported an error*Timestep too small*"
-}
+test spice_log_timestep_too_small {a log with timestep too small is refused} -body {
+    ::breqo::spice::check_log [case_file timestep.log]
+} -returnCodes error -match glob -result "*reported an error*Timestep too small*"
 
-case spice_log_failed_measure {
-    fails {::breqo::spice::check_log [case_file meas_failed.log]} "*reported an error*measure*"
-}
+test spice_log_failed_measure {a log with a failed measure is refused} -body {
+    ::breqo::spice::check_log [case_file meas_failed.log]
+} -returnCodes error -match glob -result "*reported an error*measure*"
 
-case spice_log_blank_figure {
-    fails {::breqo::spice::check_log [case_file blank_figure.log]} "*figure q is ''*not a number*"
-}
+test spice_log_blank_figure {a blank figure is refused} -body {
+    ::breqo::spice::check_log [case_file blank_figure.log]
+} -returnCodes error -match glob -result "*figure q is ''*not a number*"
 
-case spice_log_nan_figure {
-    fails {::breqo::spice::check_log [case_file nan_figure.log]} "*figure q is 'nan'*"
-}
+test spice_log_nan_figure {a nan figure is refused} -body {
+    ::breqo::spice::check_log [case_file nan_figure.log]
+} -returnCodes error -match glob -result "*figure q is 'nan'*"
 
-case spice_log_figure_twice {
-    fails {::breqo::spice::check_log [case_file twice.log]} "*f0 is printed twice with different values*"
-}
+test spice_log_figure_twice {a figure printed twice is refused} -body {
+    ::breqo::spice::check_log [case_file twice.log]
+} -returnCodes error -match glob -result "*f0 is printed twice with different values*"
 
-case spice_log_missing_figure {
-    fails {::breqo::spice::check_log [case_file good.log] -require {f0 gain}} "*figure gain is missing*"
-}
+test spice_log_missing_figure {a missing required figure is refused} -body {
+    ::breqo::spice::check_log [case_file good.log] -require {f0 gain}
+} -returnCodes error -match glob -result "*figure gain is missing*"
 
-case spice_log_missing_file {
-    fails {::breqo::spice::check_log [case_file none.log]} "*no log*"
-}
+test spice_log_missing_file {a missing log is refused} -body {
+    ::breqo::spice::check_log [case_file none.log]
+} -returnCodes error -match glob -result "*no log*"
 
-case spice_log_point_limit {
+test spice_log_point_limit {time point limit of a log} -body {
     ::breqo::spice::check_log [case_file good.log] -timeout_points 10000
     fails {::breqo::spice::check_log [case_file good.log] -timeout_points 9000} "*9604 time points*limit of 9000*"
     fails {::breqo::spice::check_log [case_file twice.log] -timeout_points 10} "*printed twice with different values*"
-}
+} -match glob -result "*printed twice with different values*"
 
 # ------------------------------------------------------------------------------
 # wrdata records
 # ------------------------------------------------------------------------------
 
-case spice_readdata_pairs {
+test spice_readdata_pairs {wrdata pairs and interpolated samples} -body {
     set data [::breqo::spice::readdata [case_file good.data]]
     check {[llength [dict get $data values]] == 2} "two vectors expected"
     check {[llength [dict get $data time]] == 5} "five rows expected"
@@ -68,43 +72,43 @@ case spice_readdata_pairs {
     foreach value $samples expected {0.6 0.58 0.56} {
         near $value $expected 1e-12 "second vector"
     }
-}
+} -result {}
 
-case spice_readdata_truncated {
-    fails {::breqo::spice::readdata [case_file truncated.data]} "*line 4 has 3 columns, not 4*"
-}
+test spice_readdata_truncated {a truncated record is refused} -body {
+    ::breqo::spice::readdata [case_file truncated.data]
+} -returnCodes error -match glob -result "*line 4 has 3 columns, not 4*"
 
-case spice_readdata_garbled {
-    fails {::breqo::spice::readdata [case_file garbled.data]} "*line 3 is not numeric*"
-}
+test spice_readdata_garbled {a garbled record is refused} -body {
+    ::breqo::spice::readdata [case_file garbled.data]
+} -returnCodes error -match glob -result "*line 3 is not numeric*"
 
-case spice_readdata_time_backwards {
-    fails {::breqo::spice::readdata [case_file backwards.data]} "*time does not increase*"
-}
+test spice_readdata_time_backwards {time running backwards is refused} -body {
+    ::breqo::spice::readdata [case_file backwards.data]
+} -returnCodes error -match glob -result "*time does not increase*"
 
-case spice_readdata_repeated_time {
+test spice_readdata_repeated_time {a repeated time point is kept once} -body {
     set data [::breqo::spice::readdata [case_file repeated.data]]
     check {[llength [dict get $data time]] == 3} "a repeated time point is kept once"
     set samples [::breqo::spice::sample $data 1e-8 1e-8 2]
     near [lindex $samples 0] 0.62 1e-12 "the later value of a repeated time"
     near [lindex $samples 1] 0.63 1e-12 "interpolated after the repeat"
-}
+} -result {}
 
-case spice_readdata_empty {
-    fails {::breqo::spice::readdata [case_file empty.data]} "*0 data lines*"
-}
+test spice_readdata_empty {an empty record is refused} -body {
+    ::breqo::spice::readdata [case_file empty.data]
+} -returnCodes error -match glob -result "*0 data lines*"
 
-case spice_readdata_missing {
-    fails {::breqo::spice::readdata [case_file absent.data]} "*does not exist*"
-}
+test spice_readdata_missing {a missing record is refused} -body {
+    ::breqo::spice::readdata [case_file absent.data]
+} -returnCodes error -match glob -result "*does not exist*"
 
-case spice_sample_past_the_end {
+test spice_sample_past_the_end {samples outside the record are refused} -body {
     set data [::breqo::spice::readdata [case_file good.data]]
     ::breqo::spice::sample $data 0 10e-9 5
     fails {::breqo::spice::sample $data 0 10e-9 6} "*good.data ends at*before the last instant*truncated*"
     fails {::breqo::spice::sample $data -1e-9 10e-9 2} "*before the record starts*"
     fails {::breqo::spice::sample $data 0 10e-9 2 2} "*column 2 does not exist*"
-}
+} -match glob -result "*column 2 does not exist*"
 
 # ------------------------------------------------------------------------------
 # ngspice runs
@@ -130,7 +134,7 @@ proc rc_folder {name control} {
     return $folder
 }
 
-case spice_run_ngspice {
+test spice_run_ngspice {one ngspice run and its figure} -body {
     set folder [rc_folder run_good {
 meas tran vend find v(b) at=1u
 echo "vend = $&vend"
@@ -138,9 +142,9 @@ echo "breqo_done = 1"}]
     set figures [::breqo::spice::run $folder rc.cir -require vend]
     check {[dict get $figures vend] > 0.0 && [dict get $figures vend] < 1.0} "vend between the rails"
     check {[file exists [file join $folder run.log]]} "run.log written"
-}
+} -result {}
 
-case spice_run_many {
+test spice_run_many {three ngspice runs two at a time} -body {
     set jobs {}
     foreach name {many_a many_b many_c} {
         set folder [rc_folder $name {
@@ -154,25 +158,27 @@ echo "breqo_done = 1"}]
     foreach figures $results {
         check {[dict get $figures vmax] > 0.5} "each run has its figure"
     }
-}
+} -result {}
 
-case spice_run_error_names_folder {
+test spice_run_error_names_folder {a failed run names its folder} -body {
     set folder [rc_folder run_bad {
 let q = v(nonexistent)
 echo "q = $&q"
 echo "breqo_done = 1"}]
     fails {::breqo::spice::run $folder rc.cir} "*run_bad*reported an error*"
-}
+} -match glob -result "*run_bad*reported an error*"
 
-case spice_run_exit_status {
+test spice_run_exit_status {a non-zero exit status is refused} -body {
     set folder [rc_folder run_status {echo "breqo_done = 1"}]
     fails {::breqo::spice::run $folder rc.cir -ngspice false} "*run_status*exited with status 1*"
-}
+} -match glob -result "*run_status*exited with status 1*"
 
-case spice_run_missing_spiceinit {
+test spice_run_missing_spiceinit {a run folder without .spiceinit is refused} -body {
     set folder [scratch run_bare]
     set channel [open [file join $folder rc.cir] w]
     puts $channel "* empty"
     ::close $channel
     fails {::breqo::spice::run $folder rc.cir} "*run_bare*no .spiceinit*"
-}
+} -match glob -result "*run_bare*no .spiceinit*"
+
+cleanupTests

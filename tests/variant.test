@@ -2,68 +2,77 @@
 # variant.test  --  the booster-break OTA and core against their sources
 # ==============================================================================
 
-proc generate_sch {folder args} {
-    set file [file join $folder [lindex $args 0].sch]
-    exec tclsh [file join $::root scripts gen_sch.tcl] [file join $::root cells ota_table.tcl] \
-        $file {*}[lrange $args 1 end]
-    return $file
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+proc derive_ota_break {source target} {
+    exec tclsh [file join $::root scripts gen_ota_break.tcl] $source $target
+    return $target
 }
 
-proc read_lines {file} {
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-    return $lines
+proc device_lines {lines} {
+    lsearch -all -inline -regexp $lines {^X}
 }
+
+proc line_of {lines name} {
+    lsearch -inline -regexp $lines "^$name\\s"
+}
+
+set otaNetlist [file join $root build netlists ota.spice]
+set breakNetlist [file join $root build netlists ota_break.spice]
 
 # ------------------------------------------------------------------------------
 # OTA variant
 # ------------------------------------------------------------------------------
 
-case ota_break_moves_only_the_booster_gates {
+test ota_break_moves_only_the_booster_gates {only the gates of MB1 and MB2 leave their nets} -body {
+    check {[file exists $otaNetlist]} "no $otaNetlist; run make netlists"
     set folder [scratch ota_break]
-    set plain [read_lines [generate_sch $folder ota]]
-    set variant [read_lines [generate_sch $folder ota_break ota_break]]
+    set plain [read_lines $otaNetlist]
+    set variant [read_lines [derive_ota_break $otaNetlist [file join $folder ota_break.spice]]]
 
-    set added [lmap line $variant {expr {$line in $plain ? [continue] : $line}}]
-    set dropped [lmap line $plain {expr {$line in $variant ? [continue] : $line}}]
-    # texts and the banner differ by design
-    set added [lsearch -all -inline -not -regexp $added {^T |\.sch  --  }]
-    set dropped [lsearch -all -inline -not -regexp $dropped {^T |\.sch  --  }]
+    check {[llength [lsearch -all -regexp $variant {^\.subckt ota_break .* SENSEP SENSEN$}]] == 1} "SENSEP and SENSEN close the port list"
+    check {[llength [device_lines $plain]] == [llength [device_lines $variant]]} "the device count is kept"
 
-    check {[llength $dropped] == 2} "two labels move, not [llength $dropped]: $dropped"
-    check {[string match {*l_MB1_G lab=FP*} [lindex $dropped 0]]} "MB1 gate left FP"
-    check {[string match {*l_MB2_G lab=FN*} [lindex $dropped 1]]} "MB2 gate left FN"
-    check {[llength $added] == 4} "two pins and two labels added, not [llength $added]: $added"
-    check {[llength [lsearch -all $added {*lab=SENSEP*}]] == 2} "SENSEP is a pin and the MB1 gate"
-    check {[llength [lsearch -all $added {*lab=SENSEN*}]] == 2} "SENSEN is a pin and the MB2 gate"
-}
+    set moved {}
+    foreach line [device_lines $plain] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        set derived [regexp -all -inline {\S+} [line_of $variant $name]]
+        check {[llength $derived] > 0} "$name is kept"
+        if {$derived ne $words} {
+            check {[lreplace $derived 2 2] eq [lreplace $words 2 2]} "$name changes only its gate"
+            lappend moved $name [lindex $words 2] [lindex $derived 2]
+        }
+    }
+    check {$moved eq {XMB1 FP SENSEP XMB2 FN SENSEN}} "MB1 moves from FP to SENSEP and MB2 from FN to SENSEN, not: $moved"
+} -result {}
 
-case ota_break_committed_matches_table {
-    set folder [scratch ota_break_committed]
-    set fresh [read_lines [generate_sch $folder ota_break ota_break]]
-    set committed [read_lines [file join $::root cells ota_break.sch]]
-    check {$fresh eq $committed} "cells/ota_break.sch is not the table's variant; run make cells/ota_break.sch"
-}
+test ota_break_built_matches_derivation {the built ota_break is a fresh derivation of the built ota} -body {
+    check {[file exists $breakNetlist]} "no $breakNetlist; run make netlists"
+    set folder [scratch ota_break_built]
+    set fresh [read_lines [derive_ota_break $otaNetlist [file join $folder ota_break.spice]]]
+    check {$fresh eq [read_lines $breakNetlist]} "build/netlists/ota_break.spice is stale; run make netlists"
+} -result {}
 
-case gen_sch_refuses_unknown_device {
-    set folder [scratch gen_sch_unknown]
-    set table [file join $folder table.tcl]
-    set channel [open $table w]
-    puts $channel {set banner "x.sch  --  test"}
-    puts $channel {set columns 1}
-    puts $channel {set pins {ipin A}}
-    puts $channel {set devices {{nmos M1 {A A VSS VSS} {w=1u l=1u ng=1} "test"}}}
-    puts $channel {set variants {x {banner "x" pins {} rewire {M9 G B}}}}
+test gen_ota_break_refuses_missing_device {a netlist without MB1 is refused} -body {
+    set folder [scratch gen_ota_break_missing]
+    set source [file join $folder ota.spice]
+    set channel [open $source w]
+    puts $channel ".subckt ota INP INN OUTP OUTN VDD VSS"
+    puts $channel "XMB9 GP FP BT1 VDD sg13_lv_pmos w=1u l=1u ng=1 m=1"
+    puts $channel "XMB2 GN FN BT2 VDD sg13_lv_pmos w=1u l=1u ng=1 m=1"
+    puts $channel ".ends"
     close $channel
-    fails {exec tclsh [file join $::root scripts gen_sch.tcl] $table [file join $folder x.sch] x} {*no device M9*}
-}
+    fails {derive_ota_break $source [file join $folder out.spice]} {*no XMB1 line*}
+} -result {*no XMB1 line*} -match glob
 
 # ------------------------------------------------------------------------------
 # Core variant
 # ------------------------------------------------------------------------------
 
-case break_core_rewires_both_otas {
+test break_core_rewires_both_otas {both OTAs of the core become ota_break} -body {
     set folder [scratch break_core]
     set target [file join $folder core.spice]
     exec tclsh [file join $::root scripts gen_break_core.tcl] [file join $::root spice biquad_core.spice] $target
@@ -80,13 +89,15 @@ case break_core_rewires_both_otas {
     set devices [lsearch -all -inline -regexp $plain {^X(?!OTA)}]
     set kept [lsearch -all -inline -regexp $lines {^X(?!OTA)}]
     check {$devices eq $kept} "switches and resets are copied unchanged"
-}
+} -result {}
 
-case break_core_refuses_core_without_otas {
+test break_core_refuses_core_without_otas {a core without OTAs is refused} -body {
     set folder [scratch break_core_bad]
     set source [file join $folder core.spice]
     set channel [open $source w]
     puts $channel ".subckt biquad_core A B\nXR1 A B tgate\n.ends biquad_core"
     close $channel
     fails {exec tclsh [file join $::root scripts gen_break_core.tcl] $source [file join $folder out.spice]} {*no ota1 line*}
-}
+} -result {*no ota1 line*} -match glob
+
+cleanupTests

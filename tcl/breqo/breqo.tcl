@@ -8,7 +8,7 @@ namespace eval ::breqo {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach topic {random linear spice fit objective search de simplex coupling merge} {
+foreach topic {random linear spice fit objective search de simplex coupling merge model} {
     source [file join $::breqo::home $topic.tcl]
 }
 unset topic

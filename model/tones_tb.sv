@@ -1,0 +1,176 @@
+// =============================================================================
+// tones_tb.sv  --  sum of tones through the whole-filter model
+// =============================================================================
+
+`timescale 1ns / 1fs
+
+// The input is the sum of sines named by +freq0= +amp0= (Hz, V peak
+// differential), +freq1= +amp1= and so on, each a sine from time zero. The
+// filter is reset to period 5. Samples +skip= to +skip= plus +count= minus 1,
+// taken at the ADC instant 2 ns before the clock rises, go to +out=, one
+// "k value" line a period.
+
+module tones_tb #(
+    parameter real B1_CAP_A   = 309.68,
+    parameter real B1_CAP_B   = 808.96,
+    parameter real B1_CAP_C   = 353.92,
+    parameter real B1_CAP_D   = 808.96,
+    parameter real B1_CAP_E   = 50.56,
+    parameter real B1_CAP_G   = 158.0,
+    parameter real B1_SUM1    = 1327.2,
+    parameter real B1_HOLD1   = 808.96,
+    parameter real B1_SUM2    = 1162.88,
+    parameter real B1_HOLD2   = 808.96,
+    parameter real B1_GAIN1   = 1.0e12,
+    parameter real B1_CUBIC1  = 0.0,
+    parameter real B1_SETTLE1 = 0.0,
+    parameter real B1_GAIN2   = 1.0e12,
+    parameter real B1_CUBIC2  = 0.0,
+    parameter real B1_SETTLE2 = 0.0,
+    parameter real B2_CAP_A   = 353.92,
+    parameter real B2_CAP_B   = 808.96,
+    parameter real B2_CAP_C   = 309.68,
+    parameter real B2_CAP_D   = 808.96,
+    parameter real B2_CAP_E   = 50.56,
+    parameter real B2_CAP_G   = 158.0,
+    parameter real B2_SUM1    = 1371.44,
+    parameter real B2_HOLD1   = 808.96,
+    parameter real B2_SUM2    = 1118.64,
+    parameter real B2_HOLD2   = 808.96,
+    parameter real B2_GAIN1   = 1.0e12,
+    parameter real B2_CUBIC1  = 0.0,
+    parameter real B2_SETTLE1 = 0.0,
+    parameter real B2_GAIN2   = 1.0e12,
+    parameter real B2_CUBIC2  = 0.0,
+    parameter real B2_SETTLE2 = 0.0
+);
+
+    localparam real PERIOD     = 1.0e3 / 6.0;
+    localparam int  RESET      = 5;
+    localparam int  MOST_TONES = 8;
+    localparam real TWO_PI     = 6.283185307179586;
+
+    logic clk = 1'b0;
+    logic rst = 1'b1;
+    real  vin = 0.0;
+    real  vout;
+
+    real  freq [MOST_TONES];
+    real  amp  [MOST_TONES];
+    int   tones = 0;
+
+    breqo_model #(
+        .B1_CAP_A(B1_CAP_A),
+        .B1_CAP_B(B1_CAP_B),
+        .B1_CAP_C(B1_CAP_C),
+        .B1_CAP_D(B1_CAP_D),
+        .B1_CAP_E(B1_CAP_E),
+        .B1_CAP_G(B1_CAP_G),
+        .B1_SUM1(B1_SUM1),
+        .B1_HOLD1(B1_HOLD1),
+        .B1_SUM2(B1_SUM2),
+        .B1_HOLD2(B1_HOLD2),
+        .B1_GAIN1(B1_GAIN1),
+        .B1_CUBIC1(B1_CUBIC1),
+        .B1_SETTLE1(B1_SETTLE1),
+        .B1_GAIN2(B1_GAIN2),
+        .B1_CUBIC2(B1_CUBIC2),
+        .B1_SETTLE2(B1_SETTLE2),
+        .B2_CAP_A(B2_CAP_A),
+        .B2_CAP_B(B2_CAP_B),
+        .B2_CAP_C(B2_CAP_C),
+        .B2_CAP_D(B2_CAP_D),
+        .B2_CAP_E(B2_CAP_E),
+        .B2_CAP_G(B2_CAP_G),
+        .B2_SUM1(B2_SUM1),
+        .B2_HOLD1(B2_HOLD1),
+        .B2_SUM2(B2_SUM2),
+        .B2_HOLD2(B2_HOLD2),
+        .B2_GAIN1(B2_GAIN1),
+        .B2_CUBIC1(B2_CUBIC1),
+        .B2_SETTLE1(B2_SETTLE1),
+        .B2_GAIN2(B2_GAIN2),
+        .B2_CUBIC2(B2_CUBIC2),
+        .B2_SETTLE2(B2_SETTLE2)
+    ) filter (.clk(clk), .rst(rst), .vin(vin), .vout(vout));
+
+    // ------------------------------------------------------------------------
+    // Settings
+    // ------------------------------------------------------------------------
+
+    string file_name;
+    int    file;
+    int    skip, count;
+
+    task automatic read_settings;
+        real value;
+        if (!$value$plusargs("out=%s", file_name)) begin
+            $display("tones_tb: no +out= file given");
+            $fatal(1);
+        end
+        if (!$value$plusargs("skip=%d", skip) || !$value$plusargs("count=%d", count)
+            || skip < RESET || count < 1) begin
+            $display("tones_tb: +skip= (at least %0d) and +count= (at least 1) are needed", RESET);
+            $fatal(1);
+        end
+        for (int i = 0; i < MOST_TONES; i++) begin
+            if (!$value$plusargs($sformatf("freq%0d=%%g", i), value))
+                break;
+            freq[i] = value;
+            if (!$value$plusargs($sformatf("amp%0d=%%g", i), value)) begin
+                $display("tones_tb: +freq%0d= has no +amp%0d=", i, i);
+                $fatal(1);
+            end
+            amp[i] = value;
+            tones = i + 1;
+        end
+        if (tones == 0) begin
+            $display("tones_tb: no tone given (+freq0= +amp0=)");
+            $fatal(1);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Clock, input and samples
+    // ------------------------------------------------------------------------
+
+    // Every event is placed at its absolute time. A half period is no whole
+    // number of time steps, so delays from the last event would drift.
+    task automatic wait_until(input real when);
+        #(when - $realtime);
+    endtask
+
+    function automatic real source(input real when);
+        real sum = 0.0;
+        for (int i = 0; i < tones; i++)
+            sum += amp[i] * $sin(TWO_PI * freq[i] * when * 1.0e-9);
+        return sum;
+    endfunction
+
+    initial begin : run
+        real rise;
+        read_settings();
+        file = $fopen(file_name, "w");
+        if (file == 0) begin
+            $display("tones_tb: cannot write %s", file_name);
+            $fatal(1);
+        end
+        for (int k = 0; k < skip + count; k++) begin
+            rise = 10.0 + k * PERIOD;
+            wait_until(rise - 2.0);
+            if (k >= skip)
+                $fdisplay(file, "%0d %.15e", k, vout);
+            wait_until(rise - 1.0);
+            vin = source(rise);
+            if (k == RESET)
+                rst = 1'b0;
+            wait_until(rise);
+            clk = 1'b1;
+            wait_until(rise + PERIOD / 2.0);
+            clk = 1'b0;
+        end
+        $fclose(file);
+        $finish;
+    end
+
+endmodule
