@@ -16,9 +16,11 @@ fi
 # scipy only serves the test that compares the evolution with scipy's
 python3 -c 'import scipy' 2>/dev/null || python3 -m pip install --quiet scipy
 
-for tool in ngspice xschem iverilog klayout signoff; do
+for tool in ngspice xschem iverilog vvp klayout magic netgen yosys openroad signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
+[ -d "${FLOW_HOME:-}/platforms/ihp-sg13g2" ] \
+    || { echo "setup: FLOW_HOME does not hold the stock flow's ihp-sg13g2 platform"; exit 1; }
 "${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null \
     || { echo "setup: ${PYTHON_EXE:-python3} has no klayout module"; exit 1; }
 mkdir -p "$HOME/.xschem"
