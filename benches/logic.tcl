@@ -48,7 +48,7 @@ set total 0
 dict for {top sources} $benches {
     set image [file join $dir $top.vvp]
     set log   [file join $dir $top.log]
-    if {[catch {exec iverilog -g2012 -s $top -o $image {*}$sources >& $dir/$top.build.log}]} {
+    if {[catch {exec iverilog -g2012 -grelative-include -s $top -o $image {*}$sources >& $dir/$top.build.log}]} {
         give_up "$top does not build, see $dir/$top.build.log"
     }
     if {[catch {exec vvp -n $image >& $log}]} {

@@ -176,7 +176,7 @@ foreach override $overrides {
 write_file [file join $path parameters.txt] $parameters
 
 set binary [file join $path ringdown.vvp]
-exec iverilog -g2012 -o $binary {*}$overrides \
+exec iverilog -g2012 -grelative-include -o $binary {*}$overrides \
     [file join $root model ringdown_tb.sv] [file join $root model biquad_model.sv]
 set record [file join $path ringdown.txt]
 exec vvp -n $binary +out=$record

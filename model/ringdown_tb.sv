@@ -10,38 +10,7 @@
 // the file named by +out=.
 
 module ringdown_tb #(
-    parameter real B1_CAP_A   = 309.68,
-    parameter real B1_CAP_B   = 808.96,
-    parameter real B1_CAP_C   = 353.92,
-    parameter real B1_CAP_D   = 808.96,
-    parameter real B1_CAP_E   = 50.56,
-    parameter real B1_CAP_G   = 158.0,
-    parameter real B1_SUM1    = 1327.2,
-    parameter real B1_HOLD1   = 808.96,
-    parameter real B1_SUM2    = 1162.88,
-    parameter real B1_HOLD2   = 808.96,
-    parameter real B1_GAIN1   = 1.0e12,
-    parameter real B1_CUBIC1  = 0.0,
-    parameter real B1_SETTLE1 = 0.0,
-    parameter real B1_GAIN2   = 1.0e12,
-    parameter real B1_CUBIC2  = 0.0,
-    parameter real B1_SETTLE2 = 0.0,
-    parameter real B2_CAP_A   = 353.92,
-    parameter real B2_CAP_B   = 808.96,
-    parameter real B2_CAP_C   = 309.68,
-    parameter real B2_CAP_D   = 808.96,
-    parameter real B2_CAP_E   = 50.56,
-    parameter real B2_CAP_G   = 158.0,
-    parameter real B2_SUM1    = 1371.44,
-    parameter real B2_HOLD1   = 808.96,
-    parameter real B2_SUM2    = 1118.64,
-    parameter real B2_HOLD2   = 808.96,
-    parameter real B2_GAIN1   = 1.0e12,
-    parameter real B2_CUBIC1  = 0.0,
-    parameter real B2_SETTLE1 = 0.0,
-    parameter real B2_GAIN2   = 1.0e12,
-    parameter real B2_CUBIC2  = 0.0,
-    parameter real B2_SETTLE2 = 0.0
+`include "parameters.svh"
 );
 
     localparam real PERIOD = 1.0e3 / 6.0;
@@ -52,43 +21,9 @@ module ringdown_tb #(
     real  vin = 0.0;
     real  first_out, second_out;
 
-    biquad_model #(
-        .CAP_A(B1_CAP_A),
-        .CAP_B(B1_CAP_B),
-        .CAP_C(B1_CAP_C),
-        .CAP_D(B1_CAP_D),
-        .CAP_E(B1_CAP_E),
-        .CAP_G(B1_CAP_G),
-        .SUM1(B1_SUM1),
-        .HOLD1(B1_HOLD1),
-        .SUM2(B1_SUM2),
-        .HOLD2(B1_HOLD2),
-        .GAIN1(B1_GAIN1),
-        .CUBIC1(B1_CUBIC1),
-        .SETTLE1(B1_SETTLE1),
-        .GAIN2(B1_GAIN2),
-        .CUBIC2(B1_CUBIC2),
-        .SETTLE2(B1_SETTLE2)
-    ) first (.clk(clk), .rst(rst), .vin(vin), .vout(first_out));
+    biquad_model #(`BIQUAD_PARAMETERS(B1)) first (.clk(clk), .rst(rst), .vin(vin), .vout(first_out));
 
-    biquad_model #(
-        .CAP_A(B2_CAP_A),
-        .CAP_B(B2_CAP_B),
-        .CAP_C(B2_CAP_C),
-        .CAP_D(B2_CAP_D),
-        .CAP_E(B2_CAP_E),
-        .CAP_G(B2_CAP_G),
-        .SUM1(B2_SUM1),
-        .HOLD1(B2_HOLD1),
-        .SUM2(B2_SUM2),
-        .HOLD2(B2_HOLD2),
-        .GAIN1(B2_GAIN1),
-        .CUBIC1(B2_CUBIC1),
-        .SETTLE1(B2_SETTLE1),
-        .GAIN2(B2_GAIN2),
-        .CUBIC2(B2_CUBIC2),
-        .SETTLE2(B2_SETTLE2)
-    ) second (.clk(clk), .rst(rst), .vin(vin), .vout(second_out));
+    biquad_model #(`BIQUAD_PARAMETERS(B2)) second (.clk(clk), .rst(rst), .vin(vin), .vout(second_out));
 
     // clock rising at 10 ns + k T
     initial begin

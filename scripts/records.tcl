@@ -50,7 +50,7 @@ proc build {top name overrides} {
     set options [dict values [dict map {key value} $overrides {
         format -P%s.%s=%.10g $top $key $value
     }]]
-    exec iverilog -g2012 -o $binary {*}$options [file join $root model $top.sv] {*}$sources
+    exec iverilog -g2012 -grelative-include -o $binary {*}$options [file join $root model $top.sv] {*}$sources
     return $binary
 }
 

@@ -174,7 +174,7 @@ test model_worst_difference_empty {no figure fails} -body {
 proc model_poles {name overrides} {
     set folder [scratch $name]
     set binary [file join $folder ringdown.vvp]
-    exec iverilog -g2012 -o $binary {*}[lmap {key value} $overrides {list -Pringdown_tb.$key=$value}] \
+    exec iverilog -g2012 -grelative-include -o $binary {*}[lmap {key value} $overrides {list -Pringdown_tb.$key=$value}] \
         [file join $::root model ringdown_tb.sv] [file join $::root model biquad_model.sv]
     exec vvp -n $binary +out=[file join $folder ringdown.txt]
     set rows [read_lines [file join $folder ringdown.txt]]

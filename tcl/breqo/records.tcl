@@ -25,6 +25,12 @@ proc ::breqo::records::model_parameters {file module} {
     if {![regexp "module\\s+$module\\M(\[^;\]*)" $text -> block]} {
         error "no parameter list of module $module in $file"
     }
+    # a parameter list may come from an included file beside the module
+    foreach {-> name} [regexp -all -inline {`include\s+"([^"]+)"} $block] {
+        set channel [open [file join [file dirname $file] $name] r]
+        append block [read $channel]
+        close $channel
+    }
     set result [dict create]
     foreach {-> name value} [regexp -all -inline {parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)} $block] {
         dict set result $name $value
