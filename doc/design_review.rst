@@ -43,15 +43,16 @@ with a later part of the work is marked as such.
      - The budget allocates only the spread after correction, with
        A0 at least 66 dB and at most 6 dB between corners.
      - gain_400k at the three corners (``signoff run``). A0 per corner from
-       the model's block bench comes with the model.
+       the model bench (benches/model/gain.sp): 70.6 to 74.1 dB, a 3.5 dB
+       spread at the centre of the swing.
    * - 4
      - Both integrators transferred on one phase, so one OTA settled behind
        the other (0.73% error).
      - serious
      - The integrators transfer on alternate phases and every capacitor
        samples a held output (spice/biquad_core.spice).
-     - ringdown and response benches. Settling error measured in the
-       biquad comes with the model's block bench.
+     - ringdown and response benches. Settling error in the biquad from the
+       model bench (benches/model/settle.sp): 1.2e-4 to 4.3e-4.
    * - 5
      - Phase margin was measured only in the transfer state.
      - serious
@@ -120,10 +121,12 @@ The table gives how each stands in this design.
      - A model without the parasitics that the correction absorbs rings
        about 1% away from the transistors.
      - serious
-     - Not built yet. The model takes effective capacitor ratios, parasitics
-       included, from a block bench of the extracted array at the same
-       corner, never from the ring-down it is compared with.
-     - Pending (model).
+     - The model takes effective capacitances, parasitics included, from an
+       AC bench of the extracted array at the same corner, with A0 and the
+       settling error from their own benches, never from the ring-down it
+       is compared with (benches/model.tcl).
+     - model_f0 at the three corners (``signoff run``), worst 0.042%; tests
+       in tests/model.test.
    * - 14
      - The start-up row passes with both outputs stuck at a rail if the idle
        level is taken from the end of the record.
@@ -272,5 +275,8 @@ covers each.
    * - 19
      - The leaf schematics are device grids, not drawn schematics.
      - serious
-     - Not done yet.
-     - Pending.
+     - ota, bias, clkgen (from gate cells), tgate and logbuf are drawn with
+       wires, and the device tables and their generator are retired.
+     - Flattened netlists matched against the retired ones by netgen, LVS of
+       the drawn OTA and biquad 1, and every row unchanged in the CI of
+       commit 7d888a1.

@@ -506,3 +506,43 @@ mended layout, a 43-period ring-down at slow_mos_fast_rc with trtol 7 and a
 extracted (1.7e-5), -0.16%, within the share (scratch copies of signoff's
 slow_cold decks with the best-case resistor and capacitor sections, not
 kept; runs/layout_shift).
+
+5 Model, logic and drawn cells
+==============================
+
+5.1 The OTA gain bench lost its operating point at slow_cold
+------------------------------------------------------------
+
+With the four OTAs of the model's gain bench on one bias cell, each held by
+its own output servo, the DC operating point failed at slow_cold ("timestep
+too small", trouble at node IBIAS) at every tolerance tried (reltol 1e-6 and
+1e-5, gmin and source stepping), while one OTA alone converged. Each OTA now
+has a bias cell of its own and takes its own branch set from it
+(benches/model/gain.sp), and the bench gives 74.15 dB at slow_cold, as the
+OTA's block bench does.
+
+5.2 The settling bench lost its operating point below reltol 1e-4
+-----------------------------------------------------------------
+
+The settling error is some ten microvolts of an 80 mV step, so the settling
+bench was first run at reltol 1e-6 and then 1e-5. Both stopped in the
+transient's operating point. At reltol 1e-4 the bench runs through, and its
+errors (1.3e-4 and 3.4e-4 of OTA1 and OTA2 at tt in a scratch run) are 1.5
+to 2.4 times those at the default 1e-3, so the numerical part of the figure
+is near 1e-4. Its share of
+the pole frequency is below 0.01% at every corner (runs/model_records).
+
+5.3 A gate cell parameter named ln stopped ngspice
+--------------------------------------------------
+
+The first drawn gate cells passed their sizes as wn, ln, wp and lp. ngspice
+reads ln in an expression as its logarithm, and the first ring-down stopped
+with a fatal formula error. The parameters are now wnmos, lnmos, wpmos and
+lpmos, as on the tgate symbol.
+
+5.4 Icarus reads a concatenation as unknown
+-------------------------------------------
+
+In Icarus 13, $isunknown({rst_int, ready}) returned 1 with both bits known,
+which would count failures in the reset test of a correct sequencer. The
+test checks each output on its own (rtl/tb/tb_seq_reset.sv).
