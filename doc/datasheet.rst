@@ -76,7 +76,7 @@ scripts/gen_caps.tcl.
 .. figure:: schematic_ota.png
 
    The OTA: PMOS input pair, folded cascode with boosted NMOS cascodes, and
-   the switched-capacitor common-mode feedback below the supply rail.
+   the switched-capacitor common-mode feedback drawn below the VSS rail.
 
 .. figure:: schematic_clkgen.png
 
