@@ -224,7 +224,10 @@ covers each.
        (scripts/merge.tcl), which halved each run, and the ring-down went
        to 27 periods, IM3 to 176 and supply rejection to 125. The
        clean-clone CI of commit 80dfe63 took 122 CPU-minutes and 19 min of
-       wall time on 8 cores, and its longest run 429 s.
+       wall time on 8 cores, and its longest run 429 s. With the model, the
+       sequencer's benches and flow and a second circuit fault, the CI of
+       commit 7d888a1 took 136 CPU-minutes and 21 min 42 s, and its longest
+       run 424 s.
      - runs/bench_lengths (tt before and after each change, time points);
        CI's wall and CPU time and each bench's run times in the README.
    * - 15

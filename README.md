@@ -36,7 +36,8 @@ gives the worst corner's distance to its limit.
 
 The sequencer's bench counts no failures, and the stock flow routes it with
 no violation and 0.296 ns and 0.125 ns of slack at its slow and fast corners
-(datasheet, section 8).
+(datasheet, section 8). The release run of every configuration is recorded
+in runs/release.
 
 CI of commit 7d888a1 took 21 min 42 s of wall time on 8 cores and 136
 minutes of CPU (8,108 s user and 69 s system), against a budget of 200. Its
