@@ -59,7 +59,11 @@ last, build/signoff of that clone, not committed):
 | faults damping_phase and cascode_bias, each its build and three ring-downs | 2 | 112 and 123 | 235 |
 
 The longest run, the response at fast_hot, took 424 s against the plan's 10
-minutes. The logic bench, the noise estimate and the reset_count fault take
+minutes. The clean-clone CI of commit 28ce1d8, which changes only records
+and documents after 7d888a1, gave the same figure for every row at every
+corner and sample, in 25 min 8 s of wall time and 165 CPU-minutes (9,800 s
+user and 80 s system), with every run about a fifth slower than above and
+the response at fast_hot at 521 s. The logic bench, the noise estimate and the reset_count fault take
 about a second each. These times depend on the machine and its load: the CI
 of commit 88fc973 took 199 CPU-minutes on a slower machine, with ring-downs
 of 74 to 119 s and the response at fast_hot at 703 s. The capacitor search
