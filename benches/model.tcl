@@ -151,7 +151,7 @@ foreach name {f0_b1_khz f0_b2_khz} {
 # ------------------------------------------------------------------------------
 
 set path [folder model]
-set overrides {}
+set parameters [dict create]
 foreach biquad {1 2} {
     set caps [dict get $ratios $biquad]
     lassign [lrange $gains [expr {2*$biquad - 2}] [expr {2*$biquad - 1}]] first second
@@ -165,15 +165,16 @@ foreach biquad {1 2} {
         GAIN2 [dict get $second gain] CUBIC2 [dict get $second cubic] \
         SETTLE2 [lindex $errors [expr {2*$biquad - 1}]]]
     foreach {name value} $values {
-        lappend overrides -Pringdown_tb.B${biquad}_$name=[format %.10g $value]
+        dict set parameters B${biquad}_$name [format %.10g $value]
     }
 }
-set parameters {}
-foreach override $overrides {
-    regexp {^-Pringdown_tb\.(\w+)=(\S+)$} $override -> name value
-    append parameters [format "%-12s %s\n" $name $value]
+set overrides {}
+set listing {}
+dict for {name value} $parameters {
+    lappend overrides -Pringdown_tb.$name=$value
+    append listing [format "%-12s %s\n" $name $value]
 }
-write_file [file join $path parameters.txt] $parameters
+write_file [file join $path parameters.txt] $listing
 
 set binary [file join $path ringdown.vvp]
 exec iverilog -g2012 -grelative-include -o $binary {*}$overrides \

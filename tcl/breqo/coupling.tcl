@@ -122,22 +122,7 @@ proc ::breqo::coupling::read {file cell} {
 proc ::breqo::coupling::deck {file cell} {
     set text [Slurp $file deck]
 
-    # continuation lines
-    set statements {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $statements]} {
-                error "continuation with nothing before it in $file"
-            }
-            lset statements end "[lindex $statements end] [string range $line 1 end]"
-        } else {
-            lappend statements $line
-        }
-    }
+    set statements [::breqo::spice::statements $text $file]
 
     set inside 0
     set ports {}

@@ -52,34 +52,14 @@ namespace eval ::breqo::model {
 
 # Finite value: a plain number, neither NaN nor infinite
 proc ::breqo::model::Finite {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
-# lines text: SPICE lines with continuations joined, comments dropped
-proc ::breqo::model::lines {text} {
-    set result {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $result]} {
-                error "netlist starts with a continuation line"
-            }
-            lset result end "[lindex $result end] [string range $line 1 end]"
-            continue
-        }
-        lappend result $line
-    }
-    return $result
+    return [regexp $::breqo::spice::number_pattern $value]
 }
 
 # subckts text: dict of subcircuit name -> {ports body}
 proc ::breqo::model::subckts {text} {
     set result [dict create]
     set name ""
-    foreach line [lines $text] {
+    foreach line [::breqo::spice::statements $text netlist] {
         set words [split [regsub -all {\s+} [string tolower $line] " "] " "]
         switch -- [lindex $words 0] {
             .subckt {

@@ -49,6 +49,27 @@ proc ::breqo::spice::number {text} {
     return [expr {double($value) * [dict get $scale $unit]}]
 }
 
+# statements text where: SPICE lines with continuations joined, comments and
+# blank lines dropped
+proc ::breqo::spice::statements {text where} {
+    set result {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $result]} {
+                error "continuation with nothing before it in $where"
+            }
+            lset result end "[lindex $result end] [string range $line 1 end]"
+            continue
+        }
+        lappend result $line
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
