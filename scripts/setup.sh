@@ -13,8 +13,14 @@ if [ -n "$missing" ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
 fi
 
-# scipy only serves the test that compares the evolution with scipy's
-python3 -c 'import scipy' 2>/dev/null || python3 -m pip install --quiet scipy
+# scipy only serves the test that compares the evolution with scipy's. A
+# distribution's python3 refuses pip, and Debian ships scipy as a package.
+if ! python3 -c 'import scipy' 2>/dev/null; then
+    if ! python3 -m pip install --quiet scipy 2>/dev/null; then
+        apt-get update -qq
+        DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-scipy
+    fi
+fi
 
 for tool in ngspice xschem iverilog vvp klayout magic netgen yosys openroad signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
