@@ -51,7 +51,7 @@ RINN  SN6 INN  1k
 
 .include benches/filter.spice
 
-.save v(OUTP) v(OUTN) v(SUP) i(VSUP)
+.save v(OUTP) v(OUTN) v(AP2D) v(SUP) i(VSUP)
 .control
 * Any XSPICE device makes ngspice set trtol to xtrtol (default 1) for the whole
 * circuit. xtrtol 20 in place of 7 roughly halves the run time. The Newton
@@ -65,6 +65,6 @@ tran 10n 33.5u 0 5n
 meas tran isup avg i(VSUP) from=16.6667u to=33.5u
 let power_mw = -isup * v(sup)[0] * 1000
 print power_mw
-wrdata response.txt v(OUTP)-v(OUTN)
+wrdata response.txt v(OUTP)-v(OUTN) v(AP2D)
 .endc
 .end

@@ -110,6 +110,43 @@ test spice_sample_past_the_end {samples outside the record are refused} -body {
     fails {::breqo::spice::sample $data 0 10e-9 2 2} "*column 2 does not exist*"
 } -match glob -result "*column 2 does not exist*"
 
+test spice_values_at_instants {values at irregular instants} -body {
+    set data [::breqo::spice::readdata [case_file good.data]]
+    set values [::breqo::spice::values_at $data {2.5e-9 17.5e-9 40e-9} 1]
+    foreach value $values expected {0.5975 0.5825 0.56} {
+        near $value $expected 1e-12 "value at an instant"
+    }
+    fails {::breqo::spice::values_at $data {20e-9 10e-9}} "*instant 10e-9 comes before 20e-9*"
+    fails {::breqo::spice::values_at $data {10e-9 41e-9}} "*ends at*before the last instant*"
+} -match glob -result "*before the last instant*"
+
+# phase record: a 1.2 V phase with 1 ns edges, rising at 10 and 70 ns and
+# falling at 40 and 100 ns
+proc phase_record {} {
+    set time   {0 10e-9 11e-9 40e-9 41e-9 70e-9 71e-9 100e-9 101e-9 120e-9}
+    set values {0 0     1.2   1.2   0     0     1.2   1.2    0      0}
+    return [dict create file phase time $time values [list $values]]
+}
+
+test spice_falls_known_instants {falling crossings of a phase} -body {
+    set falls [::breqo::spice::falls [phase_record] 0]
+    check {[llength $falls] == 2} "two falling edges, the rising ones left out"
+    near [lindex $falls 0] 40.5e-9 1e-15 "first fall at mid-swing"
+    near [lindex $falls 1] 100.5e-9 1e-15 "second fall at mid-swing"
+    set early [::breqo::spice::falls [phase_record] 0 0.9]
+    near [lindex $early 0] 40.1e-9 1e-15 "first fall through 90%"
+    set late [::breqo::spice::falls [phase_record] 0 0.1]
+    near [lindex $late 1] 100.9e-9 1e-15 "second fall through 10%"
+} -result {}
+
+test spice_falls_bad_input {a missing column, a bad fraction or a flat column gives no fall} -body {
+    fails {::breqo::spice::falls [phase_record] 1} "*column 1 does not exist*"
+    fails {::breqo::spice::falls [phase_record] 0 1.0} "*fraction 1.0 lies outside 0 to 1*"
+    fails {::breqo::spice::falls [phase_record] 0 x} "*fraction x lies outside*"
+    set flat [dict create file flat time {0 1e-9 2e-9} values {{0.6 0.6 0.6}}]
+    check {[llength [::breqo::spice::falls $flat 0]] == 0} "a flat column has no fall"
+} -result {}
+
 # ------------------------------------------------------------------------------
 # ngspice runs
 # ------------------------------------------------------------------------------

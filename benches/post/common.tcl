@@ -11,10 +11,14 @@ set period $::breqo::target::period
 set offset $::breqo::target::sample_offset
 set fs     $::breqo::target::fs
 
-# adc_samples file first count ?column?: one sample a period at the ADC instant
-proc adc_samples {file first count {column 0}} {
+# adc_record file: a wrdata record of the run folder
+proc adc_record {file} {
+    return [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) $file]]
+}
+
+# adc_samples data first count ?column?: one sample a period at the ADC instant
+proc adc_samples {data first count {column 0}} {
     global period offset
-    set data [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) $file]]
     return [::breqo::spice::sample $data [expr {$first*$period + $offset}] $period $count $column]
 }
 

@@ -9,7 +9,8 @@ set tones {340e3 380e3 420e3 460e3}
 set first 24
 set count 151
 
-set samples [adc_samples im3.txt $first $count]
+set data    [adc_record im3.txt]
+set samples [adc_samples $data $first $count]
 set fit     [pole_fit $samples $tones]
 
 foreach f $tones a [dict get $fit amplitude] { dict set amp $f $a }

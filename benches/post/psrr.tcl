@@ -11,7 +11,8 @@ set tones  {400e3 1e6}
 set first  24
 set count  100
 
-set samples [adc_samples psrr.txt $first $count]
+set data    [adc_record psrr.txt]
+set samples [adc_samples $data $first $count]
 set fit     [pole_fit $samples $tones]
 
 # a tone below the fit's floor is reported at the floor

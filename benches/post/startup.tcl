@@ -7,16 +7,10 @@ source [file join [file dirname [info script]] common.tcl]
 set count  140
 set band   0.020
 
-# The record is long, so it is read once and sampled column by column.
-set data [::breqo::spice::readdata [file join $::env(SIGNOFF_DIR) startup.txt]]
-proc samples {first count column} {
-    global data period offset
-    return [::breqo::spice::sample $data [expr {$first*$period + $offset}] $period $count $column]
-}
-
-set outp [samples 0 $count 0]
-set outn [samples 0 $count 1]
-set vcmo [samples 0 $count 2]
+set data [adc_record startup.txt]
+set outp [adc_samples $data 0 $count 0]
+set outn [adc_samples $data 0 $count 1]
+set vcmo [adc_samples $data 0 $count 2]
 
 # The idle level is the steady reference cell's VCMO, not the record's own end,
 # so outputs stuck at a rail never count as settled.
@@ -116,8 +110,8 @@ foreach name $names {
     incr column
 }
 foreach {name own steady} $pairs {
-    set values    [samples $first $window $own]
-    set reference [samples $first $window $steady]
+    set values    [adc_samples $data $first $window $own]
+    set reference [adc_samples $data $first $window $steady]
     set error 0.0
     foreach value $values level $reference {
         set error [expr {max($error, abs($value - $level))}]

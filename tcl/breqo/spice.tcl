@@ -360,27 +360,43 @@ proc ::breqo::spice::readdata {file} {
 
 # sample data t0 period count ?column?: values at t0 + k*period by linear interpolation
 proc ::breqo::spice::sample {data t0 period count {column 0}} {
+    set times {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {$t0 + $k * $period}]
+    }
+    return [values_at $data $times $column]
+}
+
+# values_at data times ?column?: values at the given instants, in rising order,
+# by linear interpolation
+proc ::breqo::spice::values_at {data times {column 0}} {
     set time [dict get $data time]
     set values [dict get $data values]
     if {$column < 0 || $column >= [llength $values]} {
         error "sample: column $column does not exist in [dict get $data file]"
     }
     set values [lindex $values $column]
+    if {![llength $times]} {
+        return {}
+    }
     set first [lindex $time 0]
     set last [lindex $time end]
-    set final [expr {$t0 + ($count - 1) * $period}]
-    if {$t0 < $first} {
-        error "sample: first instant $t0 lies before the record starts at $first ([dict get $data file])"
+    if {[lindex $times 0] < $first} {
+        error "sample: first instant [lindex $times 0] lies before the record starts at $first ([dict get $data file])"
     }
-    if {$final > $last * (1.0 + 1e-12)} {
-        error "sample: record [dict get $data file] ends at $last, before the last instant $final (truncated output?)"
+    if {[lindex $times end] > $last * (1.0 + 1e-12)} {
+        error "sample: record [dict get $data file] ends at $last, before the last instant [lindex $times end] (truncated output?)"
     }
 
     set result {}
     set index 0
     set size [llength $time]
-    for {set k 0} {$k < $count} {incr k} {
-        set t [expr {$t0 + $k * $period}]
+    set previous -Inf
+    foreach t $times {
+        if {$t < $previous} {
+            error "sample: instant $t comes before $previous"
+        }
+        set previous $t
         while {$index < $size - 2 && [lindex $time [expr {$index + 1}]] < $t} {
             incr index
         }
@@ -393,6 +409,34 @@ proc ::breqo::spice::sample {data t0 period count {column 0}} {
             set weight 1.0
         }
         lappend result [expr {$va + $weight * ($vb - $va)}]
+    }
+    return $result
+}
+
+# falls data column ?fraction?: instants at which a column falls through the
+# given fraction of its swing, by default the middle
+proc ::breqo::spice::falls {data column {fraction 0.5}} {
+    set time [dict get $data time]
+    set values [dict get $data values]
+    if {$column < 0 || $column >= [llength $values]} {
+        error "falls: column $column does not exist in [dict get $data file]"
+    }
+    if {![string is double -strict $fraction] || $fraction <= 0.0 || $fraction >= 1.0} {
+        error "falls: fraction $fraction lies outside 0 to 1"
+    }
+    set values [lindex $values $column]
+    set low [tcl::mathfunc::min {*}$values]
+    set level [expr {$low + $fraction * ([tcl::mathfunc::max {*}$values] - $low)}]
+
+    set result {}
+    for {set k 1} {$k < [llength $time]} {incr k} {
+        set va [lindex $values [expr {$k - 1}]]
+        set vb [lindex $values $k]
+        if {$va >= $level && $vb < $level} {
+            set ta [lindex $time [expr {$k - 1}]]
+            set tb [lindex $time $k]
+            lappend result [expr {$ta + ($va - $level) / ($va - $vb) * ($tb - $ta)}]
+        }
     }
     return $result
 }
