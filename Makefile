@@ -19,7 +19,7 @@ LAYOUTS   := $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(DRAWN)))
 MERGED    := $(addprefix $(BUILD)/merged/,$(addsuffix .spice,$(DRAWN)))
 
 .PHONY: setup all netlists arrays cores rtl layout merged layout-rules layout-rules-test coupling loads tests signoff test \
-        filter correct block crossings clean plots im3-level spectrum budget
+        filter correct block crossings crossing-ringdown clean plots im3-level spectrum budget
 
 all: netlists arrays cores rtl layout merged
 
@@ -186,6 +186,12 @@ block: all
 # Every block bench once at each corner crossing (not part of CI): runs/crossings
 crossings: netlists arrays $(BUILD)/extracted/biquad1.spice
 	tclsh scripts/crossings.tcl
+
+# The whole-filter ring-down on the sign-off view at ss, 85 C and 1.14 V, the
+# corner that slow_cold becomes at the hot end (not part of CI)
+crossing-ringdown: all
+	signoff sim signoff/breqo.toml ringdown --corner slow_cold --at temp=85 --samples 0 \
+	  --out $(BUILD)/crossings/ringdown_slow_hot_low > runs/crossings/ringdown_slow_hot_low.txt
 
 $(BUILD)/extracted/biquad1.spice: $(BUILD)/layout/biquad1.gds $(ARRAYS) $(CELL_NETS)
 	signoff extract -D netlist= signoff/biquad1.toml biquad1

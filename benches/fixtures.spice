@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 
 * 80 units per side (505 fF, as one cap_cmim of equal area and perimeter),
-* sampled in the output phase and reset to VDD/2 in the other.
+* sampled in the middle of the output phase and reset to VDD/2 in the other.
 .subckt adcload INP INN P1D P1DB P2D P2DB VMID VDD VSS
 XSP INP SP   P2D P2DB VDD VSS tgate
 XRP SP  VMID P1D P1DB VDD VSS tgate
@@ -25,16 +25,17 @@ XCN SN  VSS  cap_cmim w=18.3u l=18.3u
 * ADC sampling phases
 * ------------------------------------------------------------------------------
 
-* Ideal phases locked to the bench clock, which rises at 10 ns. The ADC samples
-* the held output of the last biquad from 10 ns after the clock falls (clkgen's
-* P2 has risen by 9.6 ns at every corner) until 6.5 ns after it rises, when
-* the biquad's own sampling switches (P2D, 4.9 to 5.7 ns) have opened and its
-* P1 (7.9 ns at the earliest) has not yet risen.
+* Ideal phases locked to the bench clock, whose edges start at 10 ns (rising)
+* and 10 ns + T/2 (falling). The ADC connects 10 ns after the falling edge,
+* when the filter's P1 switches have opened at every corner, and opens 50 ns
+* after it, so the output recovers from the ADC's own kick before biquad 2's
+* P2D ends the sampling of C and E. The reset to VDD/2 runs from 9 ns after
+* the rising edge to 8 ns after the falling one.
 .subckt adcphases P1D P1DB P2D P2DB VSS period=166.6667n
 VP1D  P1D  VSS pulse(0 {vdd} 19n 1n 1n {period/2-2n} {period})
 VP1DB P1DB VSS pulse({vdd} 0 19n 1n 1n {period/2-2n} {period})
-VP2D  P2D  VSS pulse(0 {vdd} {20n+period/2} 1n 1n {period/2-4.5n} {period})
-VP2DB P2DB VSS pulse({vdd} 0 {20n+period/2} 1n 1n {period/2-4.5n} {period})
+VP2D  P2D  VSS pulse(0 {vdd} {20n+period/2} 1n 1n 39n {period})
+VP2DB P2DB VSS pulse({vdd} 0 {20n+period/2} 1n 1n 39n {period})
 .ends adcphases
 
 * ------------------------------------------------------------------------------

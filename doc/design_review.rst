@@ -283,3 +283,10 @@ covers each.
      - Flattened netlists matched against the retired ones by netgen, LVS of
        the drawn OTA and biquad 1, and every row unchanged in the CI of
        commit 7d888a1.
+   * - 20
+     - The benches' ADC opened on P2D's kick, 6.5 ns after the rising edge,
+       where no bench read the output (20.63 dB at slow_cold).
+     - serious
+     - The ADC connects 10 ns and opens 50 ns after the falling edge, and
+       every bench reads there.
+     - Row gain_400k_adc_open, runs/adc_timing.

@@ -190,10 +190,10 @@ falling edge, after clkgen's P2 has risen, changed nothing (403.93 kHz,
 rd_t2). The cause is the end of the sample: the ADC switch opened at the
 clock's rising edge, 5 ns before biquad 2's own P2D switches, so its charge
 injection landed on the output while E and C were still sampling it. The ADC
-now holds its sample 6.5 ns after the rising edge, after P2D has fallen at
-every corner (4.9 to 5.7 ns) and before P1 rises (7.9 ns at the earliest),
-which gave 399.857 kHz and Q 6.456 (rd_t3). A system that uses the filter
-must likewise let its ADC sample open after the filter's P2D.
+was then opened 6.5 ns after the rising edge, after P2D had fallen at every
+corner on clkgen's own bench (4.9 to 5.7 ns) and before P1 rose (7.9 ns at
+the earliest), which gave 399.857 kHz and Q 6.456 (rd_t3). That instant
+did not hold under the whole filter's load (section 2.20).
 
 2.8 Long benches passed signoff's run limit under load
 ------------------------------------------------------
@@ -399,6 +399,30 @@ operating point of tt sample 2. Not mended: the row psrr_1m is back on the
 pending list, after the balanced layout (section 2.15), the step control
 of the first cut (runs/bench_lengths) and these settings.
 
+2.20 The ADC opened on the kick of P2D
+--------------------------------------
+
+The datasheet told the ADC to take its sample 5.7 to 7.9 ns after the
+rising clock edge, and the benches opened their ADC load 6.5 ns after it.
+That window came from clkgen's phases on its 6 pF bench (P2D falling 4.8
+to 5.7 ns after the rising edge, runs/clkgen), not from the output, which
+still carries the kick of P2D's switches when the ADC opens, about 5% of
+the signal at tt. The benches read the output 2 ns before the rising edge,
+while their ADC was still tracking, so none saw it. Read where the ADC phase
+starts to fall, the response bench gave 20.502, 20.626 and 20.498 dB at tt,
+slow_cold and fast_hot against the 20.5 dB bound (runs/adc_timing). Opening
+the ADC at the end of P2 instead puts its own kick on the output while C and
+E sample it (section 2.7).
+
+The ADC now connects 10 ns after the falling clock edge and opens 50 ns
+after it, and every whole-filter bench reads the output where the ADC phase
+starts to fall. The response bench reads it there from the phase itself as
+well, in the row gain_400k_adc_open. With that timing the gain at 400 kHz
+reads 20.009, 20.023 and 19.989 dB (runs/adc_timing). The middle of the
+phase's fall is no reading instant, because the output then already carries
+about 3% of kick from the ADC's own switch. Opening 70 ns after the falling
+edge left 0.6% of that kick on the output when P2D fell, and was not kept.
+
 3 Layout
 ========
 
@@ -478,7 +502,7 @@ With ff transistors at 85 C and 1.14 V, the delayed phases fell 2.08 ns
 after the advanced ones, against the clock generator's own target of 1 to
 2 ns and 1.87 ns at fast_hot (schematic, build/crossings/clkgen_fast_hot_low,
 runs/crossings). The starved lag inverters slow down more than the supply
-falls. The gap and the ADC window still hold. Not mended: the proposed fix
+falls. The gap still holds. Not mended: the proposed fix
 is lag loads of 2u x 0.5u in place of 2u x 0.55u, which has not been run.
 
 4.2 OTA gain at the ends of the swing at fast_hot_low

@@ -7,8 +7,9 @@
 // The input is the sum of sines named by +freq0= +amp0= (Hz, V peak
 // differential), +freq1= +amp1= and so on, each a sine from time zero. The
 // filter is reset to period 5. Samples +skip= to +skip= plus +count= minus 1,
-// taken at the ADC instant 2 ns before the clock rises, go to +out=, one
-// "k value" line a period.
+// taken 2 ns before the clock rises, go to +out=, one "k value" line a period.
+// The output holds from the falling edge, so each is the value that the ADC
+// took 50 ns after that edge.
 
 module tones_tb #(
 `include "parameters.svh"

@@ -31,7 +31,73 @@ fast_hot    19.8320       20.4976           19.5 to 20.5
 ==========  ============  ================  ============
 
 At the ADC's instant the output still carries the kick of biquad 2's P2D
-switches, which open 4.3 to 5.7 ns after the rising edge. Read at the
+switches, which open 4.8 to 5.7 ns after the rising edge on clkgen's own
+bench (runs/clkgen), and reads about 5% high at tt. Read at the
 middle of the phase's fall instead, half a nanosecond later, the tt record
 gives 20.861 dB, because the output then carries the kick of the ADC's own
 switch as well.
+
+2 ADC opening 50 ns after the falling clock edge
+================================================
+
+The ADC phases now connect the ADC 10 ns after the falling clock edge and
+open it 50 ns after that edge, 33.3 ns before the next rising edge, and
+every whole-filter bench reads the output where the ADC phase starts to
+fall (143.33 ns into each period). The response runs below were made with
+these phases before the benches' fixed instant was moved there, and their
+records were post-processed again with the present scripts.
+
+==========  ============  ================  ========  ================
+Corner      gain_db (dB)  gain_adc_db (dB)  mask_db   reject_1m_db
+==========  ============  ================  ========  ================
+tt          20.0076       20.0091           0.0678    44.6528
+slow_cold   20.0216       20.0234           0.0352    44.6549
+fast_hot    19.9884       19.9890           0.0836    44.6363
+==========  ============  ================  ========  ================
+
+The ADC's reset load pulls the output towards zero when it connects, and
+the output recovers over the next few tens of nanoseconds. Fitted at other
+instants of the same tt record, the gain at 400 kHz reads 19.953 dB 140 ns
+into the period, 20.008 dB at the opening and 20.103 dB 175 ns into it, just
+before the rising edge. The ADC therefore takes the output about 1% below
+the level that it would reach by the end of P2. The kick of its own opening
+has decayed to about 0.15% of the signal 175 ns into the period (20.103 dB
+against 20.089 dB in the record of section 1, where the ADC stays connected
+to the end of P2), before P2D falls.
+
+The ring-down and the model bench were run with the same phases and
+instant. The ring-down at ss, 85 C and 1.14 V is the corner crossing of
+``make crossing-ringdown`` (runs/crossings/ringdown_slow_hot_low.txt).
+
+=======================  ==========  ======  ==========  ======
+Run                      f0 b1 kHz   Q b1    f0 b2 kHz   Q b2
+=======================  ==========  ======  ==========  ======
+ringdown, tt             399.903     6.456   399.966     6.464
+ringdown, ss 85 C 1.14V  399.690     6.454   399.820     6.458
+=======================  ==========  ======  ==========  ======
+
+The model bench at tt put the model 0.007% below the transistors in the pole
+frequency of biquad 1 and 0.004% above them in that of biquad 2.
+
+3 Attempt: ADC opening 70 ns after the falling clock edge
+=========================================================
+
+The response bench was also run with the ADC opening 70 ns after the
+falling edge, 13.3 ns before the rising edge, and the benches' instant moved
+with it. The output has recovered further from the ADC's connection there,
+so the gain at the opening reads closer to the end of P2.
+
+==========  ================
+Corner      gain_adc_db (dB)
+==========  ================
+tt          20.0714
+slow_cold   20.0780
+fast_hot    20.0417
+==========  ================
+
+The ADC's own opening kick, about 3% of the signal half a nanosecond into
+the phase's fall, has not decayed when P2D falls 17 to 19 ns later. Fitted
+175 ns into the period, the tt record reads 20.123 dB against 20.070 dB just
+before the opening, so C and E of biquad 2 would sample the output 0.6%
+high. The passband shape moved from 0.068 dB to 0.153 dB at tt. This timing
+was not kept.

@@ -85,7 +85,9 @@ The runs were made on commits 45ae579, 762c3b6, 0b74015, 4a4fe6b and
 a0fec57, as record.txt of each run gives. These commits hold the same cells,
 biquads, arrays, layout and benches and differ only in the crossings script,
 its make target, the biquad 2 ring-down deck and these notes. A commit
-marked "dirty" had uncommitted edits of those same files only.
+marked "dirty" had uncommitted edits of those same files only. In all of
+them the ring-down benches read the outputs 2 ns before the rising clock
+edge and opened the ADC load 6.5 ns after it.
 
 Biquad 2 has no short bench of its own in the sign-off set, because
 ringdown.sp runs both biquads in one deck. benches/block/ringdown_b2.sp is
@@ -243,7 +245,7 @@ build/crossings/<run>_<corner>.
      - 0.98
      - clkgen
    * - clkgen, P2D falls after CLK rises (ns)
-     - before 6.5 (ADC hold)
+     - none (record)
      - 5.45
      - 4.84
      - 5.70
@@ -252,7 +254,7 @@ build/crossings/<run>_<corner>.
      - 4.84
      - clkgen
    * - clkgen, P1 rises after CLK rises (ns)
-     - after 6.5 (ADC hold)
+     - none (record)
      - 8.96
      - 7.93
      - 9.64
@@ -339,9 +341,9 @@ CMFB node held by a DC servo. In ota_startup it is the difference of the two
 working levels (outcm_working_mv_from_vdd_half less
 vcmo_working_mv_from_vdd_half), with one OTA in its switched OTA1 network.
 The clkgen delays are the bench's own edge times less the middle of the
-clock edge at two periods (0.3338 us). The ADC holds its sample 6.5 ns after
-the rising clock edge (Breqo design failure notes, section 2.7), so P2D must
-fall before that instant and P1 must rise after it. clkgen and tgate hold no
+clock edge at two periods (0.3338 us). The ADC connects 10 ns and opens 50 ns
+after the falling clock edge (Breqo datasheet, section 3), away from both
+edges that these two delays time, so they are records only. clkgen and tgate hold no
 kit resistor or capacitor, so slow_mos_fast_rc repeats slow_cold and
 fast_mos_slow_rc repeats fast_hot for them.
 
@@ -356,8 +358,8 @@ stopped with "timestep too small", fast_hot_low included.
 
 At fast_hot_low the delayed phases fall 2.08 ns after the advanced ones,
 above the clock generator's own target of 1 to 2 ns (runs/clkgen). The gap
-between phases stays at 3.51 ns and the ADC window at 5.45 to 8.96 ns, so no
-row or other block target is affected. The lag is 1.87 ns at fast_hot and
+between phases stays at 3.51 ns, so no row or other block target is
+affected. The lag is 1.87 ns at fast_hot and
 grows by 0.21 ns when the supply falls to 1.14 V, because the lag stage is a
 starved inverter pair (L 0.5 um) into MOS gate loads. The smallest mend
 proposed is to shorten the lag loads from 2u x 0.55u to 2u x 0.5u. That
@@ -430,11 +432,30 @@ E and D, so that their ratio stays exact when the unit's area term moves with
 the capacitor corner, and the extracted ring-down rerun at slow_mos_fast_rc.
 It was not made or run.
 
-5 Not run
+5 Whole-filter ring-down at ss, 85 C and 1.14 V
+===============================================
+
+``make crossing-ringdown`` runs the sign-off ring-down (benches/ringdown.sp)
+on the sign-off view, biquad 1 and the OTAs of biquad 2 extracted, with
+slow_cold's models and supply at 85 C. It was run once, with the ADC
+connected 10 ns and opened 50 ns after the falling clock edge and both
+outputs read at that opening, and its output is kept in
+ringdown_slow_hot_low.txt. The table below gives its figures.
+
+==============  ==========  ======  ==========  ======
+Corner          f0 b1 kHz   Q b1    f0 b2 kHz   Q b2
+==============  ==========  ======  ==========  ======
+ss, 85 C        399.690     6.454   399.820     6.458
+==============  ==========  ======  ==========  ======
+
+Both biquads hold their pole frequency within 0.08% and their Q within 0.4%
+of the design values, so every ring-down row is met at this crossing.
+
+6 Not run
 =========
 
 The following were not run at the crossings: the OTA settling bench
-(ota_settle.sp), the OTA DC bench, the rail recovery, the extracted OTAs of
-biquad 2, mismatch samples and the whole-filter benches. The extracted
+(ota_settle.sp), the OTA DC bench, the rail recovery, mismatch samples and
+the whole-filter benches other than the ring-down of section 5. The extracted
 biquad 1 was not run at fast_hot, where CI runs it. seq is logic and has no
 corner.

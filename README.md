@@ -108,6 +108,7 @@ Further targets:
 | `make coupling` | extracts biquad 1 and lists the coupling of every pair of its switched nets against the E-like and output bounds |
 | `make loads`   | writes biquad 2's wire loads into spice/biquad2.spice from the extracted biquad 1 (scripts/loads.tcl) |
 | `make crossings` | every block's shortest bench at the corner crossings, outside CI (runs/crossings) |
+| `make crossing-ringdown` | the whole-filter ring-down on the sign-off view at ss, 85 C and 1.14 V, outside CI (runs/crossings) |
 | `make im3-level`, `make spectrum`, `make budget` | records of the real-number model at the three corners, from the parameters in runs/model: IM3 against output level, a 4,096-period output spectrum and the error budget (runs/model_records) |
 | `make plots`   | the datasheet's plots doc/response.png, doc/ringdown.png and doc/loop_gain.png from the records in runs/plots (`tclsh scripts/plots.tcl record ringdown\|response\|loop FOLDER` records a `signoff sim` run) |
 | `make doc/ota_layout.png`, `make doc/biquad1_layout.png` | the pictures of the two layouts |
