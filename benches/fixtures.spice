@@ -27,15 +27,16 @@ XCN SN  VSS  cap_cmim w=18.3u l=18.3u
 
 * Ideal phases locked to the bench clock, whose edges start at 10 ns (rising)
 * and 10 ns + T/2 (falling). The ADC connects 10 ns after the falling edge,
-* when the filter's P1 switches have opened at every corner, and opens 50 ns
-* after it, so the output recovers from the ADC's own kick before biquad 2's
-* P2D ends the sampling of C and E. The reset to VDD/2 runs from 9 ns after
-* the rising edge to 8 ns after the falling one.
+* when the filter's P1 switches have opened at every corner. It opens 60 ns
+* after that edge, late enough for the output to settle from the pull of the
+* reset load and early enough for it to recover from the ADC's own kick
+* before biquad 2's P2D ends the sampling of C and E. The reset to VDD/2 runs
+* from 9 ns after the rising edge to 8 ns after the falling one.
 .subckt adcphases P1D P1DB P2D P2DB VSS period=166.6667n
 VP1D  P1D  VSS pulse(0 {vdd} 19n 1n 1n {period/2-2n} {period})
 VP1DB P1DB VSS pulse({vdd} 0 19n 1n 1n {period/2-2n} {period})
-VP2D  P2D  VSS pulse(0 {vdd} {20n+period/2} 1n 1n 39n {period})
-VP2DB P2DB VSS pulse({vdd} 0 {20n+period/2} 1n 1n 39n {period})
+VP2D  P2D  VSS pulse(0 {vdd} {20n+period/2} 1n 1n 49n {period})
+VP2DB P2DB VSS pulse({vdd} 0 {20n+period/2} 1n 1n 49n {period})
 .ends adcphases
 
 * ------------------------------------------------------------------------------

@@ -9,9 +9,9 @@ namespace eval ::breqo::target {
     variable q       6.436
     variable gain_db 20.0
 
-    # ADC instant of period k: where the ADC phase starts to fall, 50 ns after
+    # ADC instant of period k: where the ADC phase starts to fall, 60 ns after
     # the bench clock starts to fall at 10 ns + T/2 + k T
-    variable sample_offset [expr {10.0e-9 + $period/2 + 50.0e-9}]
+    variable sample_offset [expr {10.0e-9 + $period/2 + 60.0e-9}]
 }
 
 # Normalised capacitor ratios of an exact E-type section with the target pole

@@ -33,7 +33,7 @@ counts are fixed in silicon.
 
                 +-----------+       +-----------+
      INP/INN -->|  biquad1  |------>|  biquad2  |--> OUTP/OUTN --> ADC load
-                | OTA x2,   |       | OTA x2,   |    (opens 50 ns after CLK falls)
+                | OTA x2,   |       | OTA x2,   |    (opens 60 ns after CLK falls)
                 | caps_b1   |       | caps_b2   |
                 +-----^-----+       +-----^-----+
                       |  P1, P2, P1D, P2D, RST |
@@ -93,7 +93,7 @@ Port        Direction  Description
 ==========  =========  ==========================================================
 VDD, VSS    supply     1.2 V, shared with the modem logic
 INP, INN    input      differential signal, 0.6 V common mode
-OUTP, OUTN  output     differential output, sampled 50 ns after CLK falls
+OUTP, OUTN  output     differential output, sampled 60 ns after CLK falls
 CLK         input      6 MHz clock, CMOS levels
 IBIAS       input      bias current, sunk by the IP
 RST_N       input      asynchronous reset, active low
@@ -103,23 +103,25 @@ READY       output     high once the 16-period reset sequence has ended
 Biquad 2 holds the output while CLK is low, and the ADC that follows samples
 it there. The instants below are counted from the start of CLK's falling
 edge to the start of the edge of the ADC's own sampling switch, with 1 ns
-edges. The ADC must connect after the filter's P1 switches have opened and
-open early enough for the output to recover from the ADC's own kick before
-biquad 2's delayed phase P2D ends the sampling of C and E.
+edges. The ADC must connect after the filter's P1 switches have opened. It
+must open late enough for the output to settle from the pull of its reset
+load, which is not linear, and early enough for the output to recover from
+the ADC's own kick before biquad 2's delayed phase P2D ends the sampling of
+C and E.
 
 =====================  =================================  ==============================
 Event                  Instant after CLK falls            Bench model
 =====================  =================================  ==============================
 ADC switch connects    no earlier than 10 ns              10 ns
-ADC switch opens       50 ns, 33.3 ns before CLK rises    50 ns, where every bench reads
+ADC switch opens       60 ns, 23.3 ns before CLK rises    60 ns, where every bench reads
 ADC reset to VDD/2     between opening and connecting     from 9 ns after CLK rises to
                                                           8 ns after CLK falls
 =====================  =================================  ==============================
 
-At the opening the output still lies about 1% below the level that it
-reaches by the end of P2, because the ADC's reset load pulls it towards
-zero when it connects (runs/adc_timing). The gain rows of section 5 are
-read at the opening.
+At the opening the output at tt still lies about 0.25% below the level that
+it reaches by the end of P2, because the ADC's reset load pulls it towards
+zero when it connects (runs/adc_timing). Every row of section 5 is read at
+the opening.
 
 4 Operating conditions
 ======================
@@ -136,7 +138,7 @@ Clock                  6 MHz, 50% duty                 1 ns edges through 50 Ohm
 Bias current           10 uA                           10 MOhm shunt
 Input common mode      0.6 V                           1 kOhm per side
 Output load            0.5 pF per side (80 units),     connects 10 ns and opens
-                       connects no earlier than 10 ns  50 ns after CLK falls
+                       connects no earlier than 10 ns  60 ns after CLK falls
                        after CLK falls, reset to
                        VDD/2
 =====================  ==============================  ==========================
@@ -526,14 +528,16 @@ listed in signoff/pending: the clkgen lag at fast and hot with low supply
 (2.08 ns against 1 to 2 ns) and the OTA gain spread at the ends of the swing
 (8.1 dB against 6 dB). The whole-filter ring-down on the view of section 5.1 was
 run once at ss, 85 C and 1.14 V (``make crossing-ringdown``) and gave
-399.690 and 399.820 kHz with Q 6.454 and 6.458 for biquads 1 and 2.
+399.689 and 400.014 kHz with Q 6.451 and 6.455 for biquads 1 and 2.
 
 11 Typical performance
 ======================
 
 The plots below are made by ``make plots`` from the records in runs/plots,
 which were taken at tt on commit fcdae16, whose circuit the later commits
-leave unchanged (view E).
+leave unchanged (view E). Those benches read the output 2 ns before the
+rising clock edge and opened the ADC load 6.5 ns after it, not at the
+instants of section 3.
 
 .. figure:: response.png
 
@@ -542,7 +546,7 @@ leave unchanged (view E).
 
 .. figure:: ringdown.png
 
-   Ring-down of each biquad, one sample a period at the ADC instant.
+   Ring-down of each biquad, one sample a period.
 
 .. figure:: loop_gain.png
 

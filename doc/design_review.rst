@@ -287,6 +287,6 @@ covers each.
      - The benches' ADC opened on P2D's kick, 6.5 ns after the rising edge,
        where no bench read the output (20.63 dB at slow_cold).
      - serious
-     - The ADC connects 10 ns and opens 50 ns after the falling edge, and
+     - The ADC connects 10 ns and opens 60 ns after the falling edge, and
        every bench reads there.
      - Row gain_400k_adc_open, runs/adc_timing.

@@ -414,14 +414,17 @@ slow_cold and fast_hot against the 20.5 dB bound (runs/adc_timing). Opening
 the ADC at the end of P2 instead puts its own kick on the output while C and
 E sample it (section 2.7).
 
-The ADC now connects 10 ns after the falling clock edge and opens 50 ns
+The ADC now connects 10 ns after the falling clock edge and opens 60 ns
 after it, and every whole-filter bench reads the output where the ADC phase
 starts to fall. The response bench reads it there from the phase itself as
-well, in the row gain_400k_adc_open. With that timing the gain at 400 kHz
-reads 20.009, 20.023 and 19.989 dB (runs/adc_timing). The middle of the
-phase's fall is no reading instant, because the output then already carries
-about 3% of kick from the ADC's own switch. Opening 70 ns after the falling
-edge left 0.6% of that kick on the output when P2D fell, and was not kept.
+well, in the row gain_400k_adc_open. The middle of the phase's fall is no
+reading instant, because the output then already carries about 3% of kick
+from the ADC's own switch. An opening 50 ns after the falling edge met every
+row in the CI of commit 58a80aa, but the output was still settling from the
+pull of the ADC's reset load, which is not linear, and IM3 at slow_cold
+read -56.45 dBc against -55. An opening 70 ns after it left 0.4% of the
+ADC's kick on the output when P2D fell. At 60 ns IM3 at slow_cold reads
+-65.87 dBc and the kick has decayed to about 0.2% (runs/adc_timing).
 
 3 Layout
 ========

@@ -37,15 +37,16 @@ middle of the phase's fall instead, half a nanosecond later, the tt record
 gives 20.861 dB, because the output then carries the kick of the ADC's own
 switch as well.
 
-2 ADC opening 50 ns after the falling clock edge
-================================================
+2 Attempt: ADC opening 50 ns after the falling clock edge
+=========================================================
 
-The ADC phases now connect the ADC 10 ns after the falling clock edge and
-open it 50 ns after that edge, 33.3 ns before the next rising edge, and
-every whole-filter bench reads the output where the ADC phase starts to
-fall (143.33 ns into each period). The response runs below were made with
-these phases before the benches' fixed instant was moved there, and their
-records were post-processed again with the present scripts.
+The ADC phases were then set to connect the ADC 10 ns after the falling
+clock edge and to open it 50 ns after that edge, 33.3 ns before the next
+rising edge, and every whole-filter bench read the output where the ADC
+phase starts to fall (143.33 ns into each period). The response runs below
+were made with these phases before the benches' fixed instant was moved
+there, and their records were post-processed again with the present
+scripts.
 
 ==========  ============  ================  ========  ================
 Corner      gain_db (dB)  gain_adc_db (dB)  mask_db   reject_1m_db
@@ -61,23 +62,24 @@ instants of the same tt record, the gain at 400 kHz reads 19.953 dB 140 ns
 into the period, 20.008 dB at the opening and 20.103 dB 175 ns into it, just
 before the rising edge. The ADC therefore takes the output about 1% below
 the level that it would reach by the end of P2. The kick of its own opening
-has decayed to about 0.15% of the signal 175 ns into the period (20.103 dB
+has decayed to about 0.16% of the signal 175 ns into the period (20.103 dB
 against 20.089 dB in the record of section 1, where the ADC stays connected
 to the end of P2), before P2D falls.
 
-The ring-down and the model bench were run with the same phases and
-instant. The ring-down at ss, 85 C and 1.14 V is the corner crossing of
-``make crossing-ringdown`` (runs/crossings/ringdown_slow_hot_low.txt).
+The clean-clone CI of commit 58a80aa, with this timing, met every row, but
+the recovery from the ADC's connection is not linear, and IM3 read -65.77,
+-56.45 and -68.78 dBc at tt, slow_cold and fast_hot, 1.45 dB inside the row
+at slow_cold (-82.5 to -71.3 dBc when read at the end of P2). The table
+below gives IM3 fitted at other instants of that CI's slow_cold record.
 
-=======================  ==========  ======  ==========  ======
-Run                      f0 b1 kHz   Q b1    f0 b2 kHz   Q b2
-=======================  ==========  ======  ==========  ======
-ringdown, tt             399.903     6.456   399.966     6.464
-ringdown, ss 85 C 1.14V  399.690     6.454   399.820     6.458
-=======================  ==========  ======  ==========  ======
-
-The model bench at tt put the model 0.007% below the transistors in the pole
-frequency of biquad 1 and 0.004% above them in that of biquad 2.
+==========================  ===========
+Instant into the period     IM3 (dBc)
+==========================  ===========
+120 ns                      -34.13
+130 ns                      -43.08
+140 ns                      -52.70
+143.33 ns, the opening      -56.45
+==========================  ===========
 
 3 Attempt: ADC opening 70 ns after the falling clock edge
 =========================================================
@@ -85,7 +87,8 @@ frequency of biquad 1 and 0.004% above them in that of biquad 2.
 The response bench was also run with the ADC opening 70 ns after the
 falling edge, 13.3 ns before the rising edge, and the benches' instant moved
 with it. The output has recovered further from the ADC's connection there,
-so the gain at the opening reads closer to the end of P2.
+so the gain at the opening reads closer to the end of P2, and the IM3 bench
+at slow_cold read -70.90 dBc.
 
 ==========  ================
 Corner      gain_adc_db (dB)
@@ -97,7 +100,32 @@ fast_hot    20.0417
 
 The ADC's own opening kick, about 3% of the signal half a nanosecond into
 the phase's fall, has not decayed when P2D falls 17 to 19 ns later. Fitted
-175 ns into the period, the tt record reads 20.123 dB against 20.070 dB just
-before the opening, so C and E of biquad 2 would sample the output 0.6%
-high. The passband shape moved from 0.068 dB to 0.153 dB at tt. This timing
-was not kept.
+175 ns into the period, the tt record reads 20.123 dB against 20.089 dB in
+the record of section 1, so C and E of biquad 2 would sample the output
+0.4% high. The passband shape moved from 0.068 dB to 0.153 dB at tt. This
+timing was not kept.
+
+4 ADC opening 60 ns after the falling clock edge
+================================================
+
+The ADC phases now connect the ADC 10 ns after the falling clock edge and
+open it 60 ns after that edge, 23.3 ns before the next rising edge, and
+every whole-filter bench reads the output where the ADC phase starts to
+fall (153.33 ns into each period). The IM3 bench at slow_cold and the
+response bench at tt were run with this timing first.
+
+=====================  ===========  ================  ========
+Run                    IM3 (dBc)    gain_adc_db (dB)  mask_db
+=====================  ===========  ================  ========
+im3, slow_cold         -65.87
+response, tt                        20.068            0.0668
+=====================  ===========  ================  ========
+
+Fitted 175 ns into the period, the tt response record reads 20.108 dB
+against 20.089 dB in the record of section 1, so the ADC's opening kick has
+decayed to about 0.2% of the signal before P2D falls, close to the 0.16% of
+the 50 ns timing, while IM3 at slow_cold gains 9.4 dB on it. The figures of
+every row with this timing are those of the CI that the README names.
+
+The ring-down at ss, 85 C and 1.14 V is the corner crossing of ``make
+crossing-ringdown`` (runs/crossings/ringdown_slow_hot_low.txt).

@@ -341,7 +341,7 @@ CMFB node held by a DC servo. In ota_startup it is the difference of the two
 working levels (outcm_working_mv_from_vdd_half less
 vcmo_working_mv_from_vdd_half), with one OTA in its switched OTA1 network.
 The clkgen delays are the bench's own edge times less the middle of the
-clock edge at two periods (0.3338 us). The ADC connects 10 ns and opens 50 ns
+clock edge at two periods (0.3338 us). The ADC connects 10 ns and opens 60 ns
 after the falling clock edge (Breqo datasheet, section 3), away from both
 edges that these two delays time, so they are records only. clkgen and tgate hold no
 kit resistor or capacitor, so slow_mos_fast_rc repeats slow_cold and
@@ -438,17 +438,17 @@ It was not made or run.
 ``make crossing-ringdown`` runs the sign-off ring-down (benches/ringdown.sp)
 on the sign-off view, biquad 1 and the OTAs of biquad 2 extracted, with
 slow_cold's models and supply at 85 C. It was run once, with the ADC
-connected 10 ns and opened 50 ns after the falling clock edge and both
+connected 10 ns and opened 60 ns after the falling clock edge and both
 outputs read at that opening, and its output is kept in
 ringdown_slow_hot_low.txt. The table below gives its figures.
 
 ==============  ==========  ======  ==========  ======
 Corner          f0 b1 kHz   Q b1    f0 b2 kHz   Q b2
 ==============  ==========  ======  ==========  ======
-ss, 85 C        399.690     6.454   399.820     6.458
+ss, 85 C        399.689     6.451   400.014     6.455
 ==============  ==========  ======  ==========  ======
 
-Both biquads hold their pole frequency within 0.08% and their Q within 0.4%
+Both biquads hold their pole frequency within 0.08% and their Q within 0.3%
 of the design values, so every ring-down row is met at this crossing.
 
 6 Not run
