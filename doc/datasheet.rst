@@ -160,7 +160,7 @@ fast, hot    ff        bcs          85 C         1.26 V  fast_hot
 ------------------
 
 Every transistor figure below comes from the clean-clone CI of commit
-7d888a1 (``bash .ci/run``, build/signoff of that clone, not committed). Its
+6bbef58 (``bash .ci/run``, build/signoff of that clone, not committed). Its
 benches simulate biquad 1 extracted from its layout and the OTAs of biquad 2
 extracted from theirs, capacitance only, with the parallel fingers of each
 device merged. Bias, clkgen, tgate, logbuf and biquad 2's switches and array
@@ -180,36 +180,35 @@ only.
 ======================================  ======  ========  ========  ========  ==================  ====
 Parameter                               Unit    Min       Typ       Max       Limit               View
 ======================================  ======  ========  ========  ========  ==================  ====
-Pole frequency, biquad 1                kHz     399.823   399.902   399.939   398 to 402          E
-Pole frequency, biquad 2                kHz     399.791   399.851   399.899   398 to 402          E
-Pole Q, biquad 1                                6.444     6.451     6.460     6.114 to 6.758      E
-Pole Q, biquad 2                                6.453     6.464     6.470     6.114 to 6.758      E
-Gain at 400 kHz                         dB      19.832    20.089    20.120    19.5 to 20.5        E
-Passband shape, 350 to 450 kHz          dB                0.104               at most 0.5         E
-Rejection at 1 MHz                      dB      44.43     44.65     44.68     at least 40         E
-Supply rejection, 400 kHz, 20 mV tone   dB      47.7      47.7      55.8      at least 40         E
-Supply rejection, 1 MHz, 20 mV tone     dB      37.0      39.9      42.5      at least 40         E
-IM3, 380 and 420 kHz tones              dBc     -82.5     -82.5     -71.3     at most -55         E
-Tone level at the IM3 test              Vpp     0.4504    0.4505    0.4505    at least 0.4        E
-Start-up, to 20 mV of VCMO              us      11.84     12.68     13.34     at most 20          E
+Pole frequency, biquad 1                kHz     399.821   399.904   399.962   398 to 402          E
+Pole frequency, biquad 2                kHz     400.140   400.160   400.160   398 to 402          E
+Pole Q, biquad 1                                6.449     6.455     6.469     6.114 to 6.758      E
+Pole Q, biquad 2                                6.453     6.463     6.476     6.114 to 6.758      E
+Gain at 400 kHz                         dB      20.044    20.067    20.071    19.5 to 20.5        E
+Gain at 400 kHz, from the ADC's phase   dB      20.045    20.068    20.072    19.5 to 20.5        E
+Passband shape, 350 to 450 kHz          dB                0.067               at most 0.5         E
+Rejection at 1 MHz                      dB      44.63     44.65     44.65     at least 40         E
+Supply rejection, 400 kHz, 20 mV tone   dB      46.8      51.2      54.9      at least 40         E
+Supply rejection, 1 MHz, 20 mV tone     dB      41.7      44.8      44.8      at least 40         E
+IM3, 380 and 420 kHz tones              dBc     -82.4     -74.8     -65.9     at most -55         E
+Tone level at the IM3 test              Vpp     0.4458    0.4464    0.4464    at least 0.4        E
+Start-up, to 20 mV of VCMO              us      11.82     12.49     13.32     at most 20          E
 OTA phase margin, differential          deg     81.9      82.8      84.0      at least 60         E
 OTA phase margin, common mode           deg     80.8      82.2      83.7      at least 60         E
 Booster loop phase margin               deg     70.8      71.2      71.5      at least 60         S
-Pole frequency, biquad 1 alone          kHz     399.801   399.903   399.903   398 to 402          E
+Pole frequency, biquad 1 alone          kHz     399.805   399.903   399.904   398 to 402          E
 Power                                   mW                0.404               at most 1.0         E
 Passband output noise, 380 to 420 kHz   uV rms  2244      2601      2901      at most 400 (goal)  N
-Model against transistors, pole         %       0.025     0.033     0.042     at most 0.3         M, E
+Model against transistors, pole         %       0.035     0.044     0.049     at most 0.3         M, E
 ======================================  ======  ========  ========  ========  ==================  ====
 
-The supply rejection rows give the worst of three fixed-seed mismatch
-samples at each corner, and the model row the worse biquad's difference at
-each corner. At 1 MHz the row is not met: two of the nine samples read below
-40 dB (fast_hot sample 2 at 36.96 dB and tt sample 3 at 39.90 dB), and both
-sit at their fit's floor, which is numerical noise of the transient rather
-than supply coupling (runs/bench_lengths, doc/failures.rst, section 2.19).
-Rerun with tighter step control, sample 2 reads 41.9 to 45.0 dB. The same
-noise puts the gain at fast_hot about 0.2 dB low, and cleaner runs converge
-on 20.06 dB.
+Every row is read at the ADC's opening (section 3). The second gain row
+reads it at the instants where the ADC's sampling phase starts to fall,
+taken from that phase itself. The supply rejection rows give the worst of
+three fixed-seed mismatch samples at each corner, and the model row the
+worse biquad's difference at each corner. The worst supply rejection at 1
+MHz is fast_hot sample 3 at 41.66 dB, and the fits' floors lie at 0.5 to 8.1
+uV.
 
 The booster loops of the OTA are broken in ota_break, the OTA's netlist with
 its booster inputs as ports (signoff/ota.toml), so that row is a schematic
@@ -227,7 +226,7 @@ corner.
 =================================================  ==========  ===========  ====
 Parameter                                          biquad 1    biquad 2     View
 =================================================  ==========  ===========  ====
-Pole frequency sigma, 30 samples (limit 0.3%)      0.042%      0.039%       E
+Pole frequency sigma, 30 samples (limit 0.3%)      0.042%      0.037%       E
 =================================================  ==========  ===========  ====
 
 5.4 Noise
@@ -332,21 +331,23 @@ coupling between their plates and the summing-node wiring.
 
 The model's ring-down and the transistor ring-down (benches/ringdown.sp,
 view E) are fitted alike over periods 15 to 26. The table below gives the
-pole frequency of each from the CI of commit 7d888a1.
+pole frequency of each from the CI of commit 6bbef58.
 
 ==========  ==============  ==============  ==========  ==============  ==============  ==========
 Corner      biquad 1 model  transistor      difference  biquad 2 model  transistor      difference
 ==========  ==============  ==============  ==========  ==============  ==============  ==========
-tt          399.874         399.902         -0.007%     399.983         399.851         +0.033%
-slow_cold   399.895         399.939         -0.011%     399.998         399.899         +0.025%
-fast_hot    399.842         399.823         +0.005%     399.960         399.791         +0.042%
+tt          399.874         399.904         -0.008%     399.983         400.160         -0.044%
+slow_cold   399.895         399.962         -0.017%     399.998         400.140         -0.035%
+fast_hot    399.842         399.821         +0.005%     399.960         400.154         -0.049%
 ==========  ==============  ==============  ==========  ==============  ==============  ==========
 
-The model of biquad 2 is 0.03% to 0.04% high at every corner. Its effective
-capacitances put its pole 0.025% above that of biquad 1, because its wire
-loads come from biquad 1's array, where A and C hold each other's unit
-counts, while the transistors put it 0.013% below. The cause of that
-difference was not traced.
+The model of biquad 2 is 0.035% to 0.049% low at every corner. The model
+holds no ADC load, while the transistors' biquad 2 drives the ADC, whose
+opening still leaves about 0.2% of the signal as kick on the output when C
+and E sample it (runs/adc_timing). A signal-proportional error of that size
+in C raises the pole by about half as much. The model bench at tt with the
+ADC opening 50 ns after the falling edge, where less of that kick is left,
+put the model of biquad 2 0.004% above the transistors.
 
 With the gate of the NMOS cascode MN5 tied to the wrong bias (the planted
 fault of section 10), the model's OTA gain falls to 56.3 dB at tt and 40.8
@@ -361,9 +362,11 @@ parameters (``make im3-level``, ``make spectrum``, ``make budget``,
 runs/model_records). IM3 against output level rises 2 dB a dB as a cubic
 should and stays below -55 dBc up to 0.8 Vpp at every corner. At 0.4 Vpp it
 reads -89.8, -91.8 and -87.4 dBc at tt, slow_cold and fast_hot. The model's
-only nonlinearity is the OTA's static cubic term, so at the transistor
-bench's level these figures are 5 to 18 dB better than the transistors' and
-can't stand for margin against the IM3 row. The 4,096-period spectrum at 0.4
+only nonlinearity is the OTA's static cubic term, and it holds no ADC load,
+from whose pull the transistors' output is still settling at the opening.
+At the transistor bench's level these figures are therefore 5 to 26 dB
+better than the transistors' and can't stand for margin against the IM3
+row. The 4,096-period spectrum at 0.4
 Vpp has the third harmonic as its largest spur, at -119.2 dBc at tt.
 
 8 Sequencer
@@ -374,7 +377,7 @@ rises, through a two-flop synchronizer, and then raises READY. In the filter
 benches it runs in ngspice through d_cosim and Icarus, and drives the analog
 through logbuf.
 
-The table below gives its own checks, from the CI of commit 7d888a1.
+The table below gives its own checks, from the CI of commit 6bbef58.
 
 ======================================================  ===========  =================
 Check                                                   Result       Limit
@@ -450,12 +453,12 @@ below gives the pole frequency and Q of biquad 1 in percent.
      - -0.004
      - -0.002
    * - switches and the rest (transistors less model)
-     - +0.007
-     - +0.011
+     - +0.008
+     - +0.017
      - -0.005
-     - -0.099
-     - -0.048
-     - -0.082
+     - -0.034
+     - +0.097
+     - -0.006
    * - layout, extracted against schematic (biquad 1 alone)
      - within 0.02
      - within 0.02
@@ -471,12 +474,12 @@ below gives the pole frequency and Q of biquad 1 in percent.
      -
      -
 
-The pole frequency of biquad 1 ends 0.015% to 0.044% below 400 kHz and its Q
-0.12% to 0.37% above 6.436 over the corners, against the plan's allocation
+The pole frequency of biquad 1 ends 0.010% to 0.045% below 400 kHz and its Q
+0.20% to 0.52% above 6.436 over the corners, against the plan's allocation
 of 0.30% of the 0.5% row in pole frequency and 2.5% of the 5% row in Q. The
 cascade gain at 400 kHz is 20.09 dB in the model at tt, of which the
 rounding gives +0.18 dB and the OTA gain -0.08 dB, and the transistors give
-20.089 dB.
+20.067 dB at the ADC's opening.
 
 9.2 Layout
 ----------
@@ -556,9 +559,9 @@ instants of section 3.
 12 Open items
 =============
 
-The rows and parts that are not met stand in signoff/pending. Supply
-rejection at 1 MHz is missed on two of nine samples (section 5.2). The two
-stretch rows, noise and supply rejection at 50 dB, are printed and unmet.
+The rows and parts that are not met stand in signoff/pending. Every row of
+the whole-filter configuration is met. The two stretch rows, noise and
+supply rejection at 50 dB, are printed and unmet.
 The OTA phase margin, the booster loops and the pole frequency of biquad 1
 alone are met, but signoff counts them as schematic figures, because the
 bias, clkgen, tgate and array cells of their benches are not drawn.

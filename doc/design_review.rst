@@ -125,7 +125,7 @@ The table gives how each stands in this design.
        AC bench of the extracted array at the same corner, with A0 and the
        settling error from their own benches, never from the ring-down it
        is compared with (benches/model.tcl).
-     - model_f0 at the three corners (``signoff run``), worst 0.042%; tests
+     - model_f0 at the three corners (``signoff run``), worst 0.049%; tests
        in tests/model.test.
    * - 14
      - The start-up row passes with both outputs stuck at a rail if the idle

@@ -395,9 +395,12 @@ noise of the transient, not the circuit. No affordable setting lowered the
 noise on every record: xtrtol 7, reltol 3e-4 and xmu 0.45 each lowered it
 on some samples and raised it on others, and reltol 1e-4, which cleaned
 both records it ran, took 2.7 times the time points and stopped the
-operating point of tt sample 2. Not mended: the row psrr_1m is back on the
-pending list, after the balanced layout (section 2.15), the step control
-of the first cut (runs/bench_lengths) and these settings.
+operating point of tt sample 2. The row psrr_1m went back on the pending
+list, after the balanced layout (section 2.15), the step control of the
+first cut (runs/bench_lengths) and these settings. Once the benches read the
+output where the ADC opens, in the middle of P2 (section 2.20), the floors
+fell to 0.5 to 8.1 uV and every sample met the row, the worst at 41.66 dB
+(CI of commit 6bbef58).
 
 2.20 The ADC opened on the kick of P2D
 --------------------------------------

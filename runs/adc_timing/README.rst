@@ -69,8 +69,9 @@ to the end of P2), before P2D falls.
 The clean-clone CI of commit 58a80aa, with this timing, met every row, but
 the recovery from the ADC's connection is not linear, and IM3 read -65.77,
 -56.45 and -68.78 dBc at tt, slow_cold and fast_hot, 1.45 dB inside the row
-at slow_cold (-82.5 to -71.3 dBc when read at the end of P2). The table
-below gives IM3 fitted at other instants of that CI's slow_cold record.
+at slow_cold (-82.5 to -71.3 dBc in the CI of commit 7d888a1, read at the
+end of P2). The table below gives IM3 fitted at other instants of that CI's
+slow_cold record.
 
 ==========================  ===========
 Instant into the period     IM3 (dBc)

@@ -20,57 +20,62 @@ way are in doc/failures.rst.
 Every bench of signoff/breqo.toml simulates biquad 1 extracted from its
 layout and the OTAs of biquad 2 extracted from theirs, with the rest as
 schematics, so signoff reports every row as met on the schematic. The main
-rows from the clean-clone CI of commit 7d888a1 are below. The margin column
-gives the worst corner's distance to its limit.
+rows from the clean-clone CI of commit 6bbef58 are below, with every
+whole-filter output read where the ADC opens, 60 ns after the clock falls
+(datasheet, section 3). The margin column gives the worst corner's distance
+to its limit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin |
 |-----|-------|----|-----------|----------|--------|
-| f0 biquad 1 / 2 (kHz) | 398 to 402 | 399.902 / 399.851 | 399.939 / 399.899 | 399.823 / 399.791 | 91% / 90% |
-| Q biquad 1 / 2 | 6.114 to 6.758 | 6.451 / 6.464 | 6.460 / 6.470 | 6.444 / 6.453 | 93% / 89% |
-| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.089 | 20.120 | 19.832 | 66% |
-| rejection at 1 MHz (dB) | at least 40 | 44.65 | 44.68 | 44.43 | 4.4 dB |
-| supply rejection 1 MHz (dB), 3 samples | at least 40 | 39.9 to 55.0 | 42.5 to 50.6 | 37.0 to 48.0 | missed by 3.0 dB (pending) |
-| IM3 (dBc) | at most -55 | -82.5 | -71.3 | -79.6 | 16.3 dB |
-| model against transistors, pole (%) | at most 0.3 | 0.033 | 0.025 | 0.042 | 0.26% |
+| f0 biquad 1 / 2 (kHz) | 398 to 402 | 399.904 / 400.160 | 399.962 / 400.140 | 399.821 / 400.154 | 91% / 92% |
+| Q biquad 1 / 2 | 6.114 to 6.758 | 6.455 / 6.463 | 6.469 / 6.476 | 6.449 / 6.453 | 90% / 88% |
+| gain at 400 kHz (dB) | 19.5 to 20.5 | 20.067 | 20.071 | 20.044 | 86% |
+| gain at 400 kHz, read from the ADC's phase (dB) | 19.5 to 20.5 | 20.068 | 20.072 | 20.045 | 86% |
+| rejection at 1 MHz (dB) | at least 40 | 44.65 | 44.65 | 44.63 | 4.6 dB |
+| supply rejection 1 MHz (dB), 3 samples | at least 40 | 44.8 to 52.9 | 43.2 to 49.4 | 41.7 to 60.3 | 1.7 dB |
+| IM3 (dBc) | at most -55 | -74.8 | -65.9 | -82.4 | 10.9 dB |
+| model against transistors, pole (%) | at most 0.3 | 0.044 | 0.035 | 0.049 | 0.25% |
 | power (mW) | at most 1.0 | 0.404 | | | 0.60 mW |
 
-The sequencer's bench counts no failures, and the stock flow routes it with
-no violation and 0.296 ns and 0.125 ns of slack at its slow and fast corners
-(datasheet, section 8). The release run of every configuration is recorded
-in runs/release.
+Every row of signoff/breqo.toml is met, and that configuration ends SIGNOFF
+PASS. The sequencer's bench counts no failures, and the stock flow routes it
+with no violation and 0.296 ns and 0.125 ns of slack at its slow and fast
+corners (datasheet, section 8). The release run of every configuration
+recorded in runs/release was made on commit 7d888a1, before the ADC timing
+of section 3 of the datasheet.
 
-CI of commit 7d888a1 took 21 min 42 s of wall time on 8 cores and 136
-minutes of CPU (8,108 s user and 69 s system), against a budget of 200. Its
-runs took, under CI's own load (each run's time from its first file to its
-last, build/signoff of that clone, not committed):
+CI of commit 6bbef58 took 30 min 3 s of wall time on 8 cores and 199.1
+minutes of CPU (11,875 s user and 72 s system), against a budget of 200, so
+it sits at the edge of that budget on this machine. Its runs took, under
+CI's own load (each run's time from its first file to its last,
+build/signoff of that clone, not committed):
 
 | Bench | Runs | Each (s) | All (s) |
 |-------|------|----------|---------|
-| ringdown, whole filter (3 corners and 30 samples at tt) | 33 | 43 to 69 | 1,767 |
-| response, 201 periods | 3 | 368 (tt), 333 (slow_cold), 424 (fast_hot) | 1,125 |
-| psrr, 125 periods (3 samples a corner) | 9 | 210 to 285 | 2,032 |
-| im3, 176 periods | 3 | 277 to 353 | 921 |
-| startup, 140 periods | 3 | 243 to 279 | 778 |
-| model: array, gain and settling benches, ring-down and the model | 3 | 117 to 126 | 365 |
-| loop (whole-filter configuration) | 3 | 65 to 84 | 226 |
-| loop and booster (signoff/ota.toml) | 6 | 62 to 88 | 436 |
-| ringdown of biquad 1 alone (signoff/biquad1.toml) | 3 | 27 to 41 | 96 |
-| flow of the sequencer (two threads) | 1 | 61 | 61 |
-| faults damping_phase and cascode_bias, each its build and three ring-downs | 2 | 112 and 123 | 235 |
+| ringdown, whole filter (3 corners and 30 samples at tt) | 33 | 64 to 126 | 2,695 |
+| response, 201 periods | 3 | 536 (tt), 500 (slow_cold), 595 (fast_hot) | 1,630 |
+| psrr, 125 periods (3 samples a corner) | 9 | 302 to 437 | 3,033 |
+| im3, 176 periods | 3 | 428 to 509 | 1,378 |
+| startup, 140 periods | 3 | 345 to 372 | 1,073 |
+| model: array, gain and settling benches, ring-down and the model | 3 | 171 to 190 | 533 |
+| loop (whole-filter configuration) | 3 | 97 to 115 | 315 |
+| loop and booster (signoff/ota.toml) | 6 | 79 to 109 | 580 |
+| ringdown of biquad 1 alone (signoff/biquad1.toml) | 3 | 35 to 40 | 112 |
+| flow of the sequencer (two threads) | 1 | 64 | 64 |
+| faults damping_phase and cascode_bias, each its build and three ring-downs | 2 | 147 and 155 | 302 |
 
-The longest run, the response at fast_hot, took 424 s against the plan's 10
-minutes. The clean-clone CI of commit 28ce1d8, which changes only records
-and documents after 7d888a1, gave the same figure for every row at every
-corner and sample, in 25 min 8 s of wall time and 165 CPU-minutes (9,800 s
-user and 80 s system), with every run about a fifth slower than above and
-the response at fast_hot at 521 s. The logic bench, the noise estimate and the reset_count fault take
-about a second each. These times depend on the machine and its load: the CI
-of commit 88fc973 took 199 CPU-minutes on a slower machine, with ring-downs
-of 74 to 119 s and the response at fast_hot at 703 s. The capacitor search
+The longest run, the response at fast_hot, took 595 s against the plan's 10
+minutes. The logic bench, the noise estimate and the reset_count fault take
+about a second each. These times depend on the machine and its load: the
+clean-clone CI of commit 58a80aa, whose benches differ from 6bbef58 only in
+the ADC's opening instant, took 180 CPU-minutes on the same machine (the
+response at tt took 21,537 time points with either instant), and the CI of commit 7d888a1 took 136
+CPU-minutes with the response at fast_hot at 424 s. The capacitor search
 was not run again: the shifts of the mended layout lie well below its
 one-unit resolution (runs/layout_shift). Its last run (`make correct`,
 runs/correct) took biquad 1 to zero objective after 106 evaluations in
-3,155 s and biquad 2 after 4 evaluations in 206 s.
+3,155 s and biquad 2 after 4 evaluations in 206 s. It read the outputs 2 ns
+before the rising clock edge, the benches' instant of that time.
 
 ## 2 Use
 
