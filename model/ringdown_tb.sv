@@ -6,7 +6,7 @@
 
 // The stimulus of the transistor ring-down: reset to period 5, a 50 mV
 // differential pulse of 7 periods from period 6, then the free decay. One
-// sample a period at the ADC instant, 50 ns after the clock falls, goes to
+// sample a period at the ADC instant, 60 ns after the clock falls, goes to
 // the file named by +out=.
 
 module ringdown_tb #(
@@ -14,7 +14,7 @@ module ringdown_tb #(
 );
 
     localparam real PERIOD = 1.0e3 / 6.0;
-    localparam real SAMPLE = 10.0 + PERIOD / 2.0 + 50.0;
+    localparam real SAMPLE = 10.0 + PERIOD / 2.0 + 60.0;
     localparam int  COUNT  = 27;
 
     logic clk = 1'b0;

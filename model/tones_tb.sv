@@ -9,7 +9,7 @@
 // filter is reset to period 5. Samples +skip= to +skip= plus +count= minus 1,
 // taken 2 ns before the clock rises, go to +out=, one "k value" line a period.
 // The output holds from the falling edge, so each is the value that the ADC
-// took 50 ns after that edge.
+// took 60 ns after that edge.
 
 module tones_tb #(
 `include "parameters.svh"
