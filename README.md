@@ -45,8 +45,13 @@ recorded in runs/release was made on commit 7d888a1, before the ADC timing
 of section 3 of the datasheet.
 
 CI of commit 6bbef58 took 30 min 3 s of wall time on 8 cores and 199.1
-minutes of CPU (11,875 s user and 72 s system), against a budget of 200, so
-it sits at the edge of that budget on this machine. Its runs took, under
+minutes of CPU (11,875 s user and 72 s system), against a budget of 200.
+The clean-clone CI of commit 29e4e46, which changes only documents and the
+model testbench's sample instant after 6bbef58, gave the same figure for
+every row at every corner and sample in 30 min 15 s and 203.5 CPU-minutes
+(12,133 s user and 74 s system), with the response at fast_hot at 635 s, so
+on this machine the CI is over its budget of 200 CPU-minutes and its longest
+run over the plan's 10 minutes. The runs of 6bbef58 took, under
 CI's own load (each run's time from its first file to its last,
 build/signoff of that clone, not committed):
 
@@ -69,8 +74,12 @@ minutes. The logic bench, the noise estimate and the reset_count fault take
 about a second each. These times depend on the machine and its load: the
 clean-clone CI of commit 58a80aa, whose benches differ from 6bbef58 only in
 the ADC's opening instant, took 180 CPU-minutes on the same machine (the
-response at tt took 21,537 time points with either instant), and the CI of commit 7d888a1 took 136
-CPU-minutes with the response at fast_hot at 424 s. The capacitor search
+response at tt took 21,537 time points with either instant), and the CI of
+commit 7d888a1 took 136 CPU-minutes with the response at fast_hot at 424 s.
+Run alone on this machine, the response at tt took 366 s for 22,063 time
+points with the earlier ADC timing at the start of the session that made
+6bbef58, and 418 s for 21,537 time points after its last CI, so the machine
+itself slowed by about a sixth per time point over that session. The capacitor search
 was not run again: the shifts of the mended layout lie well below its
 one-unit resolution (runs/layout_shift). Its last run (`make correct`,
 runs/correct) took biquad 1 to zero objective after 106 evaluations in
