@@ -82,6 +82,10 @@ Instant into the period     IM3 (dBc)
 143.33 ns, the opening      -56.45
 ==========================  ===========
 
+The model bench at tt, run with this timing, put the model 0.007% below the
+transistors in the pole frequency of biquad 1 and 0.004% above them in that
+of biquad 2.
+
 3 Attempt: ADC opening 70 ns after the falling clock edge
 =========================================================
 
@@ -122,11 +126,14 @@ im3, slow_cold         -65.87
 response, tt                        20.068            0.0668
 =====================  ===========  ================  ========
 
-Fitted 175 ns into the period, the tt response record reads 20.108 dB
-against 20.089 dB in the record of section 1, so the ADC's opening kick has
-decayed to about 0.2% of the signal before P2D falls, close to the 0.16% of
-the 50 ns timing, while IM3 at slow_cold gains 9.4 dB on it. The figures of
-every row with this timing are those of the CI that the README names.
+At the opening the tt response record reads 20.067 dB, about 0.25% below the
+20.089 dB that the record of section 1 reaches 175 ns into the period, where
+the ADC stays connected to the end of P2. Fitted 175 ns into the period, the
+tt response record reads 20.108 dB against 20.089 dB in the record of
+section 1, so the ADC's opening kick has decayed to about 0.2% of the signal
+before P2D falls, close to the 0.16% of the 50 ns timing, while IM3 at
+slow_cold gains 9.4 dB on it. The figures of every row with this timing are
+those of the CI that the README names.
 
 The ring-down at ss, 85 C and 1.14 V is the corner crossing of ``make
 crossing-ringdown`` (runs/crossings/ringdown_slow_hot_low.txt).
