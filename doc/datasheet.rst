@@ -103,25 +103,28 @@ READY       output     high once the 16-period reset sequence has ended
 Biquad 2 holds the output while CLK is low, and the ADC that follows samples
 it there. The instants below are counted from the start of CLK's falling
 edge to the start of the edge of the ADC's own sampling switch, with 1 ns
-edges. The ADC must connect after the filter's P1 switches have opened. It
-must open late enough for the output to settle from the pull of its reset
-load, which is not linear, and early enough for the output to recover from
-the ADC's own kick before biquad 2's delayed phase P2D ends the sampling of
-C and E.
+edges. The ADC connects 10 ns after CLK falls, once the filter's P1
+switches have opened. Its reset load then pulls the output towards the
+common mode, and the output's recovery from that pull is not linear. A
+later connection leaves the output too little time to recover before the
+opening: with the ADC connected 50 ns after CLK falls, IM3 fails at
+slow_cold. That case is not one of the benches, which all connect at 10 ns.
+The ADC opens late enough for the output to settle from the pull and early
+enough for the output to recover from the ADC's own kick before biquad 2's
+delayed phase P2D ends the sampling of C and E.
 
 =====================  =================================  ==============================
 Event                  Instant after CLK falls            Bench model
 =====================  =================================  ==============================
-ADC switch connects    no earlier than 10 ns              10 ns
+ADC switch connects    10 ns                              10 ns
 ADC switch opens       60 ns, 23.3 ns before CLK rises    60 ns, where every bench reads
 ADC reset to VDD/2     between opening and connecting     from 9 ns after CLK rises to
                                                           8 ns after CLK falls
 =====================  =================================  ==============================
 
 At the opening the output at tt still lies about 0.25% below the level that
-it reaches by the end of P2, because the ADC's reset load pulls it towards
-zero when it connects (runs/adc_timing). Every row of section 5 is read at
-the opening.
+it reaches by the end of P2 (runs/adc_timing). Every row of section 5 is read
+at the opening.
 
 4 Operating conditions
 ======================
@@ -138,9 +141,8 @@ Clock                  6 MHz, 50% duty                 1 ns edges through 50 Ohm
 Bias current           10 uA                           10 MOhm shunt
 Input common mode      0.6 V                           1 kOhm per side
 Output load            0.5 pF per side (80 units),     connects 10 ns and opens
-                       connects no earlier than 10 ns  60 ns after CLK falls
-                       after CLK falls, reset to
-                       VDD/2
+                       connects 10 ns after CLK        60 ns after CLK falls
+                       falls, reset to VDD/2
 =====================  ==============================  ==========================
 
 The three corners of every result are given in the next table.

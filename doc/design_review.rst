@@ -290,3 +290,9 @@ covers each.
      - The ADC connects 10 ns and opens 60 ns after the falling edge, and
        every bench reads there.
      - Row gain_400k_adc_open, runs/adc_timing.
+   * - 21
+     - The datasheet let the ADC connect any time after 10 ns; connected
+       50 ns after CLK falls, IM3 fails at slow_cold.
+     - serious
+     - The datasheet gives the connection as 10 ns, the benches' instant.
+     - Datasheet sections 3 and 4.
