@@ -212,6 +212,14 @@ worse biquad's difference at each corner. The worst supply rejection at 1
 MHz is fast_hot sample 3 at 41.66 dB, and the fits' floors lie at 0.5 to 8.1
 uV.
 
+The IM3 fit takes periods 24 to 174 of the record, from 1 us after the
+reset ends, while the tones still build up through the filter: each
+biquad's envelope settles with a time constant of 2Q/w0, about 5 us from
+the pole frequency and Q above. The IM3 figures therefore lie below the
+steady-state IM3, in which the output's recovery from the ADC's pull
+(section 3) adds more distortion. No bench of this IP records the steady
+state, and this datasheet gives no steady-state IM3 figure.
+
 The booster loops of the OTA are broken in ota_break, the OTA's netlist with
 its booster inputs as ports (signoff/ota.toml), so that row is a schematic
 figure. The OTA phase margins come from the loop bench of signoff/breqo.toml

@@ -296,3 +296,9 @@ covers each.
      - serious
      - The datasheet gives the connection as 10 ns, the benches' instant.
      - Datasheet sections 3 and 4.
+   * - 22
+     - The IM3 figures, fitted while the tones still build up, read as
+       steady-state figures and lie below the steady-state IM3.
+     - serious
+     - The datasheet says so and the README marks the IM3 margin.
+     - Datasheet section 5.2.

@@ -33,7 +33,7 @@ to its limit.
 | gain at 400 kHz, read from the ADC's phase (dB) | 19.5 to 20.5 | 20.068 | 20.072 | 20.045 | 86% |
 | rejection at 1 MHz (dB) | at least 40 | 44.65 | 44.65 | 44.63 | 4.6 dB |
 | supply rejection 1 MHz (dB), 3 samples | at least 40 | 44.8 to 52.9 | 43.2 to 49.4 | 41.7 to 60.3 | 1.7 dB |
-| IM3 (dBc) | at most -55 | -74.8 | -65.9 | -82.4 | 10.9 dB |
+| IM3 (dBc) | at most -55 | -74.8 | -65.9 | -82.4 | 10.9 dB, taken before steady state (datasheet, section 5.2) |
 | model against transistors, pole (%) | at most 0.3 | 0.044 | 0.035 | 0.049 | 0.25% |
 | power (mW) | at most 1.0 | 0.404 | | | 0.60 mW |
 
